@@ -1,0 +1,35 @@
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+BENCH ?= read
+CORNER ?= tt_27C_1v80
+JOBS ?= $(shell nproc)
+
+.PHONY: all generate sim signoff test pytest vt-corners footer-sweep clean
+
+all: signoff
+
+generate:
+	python3 scripts/gen_achquad.py
+	python3 scripts/gen_benches.py
+
+# one bench at one corner, while designing
+sim:
+	signoff sim signoff/achquad.toml $(BENCH) --corner $(CORNER)
+
+signoff:
+	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
+
+pytest:
+	python3 -m pytest -q tests
+
+test: pytest signoff
+
+# development decks, run outside the sign-off at every locked corner
+vt-corners:
+	python3 scripts/dev_deck.py benches/dev/vt_corners.sp
+
+footer-sweep:
+	python3 scripts/dev_deck.py benches/dev/footer_sweep.sp --corner ff_105C_1v98
+
+clean:
+	rm -rf build
