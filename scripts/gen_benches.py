@@ -337,9 +337,10 @@ def seu():
     lines += list(initial_states(core, held))
     lines.append("")
     lines.append("* STRIKES: double exponential, 5 ps rise and 50 ps fall, from the struck node to VSS")
-    lines.append("* Read strikes land later at low supply, where the word line opens later.")
+    lines.append("* Read strikes land later at low supply, where the word line opens later: the word line is high")
+    lines.append("* from about 1.2 to 1.9 ns after the edge at 1.98 V, 1.5 to 2.5 ns at 1.8 V and 1.8 to 2.9 ns at 1.62 V.")
     lines.append(".param strike_amp = {12f / 45p}")
-    lines.append(".param read_strike = {1.8n + (1.8 - vdd) * 3.3n}")
+    lines.append(".param read_strike = {2.45n - 0.6n * (vdd > 1.7) - 0.3n * (vdd > 1.9)}")
     for word, bit, name, number in strikes:
         at = f"{ns(1e-9 + number * 1e-9)}" if number < 4 else f"{{{reads[number - 4].rise * 1e9:.4f}n + read_strike}}"
         lines.append(f"ISTRIKE{number} xdut.{cell_path(core, word, bit)}.{name} 0 EXP(0 {{strike_amp}} {at} 5p {at} 50p)")
@@ -356,7 +357,7 @@ def seu():
         lines.append(f'echo "vg_drift{number}_mv = $&vg_drift{number}_mv"')
     for word, bit, name, number in strikes[4:]:
         rise = reads[number - 4].rise
-        lines.append(f"let strike{number} = {rise:.6e} + 1.8e-9 + (1.8 - v(vdd)[0]) * 3.3e-9 + 12.8e-12")
+        lines.append(f"let strike{number} = {rise:.6e} + 2.45e-9 - 0.6e-9 * (v(vdd)[0] gt 1.7) - 0.3e-9 * (v(vdd)[0] gt 1.9) + 12.8e-12")
         lines.append(f"meas tran wl_strike{number} find v(xdut.{core}wl{word}) at=$&strike{number}")
         lines.append(f"let wl_strike{number}_mv = wl_strike{number} * 1000")
         lines.append(f'echo "wl_strike{number}_mv = $&wl_strike{number}_mv"')
