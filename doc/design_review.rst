@@ -37,9 +37,10 @@ added the case C1. "Built" means the test exists and runs in CI; "pending" means
      - high
      - Longest practical PMOS channel in the cell, footer length from an off-current against
        on-resistance sweep, standby VG budget of 0.25 V, leakage budget split by path.
-     - Bench ``leakage`` (array_ua, unfootered_ua, vg_standby_mv, current by path), own row
-       ``vg_standby`` on ``retention`` at every corner, footer sweep ``benches/dev/footer_sweep.sp``.
-       Built.
+     - Bench ``leakage`` (array_ua, unfootered_ua, vg_standby_mv, current by path) with the own
+       row ``vg_standby`` at every corner, and the footer sweep ``benches/dev/footer_sweep.sp``.
+       The footer alone left VG far above 0.25 V, so every word has a diode clamp
+       (doc/notes/vg-floats-in-standby.md). Built.
    * - R4
      - WLEN one gate after CE races the address registers, so an address step opens two rows,
        and a replica driven straight from WLEN fires SAE before the real word line rises.
@@ -74,8 +75,9 @@ added the case C1. "Built" means the test exists and runs in CI; "pending" means
        cannot recover. A strike before VG settles misses this.
      - medium
      - Weak P3 and P4, standby VG capped at 0.25 V, hold strikes only after VG has settled.
-     - ``seu`` prints VG at each hold strike (vg_hold*_mv) and its drift over the last
-       microsecond; ``qcrit`` strikes after 20 us of standby. Built.
+     - ``seu`` strikes held words that are never accessed before the strike, so VG sits at its
+       operating point, the settled standby level, and prints it (vg_hold*_mv) with its drift
+       since the start; ``qcrit`` strikes from the same settled operating point. Built.
    * - R9
      - A footer sized for 60 mV of VG rise loaded the word line with up to 0.6 pF, the replica
        copied that load, and with full bitline swings a read cost about 8 pJ.

@@ -60,7 +60,7 @@ The footer length comes from a sweep of one finger at ff_105C_1v98 (`make footer
 
 Off current does not decide the length. At 0.16 um the footers of all 16 words leak 20 nA, and even at 0.5 um they leak 73 nA, against their 0.5 uA share. We took the shortest length above the minimum (0.16 um), which also gives the smallest gate area on the word line. Note the reverse short-channel effect beyond 0.2 um, where a longer finger leaks more per micron.
 
-The footer alone does not hold standby VG under 0.25 V (see doc/notes/vg-floats-in-standby.md). The diode clamp does, with the numbers below from an operating point of one word in standby (scratch deck, not a testbench of the configuration). The leakage testbench must confirm them from a settled transient.
+The footer alone does not hold standby VG under 0.25 V (see doc/notes/vg-floats-in-standby.md). The diode clamp does, with the numbers below from an operating point of one word in standby (scratch deck, not a testbench of the configuration). The leakage testbench of the whole array, whose operating point settles VG and whose transient then holds it, gives the same levels: 112 mV at ff_105C_1v98, 117 mV at tt_27C_1v80 and 245 mV at fs_n40C_1v62 (`signoff run signoff/achquad.toml`, row vg_standby, schematic).
 
 | Corner | VG, footer only (mV) | VG with clamp (mV) | Word leakage with clamp (nA) |
 |---|---|---|---|

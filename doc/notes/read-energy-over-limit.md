@@ -1,7 +1,7 @@
 # Read energy over the limit
 
-The read bench at tt_27C_1v80 (schematic) gives 10.2 pJ a read against the specification's 8 pJ.
-The column branch alone is 5.8 pJ, against 1.6 pJ planned for bitlines, sense amplifiers and
+The read bench at tt_27C_1v80 (schematic) gives 10.5 pJ a read against the specification's 8 pJ.
+The column branch alone is 6.0 pJ, against 1.6 pJ planned for bitlines, sense amplifiers and
 output latches together. At ss_105C_1v62 the same bench gives 8.9 pJ.
 
 Cause:
@@ -14,7 +14,7 @@ Cause:
   tt_27C_1v80), so the self-timed split saves nothing.
 
 Attempts recorded:
-1. The first-cut macro as it stands (this note). 10.2 pJ.
+1. The first-cut macro as it stands (this note). 10.5 pJ at tt_27C_1v80, 8.9 pJ at ss_105C_1v62.
 
 Ways forward, to be tried against the write and offset rows together: close the word line from
 SAE through a shorter path, limit the bitline swing (a lower precharge or a swing-limited
