@@ -66,7 +66,7 @@ def pwl(points):
     return text
 
 
-def stimulus(cycles, end):
+def stimulus(cycles):
     """PWL levels ('0' or 'vdd') for every pin, as (time, level) lists."""
     low, high = "0", "{vdd}"
     pins = {name: [(0.0, low)] for name in ["CLK", "CE", "WE", *(f"A{i}" for i in range(ADDRESS)), *(f"D{i}" for i in range(BITS))]}
@@ -190,7 +190,7 @@ def retention():
     end = schedule(cycles)
     standby_end = idle_after[0].rise - 1e-9
     lines = list(header("retention: write 16 words, 10 us standby, read 16 words"))
-    lines += list(sources(stimulus(cycles, end)))
+    lines += list(sources(stimulus(cycles)))
     saves = ["v(q%d)" % bit for bit in range(BITS)] + [f"v(xdut.{n})" for n in wl_nodes(core)]
     saves += [f"v(xdut.{core}vg{k})" for k in range(WORDS)] + [f"v(xdut.{core}pre_n)", "v(vdd)"]
     lines += ["", ".save " + " ".join(saves[:20]), ".save " + " ".join(saves[20:])]
@@ -234,7 +234,7 @@ def read():
               Cycle("write", word, 0x0000), Cycle("read", word)]
     end = schedule(cycles)
     lines = list(header("read: write and read the slowest word with both data values", split=True))
-    lines += list(sources(stimulus(cycles, end)))
+    lines += list(sources(stimulus(cycles)))
     saves = ["v(q%d)" % bit for bit in range(BITS)] + [f"v(xdut.wl{k})" for k in range(WORDS)]
     saves += ["v(clk_pin)", "v(vdd)", "v(xdut.rwl)", "v(xdut.sae)", "v(xdut.pre_n)", "v(xdut.wlen)", f"v(xdut.vg{word})"]
     saves += [f"v(xdut.xcol{bit}.bl) v(xdut.xcol{bit}.blb)" for bit in range(BITS)]
@@ -331,7 +331,7 @@ def seu():
         used.add(bit)
         strikes.append((word, bit, name, number))
     lines = list(header("seu: 12 fC strikes on eight nodes holding 1, in hold and in read"))
-    lines += list(sources(stimulus(cycles, end)))
+    lines += list(sources(stimulus(cycles)))
     lines.append("")
     lines.append("* HELD WORDS: never accessed before their strikes, so VG is at its operating point, the settled standby level")
     lines += list(initial_states(core, held))

@@ -58,7 +58,46 @@ nfet_01v8 and pfet_01v8, with sky130_fd_sc_hd registers on every input and kit b
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one clean-clone run of `bash .ci/run` (`signoff run
+signoff/achquad.toml`, 2026-12-24) on the schematic: no block is drawn yet, so no figure is from an
+extracted layout, and the rows that the specification sets on the extracted slice (read access,
+sense-amplifier offset) are judged on the schematic until the slice is drawn. The worst corner is
+given. The verdict is SIGNOFF OPEN while the rows in `signoff/pending` are unmet or not built.
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| function_typical: writes, 10 us standby, reads | 0 bit errors at tt | 0 | tt_27C_1v80 | met, schematic |
+| retention | 0 bit errors | 0 | every corner | met, schematic |
+| read_access, clock edge to last Q at 50% | 6 ns | 3.03 ns | ss_105C_1v62 | met, schematic |
+| read_access_stretch | 4 ns at ss | 3.03 ns | ss_105C_1v62 | met, schematic |
+| read_energy | 8 pJ at tt | 10.5 pJ | tt_27C_1v80 | missed, schematic (pending) |
+| seu, 12 fC on each node holding 1, hold and read | 0 flips | 0 | every corner | met, schematic |
+| qcrit, weakest node in hold | reported | no upset up to 500 fC, the highest tried | every corner | schematic |
+| read_snm, mean - 3 sigma of 30 samples | 100 mV | 243 mV | sf_105C_1v98 | met, schematic |
+| sa_offset sigma, 30 samples | 8 mV (stretch 5 mV) | 6.2 mV | tt_27C_1v80 | met (stretch missed), schematic |
+| standby_leakage, footered | 2 uA | 0.156 uA | ff_105C_1v98 | met, schematic |
+| standby_leakage_unfootered | printed | 0.302 uA | ff_105C_1v98 | schematic |
+| slice_area | reported | not drawn | | pending |
+| model_agreement, March C- controller rows | | not built | | pending |
+
+The project's own rows, which hold the tests of the design review (doc/design_review.rst):
+
+| Row | Bound | Figure | Where | Status |
+|---|---|---|---|---|
+| write_trip, D - C after a write of 0 over 1, 30 samples | 1000 mV or more | 1681 mV | fs_n40C_1v62 | met, schematic |
+| write_time, all four nodes written after the word line's 50% point | 1.5 ns | 2.57 ns | fs_n40C_1v62 | missed, schematic (pending) |
+| unselected_word_line | 200 mV | 8.9 mV | ff_105C_1v98 | met, schematic |
+| split_at_sae | 100 mV or more | 1510 mV | ss_105C_1v62 | met, schematic |
+| q_held_in_writes | 0 bits | 0 | every corner | met, schematic |
+| precharge_overlap_read, precharge_overlap_retention | 0 ns | 0 ns | every corner | met, schematic |
+| idle_precharge, PRE_N in clocked CE-low cycles | 200 mV | 0.69 mV | ss_105C_1v62 | met, schematic |
+| vg_standby, settled | 250 mV | 245 mV | fs_n40C_1v62 | met, schematic |
+| vg_read | 100 mV at ff | 69 mV | ff_105C_1v98 | met, schematic |
+
+Other figures of the same run: the word line reaches 50% 1.34 ns after CLK at tt_27C_1v80 and
+1.97 ns at ss_105C_1v62, SAE fires 0.28 ns and 0.41 ns after it, and a read holds the word line
+for 0.97 ns and 1.37 ns (read bench). Each bitline still swings almost fully in a read, which is
+why the read energy is over its limit (doc/notes/read-energy-over-limit.md).
 
 ## Running
 

@@ -29,4 +29,10 @@ first full sign-off at seven jobs ran out of the 24 GB and the kernel ended the 
 
 ## Whole sign-off
 
-CI_TIME
+Clean-clone runs of `bash .ci/run` (empty HOME, four jobs, 8 cores, 24 GB) took 50 min 14 s and
+47 min 40 s of wall time, and about 185 min of CPU time. The retention and seu runs at five corners take most of it
+(about 10 and 9 minutes each), then the 150 samples of snm, the 30 of sa_offset and write_trip, the
+read at five corners (2 to 3 minutes each) and leakage. This is inside CI's limit of 120 minutes
+but over the 30 minutes aimed at. On a machine with two cores the job count drops to two, and the same
+185 CPU minutes would take about 95 minutes, close to CI's limit, so the benches' cost must come
+down before more rows are added.
