@@ -2,13 +2,14 @@
 """Run a development deck of benches/dev at the locked corners, outside the sign-off."""
 
 import argparse
+import os
 import pathlib
 import subprocess
 import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-MODELS = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 
 
 def corners():
@@ -19,9 +20,8 @@ def corners():
 def run(deck, corner, out):
     folder = out / deck.stem / corner["name"]
     folder.mkdir(parents=True, exist_ok=True)
-    models = pathlib.Path(__import__("os").environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
     (folder / "corner.spice").write_text(
-        f".lib {models} {corner['process']}\n.temp {corner['temp']}\n.param vdd={corner['vdd']}\n")
+        f".lib {MODELS} {corner['process']}\n.temp {corner['temp']}\n.param vdd={corner['vdd']}\n")
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     text = deck.read_text().replace("$ROOT", str(ROOT))
     (folder / deck.name).write_text(text)

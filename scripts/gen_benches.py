@@ -4,8 +4,9 @@
 import dataclasses
 import pathlib
 
+from gen_achquad import ADDRESS, BITS, BRANCHES, HD, WORDS
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-WORDS, BITS, ADDRESS = 16, 16, 4
 PERIOD = 10e-9
 HIGH = 5e-9                    # 50% duty
 SETUP = 4e-9                   # inputs move 4 ns before the rising edge
@@ -14,9 +15,6 @@ START = 6e-9                   # first rising edge, after the operating point ha
 SAMPLE = 9.5e-9                # Q is read 9.5 ns after the read's rising edge
 WL_ON = 0.4                    # NMOS threshold used for the overlap check, volts
 MAX_STEP = 10e-9              # ngspice caps the step at the print step unless told; breakpoints and the error control cut it at edges
-READ_STRIKE = 1.6e-9           # read strikes land this long after the read's clock edge
-HD = "sky130_fd_sc_hd__"
-BRANCHES = ("VDD_REG", "VDD_CTRL", "VDD_REPLICA", "VDD_ROW", "VDD_COLUMN", "VDD_OUT")
 
 
 @dataclasses.dataclass
@@ -40,14 +38,15 @@ def ns(seconds):
     return f"{seconds * 1e9:.4f}n"
 
 
+def keep_max(target, value):
+    """A control line that raises the vector target to value where value is larger."""
+    return f"let {target} = (({value} gt {target}) * {value}) + (({value} le {target}) * {target})"
+
+
 def pattern(word):
     """Distinct words that hold both values in every column over the 16 words."""
     rotated = ((0x35A9 << word) | (0x35A9 >> (16 - word))) & 0xFFFF if word else 0x35A9
     return rotated ^ (0xFFFF if word & 1 else 0)
-
-
-def node(path, name):
-    return f"xdut.{path}.{name}" if path else f"xdut.{name}"
 
 
 def cell_path(core, word, bit):
@@ -132,7 +131,7 @@ def header(title, split=False):
 
 
 def read_checks(cycles, core, tag="r"):
-    """Count read bits that differ from what was written, and return the count's vector name."""
+    """Count, in the vector bit_errors, the read bits that differ from what was written."""
     stored = {}
     yield "let bit_errors = 0"
     for number, cycle in enumerate(cycles):
@@ -175,7 +174,7 @@ def unselected_check(cycles, core):
                 continue
             name = f"u{number}_{k}"
             yield f"meas tran {name} max v(xdut.{core}wl{k}) from={ns(cycle.rise - 1e-9)} to={ns(cycle.rise + PERIOD - 1e-9)}"
-            yield f"let unselected_wl = (({name} gt unselected_wl) * {name}) + (({name} le unselected_wl) * unselected_wl)"
+            yield keep_max("unselected_wl", name)
     yield "let unselected_wl_mv = unselected_wl * 1000"
     yield 'echo "unselected_wl_mv = $&unselected_wl_mv"'
 
@@ -208,14 +207,14 @@ def retention():
     lines.append("let vg_standby = -1")
     for k in range(WORDS):
         lines.append(f"meas tran vgs{k} find v(xdut.{core}vg{k}) at={ns(standby_end)}")
-        lines.append(f"let vg_standby = ((vgs{k} gt vg_standby) * vgs{k}) + ((vgs{k} le vg_standby) * vg_standby)")
+        lines.append(keep_max("vg_standby", f"vgs{k}"))
     lines.append("let vg_standby_mv = vg_standby * 1000")
     lines.append('echo "vg_standby_mv = $&vg_standby_mv"')
     # clocked cycles with CE low must keep the bitlines precharged
     lines.append("let idle_pre_n = 0")
     for number, cycle in enumerate(idle_before + idle_after):
         lines.append(f"meas tran idle{number} max v(xdut.{core}pre_n) from={ns(cycle.rise - 1e-9)} to={ns(cycle.rise + PERIOD)}")
-        lines.append(f"let idle_pre_n = ((idle{number} gt idle_pre_n) * idle{number}) + ((idle{number} le idle_pre_n) * idle_pre_n)")
+        lines.append(keep_max("idle_pre_n", f"idle{number}"))
     lines.append("let idle_pre_n_mv = idle_pre_n * 1000")
     lines.append('echo "idle_pre_n_mv = $&idle_pre_n_mv"')
     lines += list(unselected_check(cycles, core))
@@ -249,7 +248,7 @@ def read():
         lines.append(f"let last_{label} = 0")
         for bit in range(BITS):
             lines.append(crossing(f"q_{label}{bit}", f"v(q{bit})", edge, cycle.rise))
-            lines.append(f"let last_{label} = ((q_{label}{bit} gt last_{label}) * q_{label}{bit}) + ((q_{label}{bit} le last_{label}) * last_{label})")
+            lines.append(keep_max(f"last_{label}", f"q_{label}{bit}"))
         lines.append(f"let access_{label} = last_{label} - clk_{label}")
     lines.append("let access_ns = 1e9 * (((access_up gt access_down) * access_up) + ((access_up le access_down) * access_down))")
     lines.append('echo "access_ns = $&access_ns"')
@@ -309,9 +308,7 @@ def initial_states(core, words):
         data = pattern(word)
         for bit in range(BITS):
             cell = f"xdut.{cell_path(core, word, bit)}"
-            high, low = ("a", "c"), ("b", "d")
-            if not data >> bit & 1:
-                high, low = low, high
+            high = ("a", "c") if data >> bit & 1 else ("b", "d")
             yield ".ic " + " ".join(f"v({cell}.{n})={{vdd}}" for n in high)
 
 
@@ -425,8 +422,8 @@ def leakage(settle=2e-6, window=1e-6):
     for k in range(WORDS):
         lines.append(f"meas tran vg{k} find v(vgf{k}) at={ns(end)}")
         lines.append(f"meas tran vge{k} find v(vgf{k}) at={ns(start)}")
-        lines.append(f"let vg_standby = ((vg{k} gt vg_standby) * vg{k}) + ((vg{k} le vg_standby) * vg_standby)")
-        lines.append(f"let vg_drift = ((abs(vg{k} - vge{k}) gt vg_drift) * abs(vg{k} - vge{k})) + ((abs(vg{k} - vge{k}) le vg_drift) * vg_drift)")
+        lines.append(keep_max("vg_standby", f"vg{k}"))
+        lines.append(keep_max("vg_drift", f"abs(vg{k} - vge{k})"))
     lines.append("let vg_standby_mv = vg_standby * 1000")
     lines.append("let vg_drift_mv = vg_drift * 1000")
     lines.append('echo "vg_standby_mv = $&vg_standby_mv"')
