@@ -17,6 +17,11 @@ COLUMNS, WORDS = 16, 16
 TARGETS = (("a", 1), ("c", 1), ("b", 0), ("d", 0))
 
 
+def held(word, column, stored):
+    """Checkerboard data, with the struck cell (word 0, column 0) holding the value that puts its node at 1."""
+    return stored if (word, column) == (0, 0) else (word + column) & 1
+
+
 def deck(node, stored, charge):
     """One word row of 16 cells and one whole column, standby, one strike on cell (word 0, column 0)."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -30,10 +35,8 @@ def deck(node, stored, charge):
             grounds = " ".join(f"VG{quad * 4 + k}" for k in range(4))
             lines.append(f"XQ{column}_{quad} BL{column} BLB{column} VSS VSS VSS VSS {grounds} VDD VSS cell_quad")
             cells += [(f"xq{column}_{quad}.x{k}", quad * 4 + k, column) for k in range(4)]
-    # checkerboard data, with the struck cell holding the value that puts its node at 1
     for cell, word, column in cells:
-        value = stored if (word, column) == (0, 0) else (word + column) & 1
-        high = ("a", "c") if value else ("b", "d")
+        high = ("a", "c") if held(word, column, stored) else ("b", "d")
         # high nodes only, so the low nodes and VG settle in the operating point
         lines.append(".ic " + " ".join(f"v({cell}.{n})={{vdd}}" for n in high))
     amplitude = charge / 45e-12
@@ -42,7 +45,7 @@ def deck(node, stored, charge):
     lines.append(".save v(vg0) " + " ".join(f"v({cell}.a) v({cell}.b)" for cell, _, _ in row))
     lines += [f".tran 1p {SETTLE + AFTER + 1e-9:.6e} 0 20p", ".control", "run", "let wrong = 0"]
     for cell, word, column in row:
-        value = stored if column == 0 else (word + column) & 1
+        value = held(word, column, stored)
         lines.append(f"meas tran s{column} find v({cell}.a) at={SETTLE + AFTER:.6e}")
         lines.append(f"meas tran t{column} find v({cell}.b) at={SETTLE + AFTER:.6e}")
         lines.append(f"let wrong = wrong + abs((s{column} gt t{column}) - {value})")
