@@ -2,7 +2,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= read
 CORNER ?= tt_27C_1v80
-# A whole-macro run holds about 4.5 GB, because every transistor instance carries its own copy of
+# A whole-macro run holds about 4 GB, because every transistor instance carries its own copy of
 # the kit's binned model cards, so the sign-off takes one job for each 6 GB of memory, at most one a core.
 JOBS ?= $(shell awk -v cores=$$(nproc) '/MemTotal/ { jobs = int($$2 / 6000000); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
