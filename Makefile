@@ -6,7 +6,7 @@ CORNER ?= tt_27C_1v80
 # the kit's binned model cards, so the sign-off takes one job for each 6 GB of memory, at most one a core.
 JOBS ?= $(shell awk -v cores=$$(nproc) '/MemTotal/ { jobs = int($$2 / 6000000); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
-.PHONY: all generate sim signoff test pytest vt-corners footer-sweep clean
+.PHONY: all generate sim signoff test pytest vt-corners footer-sweep crossings clean
 
 all: signoff
 
@@ -32,6 +32,15 @@ vt-corners:
 
 footer-sweep:
 	python3 scripts/dev_deck.py benches/dev/footer_sweep.sp --corner ff_105C_1v98
+
+# shortest bench of each block at the crossing corners, nominal, outside CI
+CROSSING_CORNERS ?= ss_105C_1v62 fs_105C_1v62 ff_105C_1v62 tt_n40C_1v80 tt_105C_1v80 ss_n40C_1v62_rc_low ff_105C_1v98_rc_high
+CROSSING_BENCHES ?= snm write_trip sa_offset leakage word_read read
+
+crossings:
+	@status=0; for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+		signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 -j 1 --out build/crossings/$$corner/$$bench || status=1; \
+	done; done; exit $$status
 
 clean:
 	rm -rf build

@@ -7,9 +7,9 @@ VDD vdd 0 {vdd}
 VSS vss 0 0
 
 * RAMP
-* The difference BL - BLB climbs from -50 mV to +50 mV over 200 SAE cycles (0.5 mV per cycle),
+* The difference BL - BLB climbs from -50 mV to +50 mV over 100 SAE cycles (1 mV per cycle),
 * about a common mode 50 mV below VDD.
-.param cm={vdd-0.05} span=400n
+.param cm={vdd-0.05} span=200n
 VBL bls 0 pwl(0 {cm-0.025} {span} {cm+0.025})
 VBLB blbs 0 pwl(0 {cm+0.025} {span} {cm-0.025})
 RBL bls bl 5k
@@ -24,18 +24,18 @@ XBPRE hi vss vss vdd vdd pre_n sky130_fd_sc_hd__buf_2
 XBLO lo vss vss vdd vdd low sky130_fd_sc_hd__buf_2
 
 * SLICE
-XDUT bl blb low low low low vg0 vg1 vg2 vg3 pre_n low low sae q vdd vss column_slice
+XDUT bl blb vddc vddd low low low low vg0 vg1 vg2 vg3 pre_n low low sae q vdd vss column_slice
 
 * OUTPUT LOAD
 XREG low q vss vss vdd vdd qr sky130_fd_sc_hd__dfxtp_1
 CQ q vss 10f
 
 .save v(q)
-.tran 10p 402n
+.tran 10p 202n
 
 * MEASURES
 * The first cycle resolves at -50 mV and clears Q, so the first rise of Q marks the offset.
 * The difference is taken at the SAE edge that set Q.
 .meas tran q_set_time when v(q)={vdd/2} rise=1 td=3n
-.meas tran offset_mv param='-50 + 0.25e9*(1e-9 + 2e-9*floor((q_set_time-1e-9)/2e-9))'
+.meas tran offset_mv param='-50 + 0.5e9*(1e-9 + 2e-9*floor((q_set_time-1e-9)/2e-9))'
 .end

@@ -10,38 +10,38 @@ XBWL VDD VSS VSS VDD VDD WL sky130_fd_sc_hd__buf_2
 * ONE WORD
 * All 16 cells read with their bitlines clamped at VDD, so every finger carries a
 * read current. The footer fingers and clamps match those of cell_quad.
-X0 VDD VDD WL VG VDD VSS bitcell
-X1 VDD VDD WL VG VDD VSS bitcell
-X2 VDD VDD WL VG VDD VSS bitcell
-X3 VDD VDD WL VG VDD VSS bitcell
-X4 VDD VDD WL VG VDD VSS bitcell
-X5 VDD VDD WL VG VDD VSS bitcell
-X6 VDD VDD WL VG VDD VSS bitcell
-X7 VDD VDD WL VG VDD VSS bitcell
-X8 VDD VDD WL VG VDD VSS bitcell
-X9 VDD VDD WL VG VDD VSS bitcell
-X10 VDD VDD WL VG VDD VSS bitcell
-X11 VDD VDD WL VG VDD VSS bitcell
-X12 VDD VDD WL VG VDD VSS bitcell
-X13 VDD VDD WL VG VDD VSS bitcell
-X14 VDD VDD WL VG VDD VSS bitcell
-X15 VDD VDD WL VG VDD VSS bitcell
-XF0 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.16 ad=2.16 as=2.16 pd=16.54 ps=16.54
-XF1 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.16 ad=2.16 as=2.16 pd=16.54 ps=16.54
-XF2 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.16 ad=2.16 as=2.16 pd=16.54 ps=16.54
-XF3 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.16 ad=2.16 as=2.16 pd=16.54 ps=16.54
-XF4 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.16 ad=2.16 as=2.16 pd=16.54 ps=16.54
-XF5 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.16 ad=2.16 as=2.16 pd=16.54 ps=16.54
-XF6 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.16 ad=2.16 as=2.16 pd=16.54 ps=16.54
-XF7 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.16 ad=2.16 as=2.16 pd=16.54 ps=16.54
-XF8 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.16 ad=2.16 as=2.16 pd=16.54 ps=16.54
-XF9 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.16 ad=2.16 as=2.16 pd=16.54 ps=16.54
-XF10 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.16 ad=2.16 as=2.16 pd=16.54 ps=16.54
-XF11 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.16 ad=2.16 as=2.16 pd=16.54 ps=16.54
-XF12 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.16 ad=2.16 as=2.16 pd=16.54 ps=16.54
-XF13 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.16 ad=2.16 as=2.16 pd=16.54 ps=16.54
-XF14 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.16 ad=2.16 as=2.16 pd=16.54 ps=16.54
-XF15 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.16 ad=2.16 as=2.16 pd=16.54 ps=16.54
+X0 VDD VDD WL VG VDD VDD VDD VSS bitcell
+X1 VDD VDD WL VG VDD VDD VDD VSS bitcell
+X2 VDD VDD WL VG VDD VDD VDD VSS bitcell
+X3 VDD VDD WL VG VDD VDD VDD VSS bitcell
+X4 VDD VDD WL VG VDD VDD VDD VSS bitcell
+X5 VDD VDD WL VG VDD VDD VDD VSS bitcell
+X6 VDD VDD WL VG VDD VDD VDD VSS bitcell
+X7 VDD VDD WL VG VDD VDD VDD VSS bitcell
+X8 VDD VDD WL VG VDD VDD VDD VSS bitcell
+X9 VDD VDD WL VG VDD VDD VDD VSS bitcell
+X10 VDD VDD WL VG VDD VDD VDD VSS bitcell
+X11 VDD VDD WL VG VDD VDD VDD VSS bitcell
+X12 VDD VDD WL VG VDD VDD VDD VSS bitcell
+X13 VDD VDD WL VG VDD VDD VDD VSS bitcell
+X14 VDD VDD WL VG VDD VDD VDD VSS bitcell
+X15 VDD VDD WL VG VDD VDD VDD VSS bitcell
+XF0 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
+XF1 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
+XF2 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
+XF3 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
+XF4 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
+XF5 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
+XF6 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
+XF7 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
+XF8 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
+XF9 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
+XF10 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
+XF11 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
+XF12 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
+XF13 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
+XF14 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
+XF15 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
 XC0 VG VG VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
 XC1 VG VG VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
 XC2 VG VG VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54

@@ -1,50 +1,87 @@
-* achquad write trip: 0 written over a stored 1
+* achquad write trip: 0 written over a stored 1, in a column with its write driver
+.include ../cells/cell_quad.spice
+.include ../cells/write_driver.spice
+.include ../cells/precharge.spice
 
 * SUPPLIES
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 
 * DRIVE
+* Precharge ends before the word line rises and WEP follows it by 0.1 ns, as in the macro.
+VPRE PREIN 0 PWL(0 0 1.5n 0 1.55n {vdd})
 VWLIN WLIN 0 PWL(0 0 2n 0 2.05n {vdd} 5.55n {vdd} 5.6n 0)
-VBLIN BLIN 0 PWL(0 {vdd} 1n {vdd} 1.05n 0)
+VWEP WEPIN 0 PWL(0 0 2.1n 0 2.15n {vdd} 5.95n {vdd} 6.0n 0)
+XBPRE PREIN VSS VSS VDD VDD PRE_N sky130_fd_sc_hd__buf_2
 XBWL WLIN VSS VSS VDD VDD WL sky130_fd_sc_hd__buf_2
-XBBL BLIN VSS VSS VDD VDD BL sky130_fd_sc_hd__buf_2
-XBBLB VDD VSS VSS VDD VDD BLB sky130_fd_sc_hd__buf_2
+XBWEP WEPIN VSS VSS VDD VDD WEP sky130_fd_sc_hd__buf_2
 
-* CELL WITH ITS FOOTER FINGER AND CLAMP
-X1 BL BLB WL VG VDD VSS bitcell
-XF VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.16 ad=2.16 as=2.16 pd=16.54 ps=16.54
-XC VG VG VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
+* COLUMN
+* Word 0 is written. The other 15 words hold alternating data on the same inner supplies.
+XPRE BL BLB PRE_N VDD precharge
+XWD BL BLB VSS WEP VDDC VDDD VDD VSS write_driver
+XQ0 BL BLB WL VSS VSS VSS VG0 VG1 VG2 VG3 VDDC VDDD VDD VSS cell_quad
+XQ1 BL BLB VSS VSS VSS VSS VG4 VG5 VG6 VG7 VDDC VDDD VDD VSS cell_quad
+XQ2 BL BLB VSS VSS VSS VSS VG8 VG9 VG10 VG11 VDDC VDDD VDD VSS cell_quad
+XQ3 BL BLB VSS VSS VSS VSS VG12 VG13 VG14 VG15 VDDC VDDD VDD VSS cell_quad
 
 * LOADS
-CBL BL VSS 11f          $ 55 um of bitline
-CBLB BLB VSS 11f
-CWL WL VSS 16f          $ 80 um of word line
-CVG VG VSS 1f           $ this column's share of VG
+CBL BL VSS 2f           $ bitline through the periphery
+CBLB BLB VSS 2f
+CWL WL VSS 78f          $ the other 15 columns on the word line
 
-* STORED 1
-.ic v(x1.a)={vdd} v(x1.c)={vdd} v(x1.b)=0 v(x1.d)=0 v(vg)=0
+* STORED DATA
+* High nodes only, so the low nodes and VG settle in the operating point
+.ic v(xq0.x0.a)={vdd} v(xq0.x0.c)={vdd}
+.ic v(xq0.x1.b)={vdd} v(xq0.x1.d)={vdd} v(xq0.x2.a)={vdd} v(xq0.x2.c)={vdd} v(xq0.x3.b)={vdd} v(xq0.x3.d)={vdd}
+.ic v(xq1.x0.a)={vdd} v(xq1.x0.c)={vdd} v(xq1.x1.b)={vdd} v(xq1.x1.d)={vdd} v(xq1.x2.a)={vdd} v(xq1.x2.c)={vdd} v(xq1.x3.b)={vdd} v(xq1.x3.d)={vdd}
+.ic v(xq2.x0.a)={vdd} v(xq2.x0.c)={vdd} v(xq2.x1.b)={vdd} v(xq2.x1.d)={vdd} v(xq2.x2.a)={vdd} v(xq2.x2.c)={vdd} v(xq2.x3.b)={vdd} v(xq2.x3.d)={vdd}
+.ic v(xq3.x0.a)={vdd} v(xq3.x0.c)={vdd} v(xq3.x1.b)={vdd} v(xq3.x1.d)={vdd} v(xq3.x2.a)={vdd} v(xq3.x2.c)={vdd} v(xq3.x3.b)={vdd} v(xq3.x3.d)={vdd}
 
-.save v(wl) v(x1.a) v(x1.b) v(x1.c) v(x1.d)
-.tran 2p 7.8n
+.save v(wl) v(vddc) v(xq0.x0.a) v(xq0.x0.b) v(xq0.x0.c) v(xq0.x0.d)
+.save v(xq0.x1.a) v(xq0.x1.b) v(xq0.x2.a) v(xq0.x2.b) v(xq0.x3.a) v(xq0.x3.b)
+.save v(xq1.x0.a) v(xq1.x0.b) v(xq1.x1.a) v(xq1.x1.b) v(xq1.x2.a) v(xq1.x2.b) v(xq1.x3.a) v(xq1.x3.b)
+.save v(xq2.x0.a) v(xq2.x0.b) v(xq2.x1.a) v(xq2.x1.b) v(xq2.x2.a) v(xq2.x2.b) v(xq2.x3.a) v(xq2.x3.b)
+.save v(xq3.x0.a) v(xq3.x0.b) v(xq3.x1.a) v(xq3.x1.b) v(xq3.x2.a) v(xq3.x2.b) v(xq3.x3.a) v(xq3.x3.b)
+.tran 2p 8.2n
 
 * CROSSINGS
 .meas tran t_wl when v(wl)={vdd/2} rise=1
-.meas tran t_a when v(x1.a)={vdd/2} fall=1
-.meas tran t_b when v(x1.b)={vdd/2} rise=1
-.meas tran t_c when v(x1.c)={vdd/2} fall=1
-.meas tran t_d when v(x1.d)={vdd/2} rise=1
-.meas tran t_wl_off when v(wl)={vdd/2} fall=1
+.meas tran t_a when v(xq0.x0.a)={vdd/2} fall=1
+.meas tran t_b when v(xq0.x0.b)={vdd/2} rise=1
+.meas tran t_c when v(xq0.x0.c)={vdd/2} fall=1
+.meas tran t_d when v(xq0.x0.d)={vdd/2} rise=1
+.meas tran vddc_low min v(vddc) from=2n to=6n
 
-* STATE AFTER THE WORD LINE FALLS
-* the word line falls through 50% near 5.75 ns, so 7.75 ns is 2 ns later
-.meas tran c_final find v(x1.c) at=7.75n
-.meas tran d_final find v(x1.d) at=7.75n
+* STATE AFTER THE WRITE
+* The word line falls through 50% near 5.75 ns and WEP near 6.1 ns, so 8.1 ns is 2 ns after WEP.
+.meas tran c_final find v(xq0.x0.c) at=8.1n
+.meas tran d_final find v(xq0.x0.d) at=8.1n
+
+* WORDS NOT WRITTEN
+* A - B of each, with its sign set by the stored value
+.meas tran k1 find par('v(xq0.x1.b) - v(xq0.x1.a)') at=8.1n
+.meas tran k2 find par('v(xq0.x2.a) - v(xq0.x2.b)') at=8.1n
+.meas tran k3 find par('v(xq0.x3.b) - v(xq0.x3.a)') at=8.1n
+.meas tran k4 find par('v(xq1.x0.a) - v(xq1.x0.b)') at=8.1n
+.meas tran k5 find par('v(xq1.x1.b) - v(xq1.x1.a)') at=8.1n
+.meas tran k6 find par('v(xq1.x2.a) - v(xq1.x2.b)') at=8.1n
+.meas tran k7 find par('v(xq1.x3.b) - v(xq1.x3.a)') at=8.1n
+.meas tran k8 find par('v(xq2.x0.a) - v(xq2.x0.b)') at=8.1n
+.meas tran k9 find par('v(xq2.x1.b) - v(xq2.x1.a)') at=8.1n
+.meas tran k10 find par('v(xq2.x2.a) - v(xq2.x2.b)') at=8.1n
+.meas tran k11 find par('v(xq2.x3.b) - v(xq2.x3.a)') at=8.1n
+.meas tran k12 find par('v(xq3.x0.a) - v(xq3.x0.b)') at=8.1n
+.meas tran k13 find par('v(xq3.x1.b) - v(xq3.x1.a)') at=8.1n
+.meas tran k14 find par('v(xq3.x2.a) - v(xq3.x2.b)') at=8.1n
+.meas tran k15 find par('v(xq3.x3.b) - v(xq3.x3.a)') at=8.1n
 
 * FIGURES
 .meas tran write_ns param='(max(max(t_a, t_b), max(t_c, t_d)) - t_wl)*1e9'
 .meas tran c_after_mv param='c_final*1e3'
 .meas tran d_after_mv param='d_final*1e3'
 .meas tran split_mv param='(d_final - c_final)*1e3'
+.meas tran vddc_low_mv param='vddc_low*1e3'
+.meas tran others_kept_mv param='min(min(min(min(k1, k2), min(k3, k4)), min(min(k5, k6), min(k7, k8))), min(min(min(k9, k10), min(k11, k12)), min(min(k13, k14), k15)))*1e3'
 
 .end

@@ -1,22 +1,21 @@
-.subckt cell_quad BL BLB WL0 WL1 WL2 WL3 VG0 VG1 VG2 VG3 VDD VSS
+.subckt cell_quad BL BLB WL0 WL1 WL2 WL3 VG0 VG1 VG2 VG3 VDDC VDDD VDD VSS
 
 * CELLS
-X0 BL BLB WL0 VG0 VDD VSS bitcell
-X1 BL BLB WL1 VG1 VDD VSS bitcell
-X2 BL BLB WL2 VG2 VDD VSS bitcell
-X3 BL BLB WL3 VG3 VDD VSS bitcell
+X0 BL BLB WL0 VG0 VDDC VDDD VDD VSS bitcell
+X1 BL BLB WL1 VG1 VDDC VDDD VDD VSS bitcell
+X2 BL BLB WL2 VG2 VDDC VDDD VDD VSS bitcell
+X3 BL BLB WL3 VG3 VDDC VDDD VDD VSS bitcell
 
 * FOOTER FINGERS
 * One finger per word in each column, so 16 in parallel carry a whole word read.
-* l=0.16 is the shortest length above the minimum, and w=8.0 holds VG near 100 mV
-* at ff_105C_1v98. Off current is far below its share at every length swept.
-XF0 VG0 WL0 VSS VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.16 ad=2.16 as=2.16 pd=16.54 ps=16.54
-XF1 VG1 WL1 VSS VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.16 ad=2.16 as=2.16 pd=16.54 ps=16.54
-XF2 VG2 WL2 VSS VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.16 ad=2.16 as=2.16 pd=16.54 ps=16.54
-XF3 VG3 WL3 VSS VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.16 ad=2.16 as=2.16 pd=16.54 ps=16.54
+* The access devices' length, so the footer turns on with them on a slow word-line edge.
+XF0 VG0 WL0 VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
+XF1 VG1 WL1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
+XF2 VG2 WL2 VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
+XF3 VG3 WL3 VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
 
 * STANDBY CLAMPS
-* The footer alone lets VG float to 0.73 V at ff_105C_1v98 and 0.39 V at tt_27C_1v80,
+* With the first-cut cell the footer alone let VG float to 0.73 V at ff_105C_1v98 and 0.39 V at tt_27C_1v80,
 * because the off pull-downs of the high nodes see no negative gate bias. A diode per
 * word in each column holds VG under 0.25 V in standby and barely conducts in a read.
 XC0 VG0 VG0 VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
@@ -25,9 +24,11 @@ XC2 VG2 VG2 VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.08 as=1.08 pd=8.54
 XC3 VG3 VG3 VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
 
 * WIRE LOADS
-* 0.2 fF/um: 13.6 um of bitline, 5 um of word line and of VG in this column
+* 0.2 fF/um: 13.6 um of bitline and inner supply, 5 um of word line and of VG in this column
 CBL BL VSS 2.7f
 CBLB BLB VSS 2.7f
+CVDDC VDDC VSS 2.7f
+CVDDD VDDD VSS 2.7f
 CWL0 WL0 VSS 1.0f
 CWL1 WL1 VSS 1.0f
 CWL2 WL2 VSS 1.0f

@@ -64,45 +64,3 @@ XD14 WLB14 WL14 VDD VSS row_decoder_driver
 XR15 H3 L3 WLB15 VDD VSS row_decoder_nand2
 XD15 WLB15 WL15 VDD VSS row_decoder_driver
 .ends
-
-* L: late input, next to the output
-.subckt row_decoder_nand2 L E Y VDD VSS
-XN1 Y L M VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XN2 M E VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XP1 Y L VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
-XP2 Y E VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
-.ends
-
-* 0.26 pF word line, four fingers each way
-.subckt row_decoder_driver A Y VDD VSS
-XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=3.25 l=0.15 ad=0.878 as=0.878 pd=7.04 ps=7.04
-XP2 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=3.25 l=0.15 ad=0.878 as=0.878 pd=7.04 ps=7.04
-XP3 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=3.25 l=0.15 ad=0.878 as=0.878 pd=7.04 ps=7.04
-XP4 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=3.25 l=0.15 ad=0.878 as=0.878 pd=7.04 ps=7.04
-XN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.338 as=0.338 pd=3.04 ps=3.04
-XN2 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.338 as=0.338 pd=3.04 ps=3.04
-XN3 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.338 as=0.338 pd=3.04 ps=3.04
-XN4 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.338 as=0.338 pd=3.04 ps=3.04
-.ends
-
-.subckt row_decoder_nor2 A B Y VDD VSS
-XP1 M A VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XP2 Y B M VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
-XN2 Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
-.ends
-
-* C: WLEN, next to the output
-.subckt row_decoder_nand3 A B C Y VDD VSS
-XN1 Y C M1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
-XN2 M1 B M2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
-XN3 M2 A VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
-XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XP2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XP3 Y C VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-.ends
-
-.subckt row_decoder_inv A Y VDD VSS
-XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
-XN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
-.ends

@@ -31,8 +31,11 @@ def lines():
     yield register("RWE", "CLKI", "WE", "WE_Q")
     for i in range(ADDRESS):
         yield register(f"RA{i}", "CLKI", f"A{i}", f"A{i}_Q")
+    yield "* The data registers load in writes only, so a read does not clock them"
+    yield f"XCKD CLKI WE VSS VSS VDD_REG VDD_REG CLKD {HD}dlclkp_2"
+    yield "CCLKD CLKD VSS 16f ; 80 um along the 16 data registers"
     for i in range(BITS):
-        yield register(f"RD{i}", "CLKI", f"D{i}", f"D{i}_Q")
+        yield register(f"RD{i}", "CLKD", f"D{i}", f"D{i}_Q")
     yield ""
     yield "* ADDRESS COMPLEMENTS"
     for i in range(ADDRESS):

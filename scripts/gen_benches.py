@@ -10,11 +10,28 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 PERIOD = 10e-9
 HIGH = 5e-9                    # 50% duty
 SETUP = 4e-9                   # inputs move 4 ns before the rising edge
+# Retention and seu move their inputs with the falling clock edge instead, so the input edges share
+# their breakpoints with the clock and a cycle has two clusters of small steps, not three.
+SETUP_AT_FALL = PERIOD - HIGH
 EDGE = 100e-12
 START = 6e-9                   # first rising edge, after the operating point has settled
 SAMPLE = 9.5e-9                # Q is read 9.5 ns after the read's rising edge
 WL_ON = 0.4                    # NMOS threshold used for the overlap check, volts
-MAX_STEP = 10e-9              # ngspice caps the step at the print step unless told; breakpoints and the error control cut it at edges
+# ngspice caps the step at the print step unless told. Breakpoints at the input edges and the error
+# control set the step in clocked cycles, so this cap acts only while CLK is parked.
+MAX_STEP = 1e-6
+# Reads and strikes keep a 50 ps cap. With the error control alone the word line reaches 50% about
+# 0.1 ns later at ss_n40C_1v62 and the VG peak of the word under read is missed. Without it the seu
+# read strikes, which start at a stop and get no forced time points, are stepped over: at
+# tt_27C_1v80 the struck nodes fell to 1.53 V and 1.40 V instead of 1.15 V and 0.53 V.
+FINE_STEP = 50e-12
+HOLD_STRIKE = 0.5e-9           # before the first input edge, with VG at its operating point
+STRIKE_CHARGE = 12e-15
+STRIKE_RISE, STRIKE_FALL = 5e-12, 50e-12
+STRIKE_PEAK = 12.8e-12         # time of the peak current after the strike starts
+MARKS = (0, 5e-12, 10e-12, 20e-12, 40e-12, 80e-12, 160e-12, 320e-12)   # forced time points after a strike
+# nodes holding 1: A and C of a stored 1, B and D of a stored 0
+TARGETS = (("a", 1), ("c", 1), ("b", 0), ("d", 0))
 
 
 @dataclasses.dataclass
@@ -65,12 +82,12 @@ def pwl(points):
     return text
 
 
-def stimulus(cycles):
+def stimulus(cycles, setup=SETUP):
     """PWL levels ('0' or 'vdd') for every pin, as (time, level) lists."""
     low, high = "0", "{vdd}"
     pins = {name: [(0.0, low)] for name in ["CLK", "CE", "WE", *(f"A{i}" for i in range(ADDRESS)), *(f"D{i}" for i in range(BITS))]}
     for cycle in cycles:
-        change = cycle.rise - SETUP
+        change = cycle.rise - setup
         active = cycle.kind in ("write", "read")
         pins["CE"].append((change, high if active else low))
         pins["WE"].append((change, high if cycle.kind == "write" else low))
@@ -182,14 +199,14 @@ def unselected_check(cycles, core):
 def retention():
     core = "xcore."
     writes = [Cycle("write", word, pattern(word)) for word in range(WORDS)]
-    idle_before = [Cycle("idle"), Cycle("idle", park=10e-6)]
-    idle_after = [Cycle("idle"), Cycle("idle")]
+    idle_before = [Cycle("idle", park=10e-6)]
+    idle_after = [Cycle("idle")]
     reads = [Cycle("read", word) for word in range(WORDS)]
     cycles = writes + idle_before + idle_after + reads
     end = schedule(cycles)
     standby_end = idle_after[0].rise - 1e-9
     lines = list(header("retention: write 16 words, 10 us standby, read 16 words"))
-    lines += list(sources(stimulus(cycles)))
+    lines += list(sources(stimulus(cycles, SETUP_AT_FALL)))
     saves = ["v(q%d)" % bit for bit in range(BITS)] + [f"v(xdut.{n})" for n in wl_nodes(core)]
     saves += [f"v(xdut.{core}vg{k})" for k in range(WORDS)] + [f"v(xdut.{core}pre_n)", "v(vdd)"]
     lines += ["", ".save " + " ".join(saves[:20]), ".save " + " ".join(saves[20:])]
@@ -219,12 +236,28 @@ def retention():
     lines.append('echo "idle_pre_n_mv = $&idle_pre_n_mv"')
     lines += list(unselected_check(cycles, core))
     lines += overlap_check(core, START, end)
+    lines += list(cost())
     lines += [".endc", ".end"]
     return lines
 
 
+def cost():
+    yield "let time_points = length(time)"
+    yield 'echo "time_points = $&time_points"'
+
+
 def crossing(name, signal, edge, start, vh="$vh"):
     return f"meas tran {name} when {signal}={vh} {edge}=1 from={ns(start)}"
+
+
+def bitline_samples(lines, prefixes, instants):
+    """Measure BL and BLB of every column at the reads of ones and of zeros, yielding the two names."""
+    for bit in range(BITS):
+        for label, at in zip(("one", "zero"), instants):
+            names = [f"{prefix}_{label}{bit}" for prefix in prefixes]
+            for name, node in zip(names, ("bl", "blb")):
+                lines.append(f"meas tran {name} find v(xdut.xcol{bit}.{node}) at=$&{at}")
+            yield names
 
 
 def read():
@@ -240,7 +273,7 @@ def read():
     saves += [f"i(v{branch.lower()})" for branch in BRANCHES]
     for start in range(0, len(saves), 12):
         lines.append(".save " + " ".join(saves[start:start + 12]))
-    lines += ["", f".tran 10p {ns(end)} 0 50p", "", ".control", "run", "let vhalf = v(vdd)[0] / 2", 'set vh = "$&vhalf"']
+    lines += ["", f".tran 10p {ns(end)} 0 {ns(FINE_STEP)}", "", ".control", "run", "let vhalf = v(vdd)[0] / 2", 'set vh = "$&vhalf"']
     ones, zeros, write_one = cycles[3], cycles[5], cycles[2]
     # access: CLK at the pin to the last Q bit through half the supply
     for label, cycle, edge in (("up", ones, "rise"), ("down", zeros, "fall")):
@@ -266,14 +299,19 @@ def read():
     # smallest bitline split at the 50% point of SAE, over both reads
     lines.append(crossing("sae_zero", "v(xdut.sae)", "rise", zeros.rise))
     lines.append("let split = 10")
-    for bit in range(BITS):
-        for label, at in (("one", "sae_on"), ("zero", "sae_zero")):
-            lines.append(f"meas tran bl_{label}{bit} find v(xdut.xcol{bit}.bl) at=$&{at}")
-            lines.append(f"meas tran blb_{label}{bit} find v(xdut.xcol{bit}.blb) at=$&{at}")
-            lines.append(f"let gap = abs(bl_{label}{bit} - blb_{label}{bit})")
-            lines.append("let split = ((gap lt split) * gap) + ((gap ge split) * split)")
+    for bl, blb in bitline_samples(lines, ("bl", "blb"), ("sae_on", "sae_zero")):
+        lines.append(f"let gap = abs({bl} - {blb})")
+        lines.append("let split = ((gap lt split) * gap) + ((gap ge split) * split)")
     lines.append("let split_mv = split * 1000")
     lines.append('echo "split_mv = $&split_mv"')
+    # largest bitline swing at the 50% fall of the word line, over both reads
+    lines.append(crossing("wl_off_zero", f"v(xdut.wl{word})", "fall", zeros.rise))
+    lines.append("let swing = 0")
+    for bl, blb in bitline_samples(lines, ("blf", "blbf"), ("wl_off", "wl_off_zero")):
+        lines.append(f"let low = ({bl} lt {blb}) * {bl} + ({bl} ge {blb}) * {blb}")
+        lines.append(keep_max("swing", "(v(vdd)[0] - low)"))
+    lines.append("let bl_swing_mv = swing * 1000")
+    lines.append('echo "bl_swing_mv = $&bl_swing_mv"')
     # energy of each supply branch over the two reads, averaged
     lines.append("let energy = 0")
     for branch in BRANCHES:
@@ -290,6 +328,7 @@ def read():
     lines.append("let vg_read_mv = vg_read * 1000")
     lines.append('echo "vg_read_mv = $&vg_read_mv"')
     lines += overlap_check(core, START, end)
+    lines += list(cost())
     lines += [".endc", ".end"]
     return lines
 
@@ -314,54 +353,117 @@ def initial_states(core, words):
 
 def seu():
     core = "xcore."
-    held, read_words = [9, 10, 11, 12], [5, 6, 7, 8]
-    writes = [Cycle("write", word, pattern(word)) for word in read_words]
-    reads = [Cycle("read", word) for word in read_words]
-    back = [Cycle("read", word) for word in read_words + held]
-    cycles = writes + reads + back
+    at_rise, at_sae = 5, 6
+    held = [9, 10, at_rise, at_sae]
+    reads = [Cycle("read", at_rise), Cycle("read", at_sae)]
+    cycles = reads
     end = schedule(cycles)
-    # nodes holding 1: A and C of a stored 1, B and D of a stored 0
-    targets = [("a", 1), ("c", 1), ("b", 0), ("d", 0)]
-    strikes, used = [], set()
-    for number, (word, (name, value)) in enumerate(zip(held + read_words, targets * 2)):
-        bit = first_bit(pattern(word), value, used)
-        used.add(bit)
-        strikes.append((word, bit, name, number))
-    lines = list(header("seu: 12 fC strikes on eight nodes holding 1, in hold and in read"))
-    lines += list(sources(stimulus(cycles)))
+    assert HOLD_STRIKE < START - SETUP_AT_FALL
+
+    # the read strikes take four columns of their word, and the hold strikes four more columns
+    used = {word: set() for word in held}
+    read_strikes = []
+    for word in (at_rise, at_sae):
+        for name, value in TARGETS:
+            bit = first_bit(pattern(word), value, used[word])
+            used[word].add(bit)
+            read_strikes.append((word, bit, name))
+    hold_strikes, hold_columns = [], set()
+    for word, (name, value) in zip(held, TARGETS):
+        bit = first_bit(pattern(word), value, used[word] | hold_columns)
+        hold_columns.add(bit)
+        hold_strikes.append((word, bit, name))
+    strikes = [(word, bit, name, number) for number, (word, bit, name) in enumerate(hold_strikes + read_strikes)]
+    hold, rise, sae = strikes[:4], strikes[4:8], strikes[8:]
+    amplitude = STRIKE_CHARGE / (STRIKE_FALL - STRIKE_RISE)
+
+    def exp(scale, at):
+        return f"0 {scale * amplitude:.6e} {at} {STRIKE_RISE:.0e} {at} {STRIKE_FALL:.0e}"
+
+    def node(word, bit, name):
+        return f"xdut.{cell_path(core, word, bit)}.{name}"
+
+    lines = list(header("seu: 12 fC strikes on the four nodes holding 1, in hold, at the word-line rise and at SAE"))
+    lines += list(sources(stimulus(cycles, SETUP_AT_FALL)))
     lines.append("")
-    lines.append("* HELD WORDS: never accessed before their strikes, so VG is at its operating point, the settled standby level")
+    lines.append("* STRUCK WORDS: set on their high nodes only, so VG settles in the operating point")
     lines += list(initial_states(core, held))
     lines.append("")
     lines.append("* STRIKES: double exponential, 5 ps rise and 50 ps fall, from the struck node to VSS")
-    lines.append("* Read strikes land later at low supply, where the word line opens later: the word line is high")
-    lines.append("* from about 1.2 to 1.9 ns after the edge at 1.98 V, 1.5 to 2.5 ns at 1.8 V and 1.8 to 2.9 ns at 1.62 V.")
-    lines.append(".param strike_amp = {12f / 45p}")
-    lines.append(".param read_strike = {2.45n - 0.6n * (vdd > 1.7) - 0.3n * (vdd > 1.9)}")
+    lines.append("* The read strikes start at zero amplitude. The control section stops the run at the first time")
+    lines.append("* point past the 50% rise of the struck word line, or of SAE, and switches them on there.")
     for word, bit, name, number in strikes:
-        at = f"{ns(1e-9 + number * 1e-9)}" if number < 4 else f"{{{reads[number - 4].rise * 1e9:.4f}n + read_strike}}"
-        lines.append(f"ISTRIKE{number} xdut.{cell_path(core, word, bit)}.{name} 0 EXP(0 {{strike_amp}} {at} 5p {at} 50p)")
-    saves = ["v(q%d)" % bit for bit in range(BITS)] + ["v(vdd)"] + [f"v(xdut.{core}vg{word})" for word in held]
-    saves += [f"v(xdut.{core}wl{word})" for word in read_words]
+        at = ns(HOLD_STRIKE) if number < 4 else ns(end)
+        lines.append(f"ISTRIKE{number} {node(word, bit, name)} 0 EXP({exp(number < 4, at)})")
+    lines.append("* ngspice sets no breakpoint at the delay of an EXP source, so a long step can pass over a whole")
+    lines.append("* strike. The corners of VMARK force time points through the hold strikes.")
+    corners = " ".join(f"{ns(HOLD_STRIKE + offset)} 0" for offset in MARKS)
+    lines.append(f"VMARK MARK 0 PWL(0 0 {corners})")
+    lines.append("RMARK MARK 0 1k")
+    lines.append("")
+    saves = ["v(q%d)" % bit for bit in range(BITS)] + ["v(vdd)", f"v(xdut.{core}sae)"]
+    saves += [f"v(xdut.{core}vg{word})" for word in held] + [f"v(xdut.{core}wl{word})" for word in (at_rise, at_sae)]
+    saves += [f"v({node(word, bit, name)})" for word in held for bit in range(BITS) for name in "abcd"]
     for start in range(0, len(saves), 12):
         lines.append(".save " + " ".join(saves[start:start + 12]))
-    lines += ["", f".tran 10p {ns(end)} 0 50p", "", ".control", "run", "let vhalf = v(vdd)[0] / 2"]
-    for word, bit, name, number in strikes[:4]:
-        lines.append(f"meas tran vg_hold{number} find v(xdut.{core}vg{word}) at={ns(1e-9 + number * 1e-9)}")
+
+    # READ STRIKES, at the stops
+    lines += ["", ".control", "let vhalf = @vdd[dc] / 2", 'set vh = "$&vhalf"']
+    lines.append(f"stop when time > {ns(reads[0].rise)} when v(xdut.{core}wl{at_rise}) > $vh")
+    lines.append(f"tran 10p {ns(end)} 0 {ns(FINE_STEP)}")
+    for group, label, cycle in ((rise, "strike_rise", reads[1]), (sae, "strike_sae", None)):
+        lines.append(f"let {label} = time[length(time) - 1]")
+        for word, bit, name, number in group:
+            lines.append(f"alter @istrike{number}[exp] = [ {exp(1, f'$&{label}')} ]")
+        lines.append("delete all")
+        if cycle:
+            lines.append(f"stop when time > {ns(cycle.rise)} when v(xdut.{core}sae) > $vh")
+        lines.append("resume")
+
+    # FIGURES
+    lines.append("")
+    for word, bit, name, number in hold:
+        lines.append(f"meas tran vg_hold{number} find v(xdut.{core}vg{word}) at={ns(HOLD_STRIKE)}")
         lines.append(f"let vg_hold{number}_mv = vg_hold{number} * 1000")
         lines.append(f'echo "vg_hold{number}_mv = $&vg_hold{number}_mv"')
         lines.append(f"let vg_drift{number}_mv = (vg_hold{number} - v(xdut.{core}vg{word})[0]) * 1000")
         lines.append(f'echo "vg_drift{number}_mv = $&vg_drift{number}_mv"')
-    for word, bit, name, number in strikes[4:]:
-        rise = reads[number - 4].rise
-        lines.append(f"let strike{number} = {rise:.6e} + 2.45e-9 - 0.6e-9 * (v(vdd)[0] gt 1.7) - 0.3e-9 * (v(vdd)[0] gt 1.9) + 12.8e-12")
-        lines.append(f"meas tran wl_strike{number} find v(xdut.{core}wl{word}) at=$&strike{number}")
-        lines.append(f"let wl_strike{number}_mv = wl_strike{number} * 1000")
-        lines.append(f'echo "wl_strike{number}_mv = $&wl_strike{number}_mv"')
-    stored = [Cycle("write", word, pattern(word)) for word in held]
-    lines += [line for line in read_checks([*stored, *writes, *back], core, "s")]
-    lines.append("let flips = bit_errors")
+    for index, (group, at, cycle) in enumerate(((rise, "strike_rise", reads[0]), (sae, "strike_sae", reads[1]))):
+        word = group[0][0]
+        lines.append(crossing(f"wl_on{index}", f"v(xdut.{core}wl{word})", "rise", cycle.rise))
+        lines.append(crossing(f"sae_on{index}", f"v(xdut.{core}sae)", "rise", cycle.rise))
+        lines.append(f"let after_wl{index} = ({at} - wl_on{index}) * 1e9")
+        lines.append(f"let after_sae{index} = ({at} - sae_on{index}) * 1e9")
+        lines.append(f"let peak{index} = {at} + {STRIKE_PEAK:.3e}")
+        lines.append(f"meas tran wl_peak{index} find v(xdut.{core}wl{word}) at=$&peak{index}")
+        for word, bit, name, number in group:
+            lines.append(f'echo "strike_wl{number}_ns = $&after_wl{index}"')
+            lines.append(f'echo "strike_sae{number}_ns = $&after_sae{index}"')
+            lines.append(f"let wl_strike{number}_mv = wl_peak{index} * 1000")
+            lines.append(f'echo "wl_strike{number}_mv = $&wl_strike{number}_mv"')
+    # lowest level of each struck node, which shows that its strike landed
+    for word, bit, name, number in strikes:
+        if number < 4:
+            window = f"from={ns(HOLD_STRIKE)} to={ns(HOLD_STRIKE + 0.5e-9)}"
+        else:
+            at = "strike_rise" if number < 8 else "strike_sae"
+            lines.append(f"let after{number} = {at} + 0.5e-9")
+            window = f"from=$&{at} to=$&after{number}"
+        lines.append(f"meas tran dip{number} min v({node(word, bit, name)}) {window}")
+        lines.append(f"let dip{number}_mv = dip{number} * 1000")
+        lines.append(f'echo "dip{number}_mv = $&dip{number}_mv"')
+    # cells of the struck words whose stored value differs at the end of the run, 7.5 ns or more
+    # after the last strike
+    lines.append("let last = length(time) - 1")
+    lines.append("let flips = 0")
+    for word in held:
+        data = pattern(word)
+        for bit in range(BITS):
+            high, low = (("a", "c"), ("b", "d")) if data >> bit & 1 else (("b", "d"), ("a", "c"))
+            wrong = " + ".join(f"(v({node(word, bit, lo)})[last] gt v({node(word, bit, hi)})[last])" for hi, lo in zip(high, low))
+            lines.append(f"let flips = flips + (({wrong}) gt 0)")
     lines.append('echo "flips = $&flips"')
+    lines += list(cost())
     lines += [".endc", ".end"]
     return lines
 
@@ -371,6 +473,7 @@ def leakage(settle=2e-6, window=1e-6):
              "* Generated by scripts/gen_benches.py; edit the script, not this file.",
              ".include ../cells/cell_quad.spice", ""]
     lines += ["VDDF VDDF 0 {vdd}", "VBLF VBLF 0 {vdd}", "VDDU VDDU 0 {vdd}", "VBLU VBLU 0 {vdd}", "VSS VSS 0 0", ""]
+    lines.append("* The inner supplies VDDC and VDDD sit at VDD outside writes, so each array's cell supply feeds them.")
     word_lines = " ".join(["VSS"] * 4)
     off_pmos, footers, clamps, states = [], [], [], []
     for array, tied in (("F", False), ("U", True)):
@@ -380,7 +483,8 @@ def leakage(settle=2e-6, window=1e-6):
             for quad in range(4):
                 grounds = " ".join("VSS" if tied else f"VG{array}{quad * 4 + k}" for k in range(4))
                 name = f"XQ{array}{bit}_{quad}"
-                lines.append(f"{name} BL{array}{bit} BLB{array}{bit} {word_lines} {grounds} VDD{array} VSS cell_quad")
+                supply = f"VDD{array}"
+                lines.append(f"{name} BL{array}{bit} BLB{array}{bit} {word_lines} {grounds} {supply} {supply} {supply} VSS cell_quad")
                 for k in range(4):
                     word = quad * 4 + k
                     value = pattern(word) >> bit & 1
@@ -432,8 +536,83 @@ def leakage(settle=2e-6, window=1e-6):
     return lines
 
 
+def word_read():
+    """One word read from its settled standby VG, through the decoder's driver, on 16 column slices."""
+    target = 3                 # the slice's last word is read, the other three hold data
+    lines = ["word_read: one word read from its settled standby VG, 16 column slices, word line from the decoder's driver",
+             "* Generated by scripts/gen_benches.py; edit the script, not this file.",
+             ".include ../cells/cell_quad.spice", ".include ../cells/column_slice.spice", "",
+             "VDD VDD 0 {vdd}", "VSS VSS 0 0", ""]
+    lines.append("* DRIVE")
+    lines.append("* PRE_N rises just ahead of the word line and falls once it is down, as in a read of the")
+    lines.append("* macro. The 1.23 ns source pulse holds the word line about 1.38 ns at 50% at ss_n40C_1v62,")
+    lines.append("* the read bench's wl_width_ns there, because the word line falls more slowly than it rises.")
+    lines.append("VPRE PREIN 0 PWL(0 0 1.00n 0 1.05n {vdd} 3.23n {vdd} 3.28n 0)")
+    lines.append("VWL WLIN 0 PWL(0 0 1.15n 0 1.20n {vdd} 2.38n {vdd} 2.43n 0)")
+    lines.append(f"XBPRE PREIN VSS VSS VDD VDD PRE_N {HD}buf_8")
+    lines.append(f"XBWL WLIN VSS VSS VDD VDD ROW {HD}buf_2")
+    lines += ["", "* WORD LINE: the row NAND with its other input high, then the decoder's driver"]
+    lines.append("XNAND ROW VDD WLB VDD VSS row_decoder_nand2")
+    lines.append("XDRV WLB WL VDD VSS row_decoder_driver")
+    lines += ["", "* COLUMNS", "* WEP, D and SAE are low, so the write drivers hold VDDC and VDDD at VDD."]
+    words = " ".join("WL" if k == target else "VSS" for k in range(4))
+    for bit in range(BITS):
+        lines.append(f"XS{bit} BL{bit} BLB{bit} VDDC{bit} VDDD{bit} {words} VG0 VG1 VG2 VG3 PRE_N VSS VSS VSS Q{bit} VDD VSS column_slice")
+    lines += ["", "* REST OF EACH BITLINE",
+              "* The other 12 cells of a column add their off access devices, whose far side holds 1 on BL",
+              "* and 0 on BLB, and three quads of wire."]
+    for bit in range(BITS):
+        for cell in range(WORDS - 4):
+            lines.append(f"XOBL{bit}_{cell} BL{bit} VSS VDD VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.162 as=0.162 pd=1.74 ps=1.74")
+            lines.append(f"XOBB{bit}_{cell} BLB{bit} VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.162 as=0.162 pd=1.74 ps=1.74")
+        lines.append(f"CBL{bit} BL{bit} VSS 8.1f")
+        lines.append(f"CBLB{bit} BLB{bit} VSS 8.1f")
+    lines += ["", "* STORED DATA",
+              "* Every cell sends the same read current into VG whatever it holds. The read word holds 0",
+              "* and the others hold 1, so their high nodes face the falling bitline. Only high nodes are set,",
+              "* so the low nodes and every VG settle in the operating point at their standby level."]
+    cells = [(bit, k) for bit in range(BITS) for k in range(4)]
+    def node(bit, k, name):
+        return f"xs{bit}.xquad.x{k}.{name}"
+    for bit in range(BITS):
+        high = [node(bit, k, n) for k in range(4) for n in (("b", "d") if k == target else ("a", "c"))]
+        lines.append(".ic " + " ".join(f"v({n})={{vdd}}" for n in high))
+    saves = ["v(vdd)", "v(wl)", "v(pre_n)", f"v(vg{target})"] + [f"v({node(bit, k, n)})" for bit, k in cells for n in "abcd"]
+    lines.append("")
+    for start in range(0, len(saves), 12):
+        lines.append(".save " + " ".join(saves[start:start + 12]))
+    lines += ["", ".tran 5p 5.5n 0 10p", "", ".control", "run", "let vhalf = v(vdd)[0] / 2", "let last = length(time) - 1"]
+    lines.append("* read window: from the release of precharge to its return")
+    for name, signal, edge in (("pre_off", "pre_n", "rise"), ("pre_on", "pre_n", "fall"), ("wl_on", "wl", "rise"), ("wl_off", "wl", "fall")):
+        lines.append(f"meas tran {name} when v({signal})=$&vhalf {edge}=1")
+    lines.append("let wl_width_ns = (wl_off - wl_on) * 1e9")
+    lines.append('echo "wl_width_ns = $&wl_width_ns"')
+    lines.append(f"meas tran vg_peak max v(vg{target}) from=$&pre_off to=$&pre_on")
+    lines.append("let vg_peak_mv = vg_peak * 1000")
+    lines.append('echo "vg_peak_mv = $&vg_peak_mv"')
+    lines.append("* highest low storage node of the read word")
+    lines.append("let low_node_max = 0")
+    for bit in range(BITS):
+        for n in ("a", "c"):
+            lines.append(f"meas tran low_{n}{bit} max v({node(bit, target, n)}) from=$&pre_off to=$&pre_on")
+            lines.append(keep_max("low_node_max", f"low_{n}{bit}"))
+    lines.append("let low_node_max_mv = low_node_max * 1000")
+    lines.append('echo "low_node_max_mv = $&low_node_max_mv"')
+    lines.append("* cells whose stored value differs at the end of the run")
+    lines.append("let flips = 0")
+    for bit, k in cells:
+        low = ("a", "c") if k == target else ("b", "d")
+        high = ("b", "d") if k == target else ("a", "c")
+        wrong = " + ".join(f"(v({node(bit, k, lo)})[last] gt v({node(bit, k, hi)})[last])" for lo, hi in zip(low, high))
+        lines.append(f"let flips = flips + (({wrong}) gt 0)")
+    lines.append('echo "flips = $&flips"')
+    lines += [".endc", ".end"]
+    return lines
+
+
 def write_files():
-    for name, lines in (("retention", retention()), ("read", read()), ("seu", seu()), ("leakage", leakage())):
+    for name, lines in (("retention", retention()), ("read", read()), ("seu", seu()), ("leakage", leakage()),
+                        ("word_read", word_read())):
         (ROOT / f"benches/{name}.sp").write_text("\n".join(lines) + "\n")
 
 

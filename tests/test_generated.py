@@ -14,7 +14,8 @@ def test_top_level_matches_its_generator():
 
 def test_macro_benches_match_their_generator():
     for name, make in (("retention", gen_benches.retention), ("read", gen_benches.read),
-                       ("seu", gen_benches.seu), ("leakage", gen_benches.leakage)):
+                       ("seu", gen_benches.seu), ("leakage", gen_benches.leakage),
+                       ("word_read", gen_benches.word_read)):
         assert (ROOT / f"benches/{name}.sp").read_text() == "\n".join(make()) + "\n", name
 
 

@@ -10,7 +10,7 @@ VSS VSS 0 0
 
 * READ CURRENT OF ONE CELL
 * stored 0 (A low), bitlines clamped at VDD, VG held at VSS through a 0 V probe
-XCELL VDD VDD VDD VGCELL VDD VSS bitcell
+XCELL VDD VDD VDD VGCELL VDD VDD VDD VSS bitcell
 VCELL VGCELL 0 0
 .nodeset v(xcell.a)=0 v(xcell.b)={vdd} v(xcell.c)=0 v(xcell.d)={vdd}
 
