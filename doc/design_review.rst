@@ -93,3 +93,185 @@ added the case C1. "Built" means the test exists and runs in CI; "pending" means
      - Precharge is turned off only by the current cycle's registered CE, after clock-to-Q.
      - ``retention`` runs clocked CE-low cycles on both sides of standby and prints
        idle_pre_n_mv (own row). Built.
+
+The write assist was reviewed against the specification after the first cut, in the same way.
+Each column now has two inner supplies, VDDC and VDDD, on the sources of P3 and P4 of its 16
+cells, and the write driver pulls the one on the side of the falling inner node to VSS for the
+whole of WEP. The cell, column and write-driver netlists and ``write_trip`` were read, and one
+scratch deck was run with ``ngspice -b`` at tt_27C_1v80 and at fs_n40C_1v62 (schematic, no
+mismatch). The deck is the column of ``write_trip`` with every word holding 1, so the 15 words
+not written are the complement of the 0 written into word 0. It strikes A of one of them with
+12 fC 2.35 ns after WEP rises, strikes A of another in hold after the write, and reads a third
+5.9 ns after WEP falls. Figures marked "scratch" come from that deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - Writing 0 over 1 at fs_n40C_1v62 still misses the 1.5 ns write budget with the assist.
+       P3 stops conducting once C is about a threshold above D, and its body at VDD raises that
+       threshold, so C stalls near 1 V (0.97 V at tt, 1.06 V at fs for a word not written,
+       scratch). The rest of the fall is left to N3, gated by B at its passed level, as in R2.
+       The assist also starts late. WEP rises about 0.1 ns after the word line, and VDDC reaches
+       10% of VDD 0.26 ns (fs) and 0.27 ns (tt) after the 50% point of WEP (scratch).
+     - high
+     - Pull the inner supply from the registered write enable and data ahead of the word line,
+       and size N3 and N4 for the fall below 1 V with the assist in place. If that still misses,
+       put P3 and P4 in wells on their own inner supply, the fastest option in the write note.
+     - Bench ``write_trip``, own row ``write_time`` (30 samples at fs_n40C_1v62), prints
+       write_ns. Built, and missed in the run recorded in the write note
+       (doc/notes/write-fails-at-fs.md).
+   * - W2
+     - A strike during a write. For the whole of WEP, each cell of the words not written that
+       holds the complement of its column's new bit has its high inner node near 1 V (scratch,
+       W1), so P2 and P4 conduct, and C (or D) cannot be restored until WEP falls because the
+       supply of P3 (or P4) is at VSS. On random data that is half the array on every write. The
+       ``seu`` bench holds WE low, so the specification's 12 fC row is never tried in this state.
+       A strike on A of such a word did not flip it (1.57 V at tt and 1.37 V at fs between A and
+       B after the write, scratch), but C and the other corners were not struck.
+     - medium
+     - Add strikes during a write to ``seu``: A and C of a word not written that holds the
+       complement (B and D under a write of 1), at the middle of WEP, at every corner. If one
+       flips, end the assist with the word line instead of at the return of precharge.
+     - Open. ``seu`` has no strike during a write.
+   * - W3
+     - Current and energy of a write. While the assist is on, P2 and P4 of every complement cell
+       conduct from VDD into the word's VG through N2 and N4, and every write discharges and
+       recharges one inner supply and up to 15 inner nodes in each column. The cells of one
+       column drew 24.6 uA on average from 3.5 to 4.4 ns at fs and 3.3 uA at tt, against 0.15 nA
+       and 0.22 nA before the write (scratch). At fs that window may still hold the end of the
+       written cell's flip. The fast pfet at ff_105C_1v98 will draw more, and no run shows it.
+     - low
+     - No limit is set by the specification. Print the write energy by branch (assist, bitline
+       drivers, array) at every corner and give it in the datasheet.
+     - Open. ``read`` integrates the supply over read cycles only, and no bench integrates a
+       write cycle.
+   * - W4
+     - Recovery before the next access. After WEP falls, VDDC must return through PC1 and then
+       restore C of every complement cell through its own P3 (0.42/0.25). VDDC reached 90% of VDD
+       0.57 ns (fs) and 0.62 ns (tt) after WEP fell, and C of a word not written 0.68 ns after.
+       A read of such a word 5.9 ns after WEP fell kept its data, with B at most 0.24 V (tt) and
+       0.28 V (fs) during the read (scratch). The slow pfet of ss_n40C_1v62 was not run.
+     - low
+     - None while WEP ends at the return of precharge and the next word line rises in the next
+       cycle. The margin must still be shown at ss_n40C_1v62.
+     - Open. ``read`` writes and reads the same word, and ``retention`` reads only after 10 us of
+       standby. A read of a complement word in the cycle right after a write is missing.
+   * - W5
+     - Hold of the D pins under the clock gate. The dlclkp_2 puts 0.32 ns (ss_n40C_1v62) and
+       0.16 ns (ff_105C_1v98) between CLKI and CLKD, and CLKD carries no wire load in the
+       proposed netlist. A D pin that changes after CLK was still taken into the write 0.48 ns
+       after CLK at ss and 0.26 ns after it at ff, against 0.18 ns and 0.08 ns for a register on
+       CLKI (gate deck, 60 ps steps). Two writes in a row with different data, launched by a flop
+       on the same CLK edge with a clock-to-Q near 0.25 ns at ff, store the second word's data in
+       the first. Every bench changes its inputs 4 ns before the edge, so none sees it.
+     - medium
+     - Put a delay cell between each D pin and its register, sized so that the D hold matches
+       that of A, CE and WE at every corner. D_Q settles 1.5 ns before WEP at ss (gate deck), so
+       the setup can afford it. Move the register clock wire from CLKI to CLKD, and give every
+       pin a setup and hold in the datasheet.
+     - Open. Needs a hold case in ``read``: writes of 0x0000 and 0xFFFF in consecutive cycles
+       with D changing at the datasheet hold after CLK, at every corner.
+   * - W6
+     - A read in which SAE has not fired when CLK falls, because the CLK high phase is shorter
+       than CLK to SAE or the replica is slow under mismatch. WLEN ends with CLKI and SETTLED
+       falls a latch and an XOR later. With the word-line copy now off in reads, nothing else
+       holds PRE_N high, so precharge returns while the selected word line is still falling
+       through the decoder, and the precharge devices drive both bitlines into a cell whose
+       access devices are on. Before the change WL_COPY covered this case (read, not run).
+     - medium
+     - Hold PRE_N on RWL outside the SETTLED term, PRE_N = CE and ((SETTLED and not DONE) or
+       RWL or WL_COPY), which is an a21oi in place of the o21ai. Every read then releases
+       precharge only after the replica word line has fallen, whether SAE fired or not.
+     - Fix built (the a21oi in control). The test is open: a read in ``read`` with a CLK high
+       phase below CLK to SAE at ss_n40C_1v62, printing wl_precharge_overlap_ns and the data of
+       the word read. The overlap rows of ``read`` and ``retention`` see only reads in which SAE
+       fires.
+
+The words not written kept their data through the write in the scratch runs, and ``write_trip``
+prints the split of all 15 of them (others_kept_mv) 2 ns after WEP falls. VDDC came to within
+1 mV of VSS during the write. Outside writes PC1 and PD1 hold both inner supplies at VDD, so
+standby and reads see the cell as before. The pull-down stack of the assist adds a path to VSS
+through at least one off nfet on each inner supply, and the ``leakage`` bench leaves it out because it ties VDDC and VDDD
+to the cell supply. That leakage belongs to the periphery, not to the array row of the
+specification. The schematic and the capacitance-only extraction give VDDC and VDDD no
+resistance, so both lines must be drawn in metal along the whole column.
+
+The clock gating of the data registers and the gating of the word-line copy by WE_Q were
+reviewed in the same way in a scratch copy before they entered the tree, with the rows W5 and W6
+above. The CLKD wire load of W5 was added after the review; its delay cells were not. One scratch deck
+was run with ``ngspice -b`` at ss_n40C_1v62 and ff_105C_1v98 (schematic, no mismatch). It holds
+control, the CE, WE and address registers, the clock gate with its 16 data registers, one write
+driver on D0, and 16 ungated registers on CLKI for comparison, all driven through buf_2 cells.
+It runs a write, a read, a write and a write with staggered D edges, then 33 WE edges in 25 ps
+steps against a second clock buffer. Figures marked "gate deck" come from it.
+
+- In a write right after a read, D_Q settled 1.01 ns after CLK at ss and 0.46 ns at ff, and WEP
+  rose 2.51 ns and 1.22 ns after CLK, so D_Q does not move while WEP is high. VDDC, on the side
+  that must stay up, kept above 1.60 V (ss) and 1.95 V (ff).
+- In the read, the data registers were not loaded, and D_Q moved by less than 5 uV while the D
+  pins changed.
+- CLKD showed no runt pulse in the WE sweep. The WE register and the clock gate disagreed only
+  at a WE edge that already breaks the register's own hold (0.18 ns after CLK at ff on the
+  sweep's clock buffer, one 25 ps step), where WE_Q was high with no CLKD pulse, a write of the previous data. The datasheet hold
+  of WE must therefore be met with margin.
+- Normal reads still release precharge after RWL falls, and the overlap rows of ``read`` and
+  ``retention`` integrate every word line against PRE_N over all their reads, so they cover the
+  gated copy except in the case of W6.
+- Until the first write after power-up the data registers are never clocked. Their state does
+  not matter while WEP is low, which keeps the drivers and the assist off.
+
+Review of the first cut
+-----------------------
+
+The first cut of every block was reviewed against the specification, and its figures were
+reproduced (read at tt, ss and fs, leakage at tt and ff, read SNM at sf with 30 samples). Its
+eight findings and where each is covered now:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 60
+
+   * - #
+     - Finding
+     - Fix, and the test or run that covers it
+   * - F1
+     - Read energy 10.5 pJ at tt against 8 pJ, with the bitlines swung fully before SAE.
+     - Sense-amplifier input pair narrowed, the word-line copy fired in writes only, the data
+       registers on a clock gate (doc/notes/read-energy-over-limit.md, attempt 3). ``read``
+       prints energy_pj by branch and bl_swing_mv; row read_energy. The bitlines still swing
+       fully, which the note explains.
+   * - F2
+     - VG of the word under read rose to 666 mV at ss_n40C_1v62 before its footer conducted.
+     - Footer fingers at the access devices' length. ``word_read`` reads one word from its
+       settled standby VG through the decoder's driver, 30 mismatch samples at fs_n40C_1v62,
+       own row word_read_flips; ``read`` prints vg_read_mv, own row vg_read at every corner.
+   * - F3
+     - The locked slow corner was hot, and the slow read is cold.
+     - Every row at ss_n40C_1v62; ss at 105 C among the crossings (doc/corners.md).
+   * - F4
+     - qcrit struck only discharges of nodes holding 1.
+     - ``qcrit`` bisects both polarities on all four nodes, both data, hold and read, and
+       prints bounds for upsets never found (doc/qcrit.md).
+   * - F5
+     - Replica and control carried their own copies of the decoder's gates.
+     - One file for each decoder gate (cells/row_decoder_*.spice), used by the decoder, the
+       replica and the word-line copy. ``read`` prints wl_ns, rwl_ns and sae_ns.
+   * - F6
+     - Read strikes at fixed offsets from the first cut's timing.
+     - ``seu`` stops at its own word line's and SAE's crossings, strikes there and prints each
+       strike's time against the word line (strike_wl*_ns, strike_sae*_ns).
+   * - F7
+     - CI took about 185 CPU-minutes.
+     - Cheaper retention, seu and qcrit; CPU time of each bench in doc/runtime.md from the
+       clean-clone run.
+   * - F8
+     - Six outputs moved in the first write at ss_n40C_1v62.
+     - Skewed output latch (doc/notes/outputs-move-in-first-write.md). ``retention`` at every
+       corner, own row q_held_in_writes.

@@ -2,21 +2,67 @@
 
 The whole-macro benches (retention, read, seu) simulate about 5,000 transistors of the schematic.
 In standby CLK is parked low with CE low, so a parked stretch costs a few time points and the run
-time is set by the clocked cycles.
+time is set by the clocked cycles. Reading the netlist, expanding the kit's models and the operating
+point take about 30 s of a retention run (28 s for a run cut short after its operating point, from
+the retention deck at tt_27C_1v80). The transient costs about 0.15 s a time point.
 
-## Retention at ss_105C_1v62
+## Retention, seu and qcrit
 
-One retention run: 16 writes, two clocked cycles with CE low, 10 us parked, two more idle cycles
-and 16 reads.
+Each run is `signoff sim signoff/achquad.toml BENCH --corner CORNER` on the schematic, timed with
+`/usr/bin/time -v` (user plus system time, one ngspice thread, KLU). Before and after were run
+within the same hour on the 8-core machine, which other jobs kept at a load of 7 to 12, so the CPU
+times carry some 10% of noise. Time points and qcrit runs do not.
 
-| Run | Wall time | Time points | Cost a time point |
-|---|---|---|---|
-| `signoff sim signoff/achquad.toml retention --corner ss_105C_1v62` | 9 min 7 s | 4,209 | 0.13 s |
-| `signoff sim signoff/achquad.toml retention --corner tt_27C_1v80` | 9 min 45 s | 4,434 | 0.13 s |
+| Bench | Corner | CPU before | CPU after | Time points or runs, before | After |
+|---|---|---|---|---|---|
+| retention | tt_27C_1v80 | 555 s | 480 s | 3,169 | 2,911 |
+| retention | ss_n40C_1v62 | 609 s | 576 s | 3,077 | 2,835 |
+| seu | tt_27C_1v80 | 680 s | 284 s | 1,517 | 1,487 |
+| seu | ss_n40C_1v62 | 281 s | 229 s | 1,493 | 1,463 |
+| qcrit | tt_27C_1v80 | 230 s | 169 s | 54 runs | 40 runs |
+| qcrit | ss_n40C_1v62 | 151 s | 131 s | 38 runs | 31 runs |
 
-Both ran at the same time, one ngspice thread each, with the KLU solver, on the 8-core machine of
-the design session. On the read bench KLU took 79 s where the default sparse solver took 171 s for
-the same 26 ns, so the configuration sets `klu` for every run.
+The three changes:
+- Retention and seu move their inputs with the falling clock edge instead of 4 ns before the
+  rising edge. Each PWL corner is a breakpoint, after which ngspice drops to first order and cuts
+  the step to a tenth, so a cycle now has two clusters of small steps instead of three. This gave
+  8% fewer time points in retention and 2% in seu.
+- Seu solved its operating point with the fixed ladder of ten gmin steps (`noopiter
+  gminsteps=10`), which took 231 iterations at tt_27C_1v80 where dynamic gmin stepping took 739.
+  After N3 and N4 became low-Vt the ladder and source stepping both failed at fs_n40C_1v62, and
+  ngspice fell back to a transient operating point (whole sign-off run below), so the ladder was
+  dropped again.
+- Qcrit strikes a read case with 0 stored at the two ends of its mirror's bracket first (see
+  doc/qcrit.md). Two runs then replace nine for each mirrored case that upsets.
+
+Every figure that the rows judge came out the same, and the printed figures stayed close:
+
+| Figure | tt before | tt after | ss before | ss after |
+|---|---|---|---|---|
+| retention bit_errors, q_write_changes | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| retention vg_standby_mv | 211.68 | 211.69 | -35.33 | -31.93 |
+| retention idle_pre_n_mv | 0.30 | 0.39 | 0.48 | 0.25 |
+| retention unselected_wl_mv | 5.248 | 5.256 | 2.994 | 3.222 |
+| retention wl_precharge_overlap_ns | 0 | 0 | 0 | 0 |
+| seu flips | 0 | 0 | 0 | 0 |
+| seu vg_hold0_mv, vg_drift0_mv | 115.91, 0.00 | 113.91, -1.74 | 244.16, -0.02 | 244.17, -0.01 |
+| seu strike_wl4_ns, strike_wl8_ns | 0.030, 0.342 | 0.030, 0.342 | 0.006, 0.533 | 0.006, 0.533 |
+| seu lowest struck node, read strikes (mV) | 528 | 528 | -141 | -142 |
+| qcrit weakest_fc, every case | 36.34 | 36.34 | 23.47 | 23.47 |
+
+Retention's vg_standby_mv moved by 3.4 mV at ss_n40C_1v62. There VG is still far below its
+settled level (244 mV in seu and qcrit) when the 10 us of standby end, so the figure follows the
+timing of the last edges before the park. The other figure that moved is the hold VG in seu at
+tt_27C_1v80. The ladder ends about 0.3 mV below
+the dynamic solution, and VG then falls a further 1.7 mV before the hold strike at 0.5 ns, so the
+hold strikes see 113.9 mV instead of 115.9 mV. At ss_n40C_1v62 the two solutions agree.
+
+Two levers were tried and dropped:
+- Seu without its 50 ps step cap fell to 573 time points at tt_27C_1v80, but its read strikes
+  start at a stop and get no forced time points, and the error control stepped over them. The
+  struck nodes fell only to 1534 mV and 1396 mV instead of 1150 mV and 528 mV.
+- Retention with `method=gear` had used 575 s of CPU at tt_27C_1v80 before it was stopped, more
+  than the whole trapezoidal run.
 
 ## Memory
 
@@ -29,10 +75,38 @@ first full sign-off at seven jobs ran out of the 24 GB and the kernel ended the 
 
 ## Whole sign-off
 
-Clean-clone runs of `bash .ci/run` (empty HOME, four jobs, 8 cores, 24 GB) took 50 min 14 s and
-47 min 40 s of wall time, and about 185 min of CPU time. The retention and seu runs at five corners take most of it
-(about 10 and 9 minutes each), then the 150 samples of snm, the 30 of sa_offset and write_trip, the
-read at five corners (2 to 3 minutes each) and leakage. This is inside CI's limit of 120 minutes
-but over the 30 minutes aimed at. On a machine with two cores the job count drops to two, and the same
-185 CPU minutes would take about 95 minutes, close to CI's limit, so the benches' cost must come
-down before more rows are added.
+Clean-clone runs of `bash .ci/run` on the first cut (empty HOME, four jobs, 8 cores, 24 GB) took
+about 185 min of CPU time. With the changes above, the new benches qcrit (both polarities) and
+word_read, and the new cell, one run of `signoff run signoff/achquad.toml -j 4` on the design
+machine took 51 min 47 s of wall time and 206 min of CPU time (`/usr/bin/time`, user plus system).
+Its minutes by bench, summed over corners and samples from the run folders' start and end times
+(the machine ran four or more jobs at once, so these are wall minutes of single-thread runs):
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| seu | 5 | 49.8 |
+| retention | 5 | 49.2 |
+| snm | 150 | 28.8 |
+| sa_offset | 30 | 22.6 |
+| word_read | 30 | 15.1 |
+| qcrit | 5 | 14.9 |
+| read | 5 | 14.8 |
+| leakage | 5 | 6.8 |
+| write_trip | 30 | 3.0 |
+
+Three benches were cut after that run:
+- seu ends after its two read cycles and counts a flip from the struck words' storage nodes 7.5 ns
+  or more after the last strike, instead of reading the four struck words back through the
+  macro. The run is 26 ns instead of 66 ns (about 605 time points). With the default operating
+  point it took 197, 354, 213, 276 and 233 s of CPU at tt_27C_1v80, ss_n40C_1v62, fs_n40C_1v62,
+  sf_105C_1v98 and ff_105C_1v98 (`signoff sim signoff/achquad.toml seu --corner C`), with 0 flips
+  at each, against 3.7 to 21.4 min a corner before.
+- sa_offset ramps at 1 mV a SAE cycle over 100 cycles instead of 0.5 mV over 200, which halves
+  each run. Over 30 samples at tt_27C_1v80 it gave a sigma of 5.93 mV against 6.06 mV with the
+  finer ramp.
+- word_read reads one word of 16 column slices, with the other 12 cells of each column as their
+  off access devices and wire, instead of 16 whole columns. It holds 1.6 GB instead of 3 GB and
+  takes about 27 s of CPU a sample (30 samples at fs_n40C_1v62, 810 s in all).
+
+Relaxing retention's time-step control (`trtol=14`) cut its time points by 28% at tt_27C_1v80 but
+its CPU time by only 14%, and moved idle_pre_n_mv from 0.40 mV to 1.80 mV, so it was not kept.
