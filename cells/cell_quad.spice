@@ -15,7 +15,7 @@ XF2 VG2 WL2 VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54
 XF3 VG3 WL3 VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
 
 * STANDBY CLAMPS
-* With the first-cut cell the footer alone let VG float to 0.73 V at ff_105C_1v98 and 0.39 V at tt_27C_1v80,
+* With the 8.0/0.16 footer of an earlier cell the footer alone let VG float to 0.73 V at ff_105C_1v98 and 0.39 V at tt_27C_1v80,
 * because the off pull-downs of the high nodes see no negative gate bias. A diode per
 * word in each column holds VG under 0.25 V in standby and barely conducts in a read.
 XC0 VG0 VG0 VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54

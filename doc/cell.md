@@ -1,94 +1,114 @@
 # Bit cell and word footer
 
-The bit cell is a Quatro-10T cell with four storage nodes. A and B are reached from BL and BLB through the access devices N5 and N6, and C and D form the internal pair. A stored 1 is A = C = 1 and B = D = 0. All four pull-downs return to the word's virtual ground VG, which a footer gated by the word line pulls to VSS only while the word is accessed. Each word's footer is split into 16 fingers, one in each column, and cell_quad holds one finger of each of its four words together with a small standby clamp.
+The bit cell is a Quatro-10T cell with four storage nodes. A and B are reached from BL and BLB through the access devices N5 and N6, and C and D form the inner pair. A stored 1 is A = C = 1 and B = D = 0. All four pull-downs return to the word's virtual ground VG, which a footer gated by the word line pulls to VSS only while the word is accessed. The outer pull-ups P1 and P2 sit on VDD. The inner pull-ups P3 and P4 take their sources from the column's inner supplies VDDC and VDDD, which the write driver holds at VDD outside writes and uses as a write assist (doc/column.md).
 
-Every figure below comes from the schematic.
+Each word's footer is split into 16 fingers, one in each column. cell_quad holds four cells of one column together with one footer finger and one standby clamp for each of their words.
+
+Every figure below comes from the schematic. Unless another source is named, it comes from the whole sign-off run `signoff run signoff/achquad.toml -j 4` of the present tree.
 
 ## Sizes
 
-| Device | Drain, gate, source | W/L (um) | Note |
+| Device | Model | Drain, gate, source | W/L (um) |
 |---|---|---|---|
-| P1, P2 | A, D, VDD and B, C, VDD | 0.42/0.25 | l=0.15 leaks 7.8 nA at ff_105C_1v98, l=0.25 leaks 0.14 nA |
-| N1, N2 | A, B, VG and B, A, VG | 3.2/0.15 | cell ratio 1.6 |
-| P3, P4 | C, D, VDD and D, C, VDD | 0.42/0.7 | weak, so that N3 can pull C down in a write |
-| N3, N4 | C, B, VG and D, A, VG | 6.0/0.15 | sized against B at its passed-1 level |
-| N5, N6 | A, WL, BL and B, WL, BLB | 2.0/0.15 | sized for the write at fs_n40C_1v62 |
-| footer finger | VGk, WLk, VSS | 8.0/0.16 | one per word in each column |
-| standby clamp | VGk, VGk, VSS | 4.0/0.15 | diode, one per word in each column |
+| P1, P2 | pfet_01v8 | A, D, VDD and B, C, VDD | 0.42/0.25 |
+| N1, N2 | nfet_01v8 | A, B, VG and B, A, VG | 1.0/0.15 |
+| P3, P4 | pfet_01v8 | C, D, VDDC and D, C, VDDD | 0.42/0.25 |
+| N3, N4 | nfet_01v8_lvt | C, B, VG and D, A, VG | 2.0/0.35 |
+| N5, N6 | nfet_01v8 | A, WL, BL and B, WL, BLB | 0.6/0.15 |
+| footer finger | nfet_01v8 | VGk, WLk, VSS | 3.0/0.15 |
+| standby clamp | nfet_01v8 | VGk, VGk, VSS | 4.0/0.15 |
+
+Every PMOS body is at VDD, including those of P3 and P4, and every NMOS body is at VSS. cell_quad adds 2.7 fF on BL, BLB, VDDC and VDDD (13.6 um at 0.2 fF/um) and 1.0 fF on each word line and VG (5 um).
+
+| Port | Function |
+|---|---|
+| BL, BLB | bitlines |
+| WL | word line |
+| VG | virtual ground of the word |
+| VDDC, VDDD | inner supplies of the column, sources of P3 and P4 |
+| VDD, VSS | supplies |
 
 The ratios, as W/L, are:
 
 | Ratio | Value | Start point |
 |---|---|---|
-| cell ratio N1/N5 | 1.6 | 1.5 to 1.7 |
-| pull-up ratio P1/N5 | 0.13 | 1 |
-| second pull-up ratio P4/N4 | 0.015 | below 0.75 |
+| cell ratio N1/N5 | 1.67 | 1.5 to 1.7 |
+| pull-up ratio P1/N5 | 0.42 | 1 |
+| second pull-up ratio P4/N4 | 0.29 | below 0.75 |
 
-We started from Table 1 of "Reducing Static Leakage in Soft Error Tolerant SRAM Cell" (Section III). The cell ratio is kept. The pull-up ratio is not, because the access devices had to be widened for the write while P1 and P2 stay narrow and slightly long for leakage.
+We started from Table 1 of "Reducing Static Leakage in Soft Error Tolerant SRAM Cell" (Section III). The cell ratio is kept. Note that N4 is a low-Vt device, so its W/L understates its strength against P4.
 
 ## Write
 
-Writing 0 over a stored 1 pulls A down through N5 at once. B can only rise through N6, and it stalls near 0.8 V at fs_n40C_1v62 (VDD less a body-affected threshold). N3, gated by B at that level, must pull C below VDD - |Vtp| against P3, which is fully on. Once C starts to fall, P2 turns on and lifts B further, N3 gets stronger and the internal pair flips. D rises last, through P4.
+Writing 0 over a stored 1 pulls A down through N5 at once. B can only rise through N6, to a threshold below VDD. For the whole of WEP the write driver pulls VDDC to VSS (VDDD for a write of 1), so C falls through P3 to about a threshold above VSS with no pull-up fighting N3. N3, gated by B, takes C the rest of the way. P4 lifts D at once because its own supply stays at VDD, and P2 lifts B further once C is low. This feedback through P2 is what completes the write.
 
-Four effects set the sizes:
-- The long-channel threshold of pfet_01v8 is near 0.9 V at -40 C, so a long P4 does not lift D until C is low. P3 and P4 are therefore 0.42/0.7, not 1.0.
-- A's fast fall kicks D about 0.25 V below VSS through N4's gate-drain capacitance, which makes P3 stronger. Wider N3 and N4 help C but add to this kick and to D's load, so the write time is lowest near 6 um (2.22 ns at 4 um, 1.99 ns at 6 um, 2.23 ns at 8 um, nominal).
-- P2 is what completes the write, so P1 and P2 are kept at 0.25 um. At 0.35 um the nominal write time grows by about 0.1 ns.
-- N3 pulls C into VG, so VG must stay low during the write. With a footer finger of 1.0/0.25 the worst of 30 samples took 3.48 ns, and with the final 8.0/0.16 finger it takes 2.57 ns.
+The sizes follow from that sequence:
+- P3 stops conducting once C is about a threshold above VDDC, and its body at VDD raises that threshold. The rest of the fall is left to N3, gated by B at its passed level. In the slowest samples at fs_n40C_1v62 N6 passes B only to about 0.65 V, so N3 and N4 are low-Vt. They are 0.35 um long because the low-Vt device leaks 10.9 nA a cell at l=0.15 against 0.63 nA at l=0.35, at ff_105C_1v98 with VG at VSS (doc/notes/write-fails-at-fs.md, third attempt).
+- P1 and P2 stay at 0.25 um for leakage, and P3 and P4 are standard-Vt. Low-Vt P3 and P4 wrote faster, but the words not written then lost about 430 mV of their A - B level (same note).
+- N5 and N6 are narrow so that a read swings the bitline slowly, which the write assist made possible (doc/notes/read-energy-over-limit.md, attempt 2).
 
-The best nominal write time that we found by sizing at fs_n40C_1v62 is about 1.85 ns, against the budget of 1.5 ns. The remaining lever is a write assist on the P3/P4 source.
+The collapsed inner supply also reaches the 15 words of the column that are not written. In those that hold the complement of the new bit, the high inner node falls toward a threshold. C and D drive only PMOS gates, so these words keep their data on the outer pair and recover when WEP falls. The first cut, the attempts without the assist and the review of the assist are in doc/notes/write-fails-at-fs.md and in W1 to W4 of doc/design_review.rst.
+
+The write_trip testbench is one column with its write driver and precharge. Word 0 is written with 0 over a stored 1 while the other 15 words hold alternating data on the same inner supplies. The word line comes from a buf_2 with 78 fF for the other columns, and WEP rises 0.1 ns after it. write_ns is the time from the word line's 50% point to the last of the four nodes crossing 50%, and split_mv is D - C 2 ns after WEP falls.
+
+| Figure, write_trip at fs_n40C_1v62, 30 samples | Value | Limit |
+|---|---|---|
+| write_ns | 0.93 to 1.28 ns (mean 1.10 ns) | 1.5 ns |
+| split_mv | 1661 to 1664 mV | 1000 mV or more |
+| others_kept_mv, A - B of the words not written | 1363 mV or more | |
+| lowest VDDC during the write | 0.11 to 0.14 mV | |
 
 ## Read margin
 
-The snm testbench reads one word of 16 cells through 16 footer fingers with all bitlines clamped at VDD, breaks the loop at A and then at B, and applies Seevinck's rotation to the two curves. VG rises to 91 mV at most in that read at ff_105C_1v98, under the 100 mV budget. The weakest corner is sf_105C_1v98, at 242.7 mV (mean - 3 sigma of 30 samples), well above the specification's 100 mV. The cell therefore has room to trade read margin for write speed if an assist is added.
+The snm testbench reads one word of 16 cells through 16 footer fingers and clamps, with all bitlines clamped at VDD, so every finger carries a read current. It breaks the loop at A and then at B and applies Seevinck's rotation to the two curves.
 
-## Footer and clamp
+| Corner | read_snm_mv, mean - 3 sigma of 30 samples | vg_read_mv in the snm testbench |
+|---|---|---|
+| tt_27C_1v80 | 355.9 | 48.6 to 50.9 |
+| ss_n40C_1v62 | 362.2 | 34.3 to 36.4 |
+| fs_n40C_1v62 | 327.1 | 33.5 to 35.7 |
+| sf_105C_1v98 | 288.9 | 65.1 to 67.6 |
+| ff_105C_1v98 | 309.8 | 65.9 to 68.4 |
 
-The footer length comes from a sweep of one finger at ff_105C_1v98 (`make footer-sweep`, benches/dev/footer_sweep.sp). The width is the one that drops 100 mV at one cell's read current (892 uA), and the word's off current is that of 16 such fingers with 0.25 V across.
+The weakest corner is sf_105C_1v98, at 288.9 mV against the specification's 100 mV.
 
-| L (um) | Ron x W (ohm um) | Ioff at VDD (pA/um) | Ioff at 0.25 V (pA/um) | W for 100 mV (um) | Word off current (nA) |
-|---|---|---|---|---|---|
-| 0.15 | 842 | 105 | 16.5 | 7.5 | 1.98 |
-| 0.16 | 898 | 48 | 9.8 | 8.0 | 1.26 |
-| 0.17 | 955 | 25 | 6.6 | 8.5 | 0.90 |
-| 0.18 | 1010 | 14 | 4.9 | 9.0 | 0.71 |
-| 0.20 | 1115 | 9.5 | 4.3 | 10.0 | 0.68 |
-| 0.25 | 1361 | 11 | 5.8 | 12.1 | 1.12 |
-| 0.30 | 1588 | 15 | 8.2 | 14.2 | 1.86 |
-| 0.35 | 1819 | 18 | 10.5 | 16.2 | 2.72 |
-| 0.50 | 2540 | 18 | 12.5 | 22.7 | 4.55 |
+## Footer
 
-Off current does not decide the length. At 0.16 um the footers of all 16 words leak 20 nA, and even at 0.5 um they leak 73 nA, against their 0.5 uA share. We took the shortest length above the minimum (0.16 um), which also gives the smallest gate area on the word line. Note the reverse short-channel effect beyond 0.2 um, where a longer finger leaks more per micron.
+The footer finger has the access devices' length, so it turns on together with them on a slow word-line edge. A longer footer let VG of the word under read rise before the footer conducted at the slow corner (F2 in doc/design_review.rst). The width is set by the VG rise budget of 100 mV with 16 fingers carrying a whole word read.
 
-The footer alone does not hold standby VG under 0.25 V (see doc/notes/vg-floats-in-standby.md). The diode clamp does, with the numbers below from an operating point of one word in standby (scratch deck, not a testbench of the configuration). The leakage testbench of the whole array, whose operating point settles VG and whose transient then holds it, gives the same levels: 112 mV at ff_105C_1v98, 117 mV at tt_27C_1v80 and 245 mV at fs_n40C_1v62 (`signoff run signoff/achquad.toml`, row vg_standby, schematic).
+The reasoning of the length sweep still holds. `make footer-sweep` (benches/dev/footer_sweep.sp, ff_105C_1v98) compares the on resistance of a 1 um finger with its off current at VDD and at 0.25 V for lengths from 0.15 to 0.5 um. Off current does not decide the length, because the footers are a small share of the array's leakage at every length. Beyond about 0.2 um a longer finger even leaks more per micron (reverse short-channel effect). The sweep was not part of the sign-off run, so its figures are not repeated here. In the leakage testbench at ff_105C_1v98 the footers of all 16 words carry 0.011 uA of the array's 0.117 uA.
 
-| Corner | VG, footer only (mV) | VG with clamp (mV) | Word leakage with clamp (nA) |
+The word-line load is 94 fF with these fingers and access devices (scratch charge deck, tt_27C_1v80, doc/notes/read-energy-over-limit.md, attempt 2). A change of the access devices or the footer moves it, and the decoder driver and the replica must follow (doc/notes/word-line-load-grew.md).
+
+| Corner | vg_read_mv, read testbench |
+|---|---|
+| tt_27C_1v80 | 44.4 |
+| ss_n40C_1v62 | 31.5 |
+| fs_n40C_1v62 | 31.0 |
+| sf_105C_1v98 | 58.0 |
+| ff_105C_1v98 | 58.8 |
+
+vg_read_mv is the highest VG of the word under read in the whole-macro read testbench, against the 100 mV row vg_read. The word_read testbench reads one word of 16 column slices from its settled standby VG through the decoder's driver. At fs_n40C_1v62 with 30 samples no cell flipped in the read word or in the other words of its columns, and the VG of the read word peaked at 283 to 287 mV as the word line crossed 50%.
+
+## Standby clamp
+
+The footer alone does not hold standby VG under 0.25 V, because the off pull-downs of the high nodes see no negative gate bias (doc/notes/vg-floats-in-standby.md). A diode-connected clamp of 4.0/0.15 from each VG to VSS in every column, 16 per word, holds it there and barely conducts in a read.
+
+The leakage testbench holds the whole array in standby with the data of the retention testbench. Only the high nodes are set, so the operating point settles VG and the transient confirms it. VDDC and VDDD are tied to the cell supply, so the off stacks of the write assist are not counted in the array (doc/design_review.rst).
+
+| Corner | vg_standby_mv | array_ua, footered | unfootered_ua |
 |---|---|---|---|
-| ff_105C_1v98 | 732 | 112 | 9.7 |
-| tt_27C_1v80 | 391 | 117 | 0.25 |
-| fs_n40C_1v62 | 328 | 245 | 0.18 |
+| tt_27C_1v80 | 117.7 | 0.0041 | 0.0053 |
+| ss_n40C_1v62 | 244.2 | 0.0028 | 0.0034 |
+| fs_n40C_1v62 | 246.2 | 0.0028 | 0.0033 |
+| sf_105C_1v98 | 66.9 | 0.071 | 0.111 |
+| ff_105C_1v98 | 100.9 | 0.117 | 0.162 |
 
-The word-line load per column (N5 and N6 gates, the footer finger and 1 fF of wire) is 15.6 fF at tt_27C_1v80 from a scratch transient, so 0.25 pF for a word line against the budget of 0.4 pF.
-
-## Results
-
-| Testbench | Corner | Samples | Figure | Value |
-|---|---|---|---|---|
-| snm | tt_27C_1v80 | 30 | read_snm_mv, mean - 3 sigma | 318.5 |
-| snm | tt_27C_1v80 | 30 | vg_read_mv | 68.7 to 69.9 |
-| snm | sf_105C_1v98 | 30 | read_snm_mv, mean - 3 sigma | 242.7 |
-| snm | sf_105C_1v98 | 30 | vg_read_mv | 86.7 to 88.0 |
-| snm | ff_105C_1v98 | 30 | read_snm_mv, mean - 3 sigma | 253.9 |
-| snm | ff_105C_1v98 | 30 | vg_read_mv | 89.7 to 91.0 |
-| snm | fs_n40C_1v62 | 30 | read_snm_mv, mean - 3 sigma | 361.5 |
-| snm | ss_105C_1v62 | 30 | read_snm_mv, mean - 3 sigma | 300.9 |
-| write_trip | tt_27C_1v80 | none | write_ns | 0.88 |
-| write_trip | fs_n40C_1v62 | 30 | split_mv | 1681 to 1684 |
-| write_trip | fs_n40C_1v62 | 30 | write_ns | 1.76 to 2.57 (mean 2.03) |
+The limits are 250 mV on the settled standby VG (row vg_standby) and 2 uA on the footered array at ff_105C_1v98 (row standby_leakage). At ff_105C_1v98 the clamps carry 0.090 uA and the off PMOS 0.064 uA.
 
 ## Open points
 
-- write_ns misses its 1.5 ns budget at fs_n40C_1v62 (worst sample 2.57 ns). The write itself completes in every sample, with the last node crossing at least 0.9 ns before the word line falls.
-- The cell has about 22 um of NMOS width, which will not fit the 5.0 um by 3.4 um pitch assumed for the wire loads.
-- One cell reads with about 0.9 mA at ff_105C_1v98 (0.73 mA at tt_27C_1v80), which sets the footer width and the bitline swing rate.
-- Standby VG at fs_n40C_1v62 is 245 mV against the limit of 0.25 V.
+- Standby VG at fs_n40C_1v62 is 246.2 mV, 4 mV under its 250 mV limit, and 244.2 mV at ss_n40C_1v62.
+- One cell sinks about 200 uA at tt_27C_1v80 with the bitline at VDD, so every read bitline swings fully before the word line falls. A cell weak enough to fix that fails the write or the read stability (doc/notes/read-energy-over-limit.md, attempt 3).
+- A strike during a write on a word that holds the complement, the write energy and a read of such a word right after a write are not run (W2 to W4 in doc/design_review.rst).
+- The cell is not drawn, so its pitch and the wire loads of cell_quad are estimates.

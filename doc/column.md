@@ -1,66 +1,103 @@
 # Column periphery
 
-Each column has one precharge block, one write driver and one sense amplifier below its 16 cells. The column slice (cell_quad, precharge, write_driver, sense_amp) is the block that will be drawn, and the column adds three more cell_quad on the same bitlines.
+Each column has one precharge block, one write driver and one sense amplifier below its 16 cells, on the bitlines BL and BLB and on the inner supplies VDDC and VDDD. The column slice (cell_quad, precharge, write_driver, sense_amp) is the block that will be drawn, and the column adds three more cell_quad on the same four lines.
+
+Every figure below comes from the schematic. Unless another source is named, it comes from the whole sign-off run `signoff run signoff/achquad.toml -j 4` of the present tree.
 
 ## Blocks
 
-| Block | Ports | Devices |
+| Block | Ports | Content |
 |---|---|---|
-| precharge | BL BLB PRE_N VDD | two precharge PMOS w=1.0 l=0.15, one equaliser PMOS w=0.5 l=0.15 |
-| write_driver | BL BLB D WEP VDD VSS | two small inverters (D, WEP), and per bitline a PMOS stack of two w=1.0 and an NMOS stack of two w=4.0, all l=0.15 |
+| precharge | BL BLB PRE_N VDD | two precharge PMOS 1.0/0.15 and one equaliser PMOS 0.5/0.15 |
+| write_driver | BL BLB D WEP VDDC VDDD VDD VSS | data and enable inverters, two bitline drivers and the write assist |
 | sense_amp | BL BLB SAE Q VDD VSS | StrongARM latch, two inverters and a NOR set-reset latch |
-| column_slice | BL BLB WL0..WL3 VG0..VG3 PRE_N WEP D SAE Q VDD VSS | cell_quad, precharge, write_driver, sense_amp, 2 fF per bitline |
+| column_slice | BL BLB VDDC VDDD WL0..WL3 VG0..VG3 PRE_N WEP D SAE Q VDD VSS | cell_quad, precharge, write_driver, sense_amp, 2 fF on each of BL, BLB, VDDC and VDDD (10 um) |
 | column | WL0..WL15 VG0..VG15 PRE_N WEP D SAE Q VDD VSS | column_slice and three cell_quad |
 
-The write driver is a pair of clocked inverters. D = 1 pulls BLB to VSS and holds BL at VDD while WEP is high, and both stacks are off while WEP is low. The WEP-gated devices sit next to the bitlines, so an idle driver adds one drain junction to each bitline. The NMOS stack is twice the width of the cell's w=2.0 access device in series, so it keeps the low bitline near VSS during a write.
+BL, BLB, VDDC and VDDD are ports of column_slice so that the testbenches can reach them. In column they are internal.
 
-The periphery wire load is 10 um of bitline at 0.2 fF/um, placed as 2 fF on BL and on BLB in column_slice.
+## Write driver
+
+| Devices | Gate | W/L (um) |
+|---|---|---|
+| data inverter (DB) | D | PMOS 0.84/0.15, NMOS 0.42/0.15 |
+| enable inverter (WEPB) | WEP | PMOS 0.84/0.15, NMOS 0.42/0.15 |
+| BL pull-up, two PMOS in series | DB at VDD, WEPB at BL | 1.0/0.15 each |
+| BL pull-down, two NMOS in series | WEP at BL, DB at VSS | 1.5/0.15 each |
+| BLB pull-up, two PMOS in series | D at VDD, WEPB at BLB | 1.0/0.15 each |
+| BLB pull-down, two NMOS in series | WEP at BLB, D at VSS | 1.5/0.15 each |
+| VDDC pull-up, two PMOS in parallel | WEP, DB | 1.0/0.15 each |
+| VDDC pull-down, two NMOS in series | WEP, DB | 1.0/0.15 each |
+| VDDD pull-up, two PMOS in parallel | WEP, D | 1.0/0.15 each |
+| VDDD pull-down, two NMOS in series | WEP, D | 1.0/0.15 each |
+
+The bitline drivers are clocked inverters. While WEP is high, D = 1 drives BL to VDD and BLB to VSS, and D = 0 the reverse. While WEP is low both stacks are off. The enable devices sit next to the bitlines, so an idle driver adds one drain junction to each bitline. The two 1.5 um NMOS in series act as about 0.75 um, 1.25 times the access device, which keeps the low bitline near VSS against the cell.
+
+The write assist gives VDDC = not (WEP and not D) and VDDD = not (WEP and D). A write of 0 pulls VDDC to VSS and a write of 1 pulls VDDD, for the whole of WEP. VDDC came down to 0.11 to 0.14 mV in write_trip at fs_n40C_1v62 (30 samples). Outside writes the PMOS gated by WEP hold both inner supplies at VDD, so standby and reads see the cell as if P3 and P4 were on VDD. The effect of the assist on the cell is described in doc/cell.md.
+
+Note that the schematic and a capacitance-only extraction give VDDC and VDDD no resistance, so both lines must be drawn in metal along the whole column (doc/design_review.rst).
 
 ## Sense amplifier
 
-| Devices | Size | Count |
+| Devices | W/L (um) | Count |
 |---|---|---|
-| tail NMOS | w=1.5 l=0.15 | 1 |
-| input NMOS, per side | w=2.0 l=0.5 | 4 fingers |
-| latch NMOS | w=2.0 l=0.3 | 2 |
-| latch PMOS | w=0.84 l=0.15 | 2 |
-| reset PMOS on the outputs | w=0.42 l=0.15 | 2 |
-| reset PMOS on X1, X2 | w=0.84 l=0.15 | 2 |
-| output inverters | PMOS 0.84, NMOS 0.42 | 2 |
-| NOR latch | PMOS w=1.0 in series, NMOS w=0.42 | 2 gates |
+| tail NMOS (SAE) | 1.5/0.15 | 1 |
+| input NMOS, per side | 1.25/0.5 | 4 fingers, placed ABBA ABBA |
+| latch NMOS | 2.0/0.3 | 2 |
+| latch PMOS | 0.84/0.15 | 2 |
+| reset PMOS on OUT1, OUT2 | 0.42/0.15 | 2 |
+| reset PMOS on X1, X2 | 0.84/0.15 | 2 |
+| output inverters (SET, CLR) | PMOS 0.84/0.15, NMOS 0.42/0.15 | 2 |
 
-BL is on the gates of the X1 side. When BL is above BLB, OUT1 falls, SET rises and the NOR latch sets Q = 1. While SAE is low all four internal nodes are reset high, SET and CLR are low and Q holds. Both latch outputs see one inverter each, so the load on OUT1 and OUT2 does not depend on Q.
+The output latch is a NOR set-reset latch, skewed to power up with Q high:
 
-The inputs sit within about 100 mV of VDD, so the input pair runs at a high overdrive and gives little gain before the latch NMOS turn on. A 20 mV shift of one latch NMOS threshold moves the offset by about 11 mV, twice the effect of the same shift on one input finger. We therefore use a wide, long input pair for a low overdrive and long latch NMOS. The reset devices on X1 and X2 are wider because the eight input drains load those nodes. With w=0.42 they did not clear within a 1 ns reset phase at ss_105C_1v62 and left about 8 mV of hysteresis.
-
-The SAE load is about 5.0 fF per sense amplifier at tt_27C_1v80, or about 80 fF for 16 columns before wire. It was taken from the charge drawn over the SAE edge in a scratch deck of one sense_amp (schematic).
-
-## Results
-
-All figures are from schematics.
-
-| Run | Corner | Figure |
+| Device | Role | W/L (um) |
 |---|---|---|
-| sa_offset, 30 samples | tt_27C_1v80 | offset sigma 6.20 mV (mean 0.68 mV, range -13.25 to 10.75 mV) |
-| sa_offset, no mismatch | ss_105C_1v62 | offset 0.75 mV |
-| sa_offset, no mismatch | ff_105C_1v98 | offset -0.25 mV |
+| XPQ1, XPQ2 | Q pull-up stack, gates CLR and QB | 2.0/0.15 |
+| XNQ1 | Q pull-down on CLR | 0.84/0.15 |
+| XNQ2 | Q hold-low, gate on QB | 0.42/2.0 |
+| XPB1 | QB pull-up on SET | 0.42/0.15 |
+| XPB2 | QB pull-up, gate on Q | 0.42/0.5 |
+| XNB1 | QB pull-down on SET | 0.84/0.15 |
+| XNB2 | QB hold-low, gate on Q | 0.84/0.15 |
 
-The offset meets the 8 mV row, and six sigma is 37 mV, under half of the 100 mV split budget. The 5 mV stretch row is missed. The sa_offset testbench drives BL and BLB through 5 kOhm from a common mode 50 mV below VDD, ramps BL - BLB from -50 mV to +50 mV at 0.5 mV per 2 ns SAE cycle, and takes the offset at the SAE edge that first sets Q.
+BL is on the gates of the X1 side. When BL is above BLB, OUT1 falls, SET rises and the latch sets Q = 1. While SAE is low the four internal nodes (OUT1, OUT2, X1, X2) are reset high, SET and CLR are low and Q holds. Both latch outputs see one inverter each, so the load on OUT1 and OUT2 does not depend on Q.
 
-A scratch deck of one column (not a testbench of the configuration) writes a 1 over a stored 0 in word 0 through the write driver, reads it, writes a 0 and reads it. The word line is a 2 ns pulse from a sky130_fd_sc_hd__buf_2, SAE rises about 0.57 ns after the word line's 50% point, and Q drives a sky130_fd_sc_hd__buf_2.
+In the offset testbench the inputs sit about 50 mV below VDD, so the input pair runs at a high overdrive and gives little gain before the latch NMOS turn on. The latch NMOS turn on in weak inversion and carried most of the offset in the first cut (doc/notes/sa-latch-offset.md). We therefore use a long input pair and long latch NMOS. The reset devices on X1 and X2 are wider because the eight input drains load those nodes, and an incomplete reset within the 1 ns low phase of SAE left a hysteresis offset (same note, at ss_105C_1v62).
 
-| Corner | Split at SAE, read 1 / read 0 | SAE to Q, Q rising / falling | Bitline restore, 0 V to 95% of VDD |
+The input pair is the narrowest that keeps the offset well under 8 mV. Its channel charge is drawn from VDD on every read, and at w=2.0 it was most of the column's read energy. The sweep from w=2.0 down to w=1.25 is in doc/notes/read-energy-over-limit.md, attempt 3.
+
+The output latch is skewed because a symmetric latch starts at its metastable point in the operating point and resolved on the first write, which moved Q. XNQ2 and XPB2 are long so that their gates hold QB toward VSS and Q toward VDD on a slow supply ramp. The cause, the fix and the checks at ten corners are in doc/notes/outputs-move-in-first-write.md.
+
+## Offset
+
+The sa_offset testbench drives BL and BLB of one column slice through 5 kOhm from a common mode 50 mV below VDD. It ramps BL - BLB from -50 mV to +50 mV and takes the offset at the SAE edge (2 ns cycle) that first sets Q. In the sign-off run the ramp rose 0.5 mV per SAE cycle. The testbench in the tree now rises 1 mV per cycle.
+
+| Figure, sa_offset at tt_27C_1v80, 30 samples | Value | Limit |
+|---|---|---|
+| offset sigma | 6.06 mV | 8 mV (stretch 5 mV) |
+| mean | -0.65 mV | |
+| range | -11.75 to 8.25 mV | |
+
+The offset meets the 8 mV row and misses the 5 mV stretch row.
+
+## Column in the macro
+
+The read testbench writes and reads word 15 of the whole macro with both data values (doc/timing.md). split_mv is the smallest bitline split at the 50% point of SAE over every column and both values. bl_swing_mv is the largest drop of a bitline below VDD when the word line falls. energy_column_pj is the energy of the 16 columns a read, averaged over the read of 1 and the read of 0.
+
+| Corner | split_mv | bl_swing_mv | energy_column_pj |
 |---|---|---|---|
-| tt_27C_1v80 | 1.82 V / 1.81 V | 0.28 ns / 0.22 ns | 0.61 ns |
-| ss_105C_1v62 | 1.63 V / 1.62 V | 0.43 ns / 0.34 ns | 0.83 ns |
-| fs_n40C_1v62 | 1.64 V / 1.63 V | 0.34 ns / 0.27 ns | 0.71 ns |
-| ff_105C_1v98 | 2.00 V / 1.99 V | 0.22 ns / 0.18 ns | 0.46 ns |
+| tt_27C_1v80 | 1453 | 1815 | 4.77 |
+| ss_n40C_1v62 | 1462 | 1633 | 3.96 |
+| fs_n40C_1v62 | 1356 | 1633 | 3.86 |
+| sf_105C_1v98 | 1525 | 1997 | 5.97 |
+| ff_105C_1v98 | 1480 | 1997 | 6.37 |
 
-Both values are written and read back at every corner in the table. The deck carries one column's share of the word-line load, so the bitline falls far past the 100 mV budget by the time SAE fires.
+The split is far above the 100 mV of row split_at_sae at every corner, and every read bitline swings fully. The bitline is down within about 0.45 ns of the word line's rise, while the replica, detector and SAE driver need about 0.3 ns and the word line closes only after SAE. The self-timed word line therefore saves no bitline energy (doc/notes/read-energy-over-limit.md, attempt 3).
 
 ## Open points
 
-- SAE to Q at ss_105C_1v62 is 0.43 ns for a rising Q, just above the 0.4 ns budget. The StrongARM decision is the slow part (doubling the output latch gates gained nothing), and a stronger tail than w=1.5 costs offset.
-- SAE pulls each bitline down by about 230 mV through the input gates (kickback, mostly common mode), and PRE_N rising lifts both bitlines about 60 mV above VDD. Neither upset a read here.
-- VG of the selected word undershoots to about -0.1 V when its word line falls.
-- The 5 mV stretch offset needs more input and latch area than the column pitch comfortably holds, or a trim.
+- The 5 mV stretch offset needs more input and latch area, which costs read energy, or a trim.
+- The bitlines swing fully in every read, and the margin of the read energy to its 8 pJ limit is small (doc/timing.md).
+- The D hold under the data clock gate, a strike during a write, the write energy and a read right after a write are open (W2 to W5 in doc/design_review.rst).
+- The slice is not drawn, so sa_offset and the wire loads are schematic figures.

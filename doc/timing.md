@@ -1,19 +1,27 @@
 # Row decoder, replica and control
 
-The access cycle is self-timed from one clock edge. Control buffers CLK into CLKI for the 22 input registers, waits for a dummy address path, then raises WLEN. The decoder opens one word line, and in a read the replica closes it again through SAE. Precharge is released when the cycle starts and returns only after the word line has fallen.
+The access cycle is self-timed from one clock edge. Control buffers CLK into CLKI for the input registers, waits for a dummy address path, then raises WLEN. The decoder opens one word line. In a read the replica fires SAE and the done latch ends WLEN, and in a write the word line stays up until CLK falls. Precharge is released when the cycle starts and returns only after the word line has fallen.
+
+Every figure below comes from the schematic. Unless another source is named, it comes from the whole sign-off run `signoff run signoff/achquad.toml -j 4` of the present tree.
 
 ## Access cycle as built
 
-- CLK is buffered by a sky130_fd_sc_hd__clkbuf_8 into CLKI, which carries 24 fF of wire (120 um) and the 22 register clock pins.
-- The dummy address path is a dfxtp_1 toggle register, the inv_2 that copies the top level's address inverter (its output feeds the register's D) and a NOR2 that copies the low predecoder gate with its load. A dlxtn_1 latch holds the path's output while CLKI is high. An XOR of the two gives SETTLED, which rises once the new value is through the path and falls shortly after CLK falls.
-- WLEN is SETTLED and CLKI and CE and not DONE. DONE is a NOR latch set by SAE and cleared when SETTLED falls, so WLEN stays low after SAE has returned low.
-- The decoder's low predecoder (A1, A0) is four NOR2 gates and is never gated. The high predecoder (A3, A2) is four NAND3 gates with WLEN as the third input, followed by inverters. WLEN enters only here, so no word line can rise while WLEN is low, whatever the address registers do. Each row is a NAND2 and an inverter driver.
-- The replica word line RWL runs through copies of the NAND3, inverter and NAND2, with RDEN in place of the address on the NAND3, so RWL never rises in a write. Its driver is a quarter of a word-line driver on a quarter of a word line's load. The full-size copies carry the rest of their real loads so that RWL tracks the word line.
-- RWL opens two replica cells on a replica bitline that carries the junctions of 16 off cells and 55 um of wire. A skewed inverter detects the fall, and a NAND with RDEN drives the SAE inverter.
-- PRE_N is CE and (SETTLED and (not DONE or RWL), or WL_COPY). It rises with SETTLED. In a read it falls when RWL has fallen after SAE. In a write it falls when WL_COPY, a quarter-size copy of the word-line path inside control, has fallen after CLK. WEP is PRE_N and WE, so the write drivers are held until precharge returns.
-- RDEN is CE and not WE, from the registered values.
+- CLK is buffered by a sky130_fd_sc_hd__clkbuf_8 into CLKI, which carries 8 fF of wire (40 um) to the six control and address registers (CE, WE, A0 to A3), the data clock gate and the timing logic of control.
+- The 16 data registers are clocked by CLKD from a dlclkp_2 gated by WE, with 16 fF of wire (80 um), so a read does not clock them. Four inv_2 give the address complements A0_N to A3_N.
+- The dummy address path is a dfxtp_1 toggle register on CLKI, the inv_2 that copies the top level's address inverter (its output feeds the register's D) and the decoder's own row_decoder_nor2. A second NOR2 on DUMMY_N stands for the other predecoder input on A_N. DUMMY_N carries 10 fF of address wire and DUMMY_P 31 fF (four row NAND inputs and 55 um of predecode wire).
+- A dlxtn_1 latch holds the path's output while CLKI is high. An xor2_2 of the two gives SETTLED, which rises once the new value is through the path and falls after CLKI falls.
+- DONE is a NOR latch of two nor2_1, set by SAE and cleared when SETTLED falls. It keeps WLEN low after SAE has returned low.
+- WLEN is SETTLED and CLKI and CE and not DONE (nand4_2 and inv_6), with 16 fF of wire (80 um) to the decoder and the replica.
+- The low predecoder (A1, A0) is four row_decoder_nor2 and is never gated. The high predecoder (A3, A2) is four row_decoder_nand3 with WLEN as the input next to the output, each followed by a row_decoder_inv. WLEN enters only here, so no word line can rise while WLEN is low, whatever the address registers do. Each predecode line carries 11 fF (55 um).
+- Each row is a row_decoder_nand2, with the high predecode line as the late input next to the output, and a row_decoder_driver of two row_decoder_driver_finger.
+- RDEN is CE and not WE (nor2b_1), from the registered values.
+- The replica word line RWL runs through the decoder's own gate files, with RDEN in place of the address on the NAND3, so RWL never rises in a write. Its driver is one finger on half a word line's load, and the full-size stages before it carry the rest of their real loads, so RWL tracks the word line.
+- RWL opens two replica cells on a replica bitline that carries 16 off access devices and 55 um of wire. A skewed inverter detects the fall, and a NAND with RDEN drives the SAE driver.
+- The word-line copy WL_COPY in control is the same chain with WE in place of the address, so it fires in writes only and falls with the real word line at the end of a write.
+- PRE_N is CE and ((SETTLED and not DONE) or RWL or WL_COPY), from two a21oi_1 and a buf_8, with 16 fF of wire. It rises with SETTLED. In a read it falls once RWL has fallen after SAE, and in a write once WL_COPY has fallen after CLK.
+- WEP is PRE_N and WE (and2_4, 16 fF), so the write drivers and the write assist are held until precharge returns.
 
-Note that CE from its register settles well before SETTLED rises, because SETTLED waits for a register, an inverter, a gate and the XOR. A cycle with CE low therefore never pulses PRE_N or WLEN, even when the previous cycle had CE high. If SAE never fires in a read, WLEN still ends with CLK and precharge returns after WL_COPY, as in a write.
+CE from its register settles well before SETTLED rises, because SETTLED waits for a register, an inverter, a gate and the XOR. A cycle with CE low therefore never pulses PRE_N or WLEN, even when the previous cycle had CE high. RWL holds PRE_N high on its own, outside the SETTLED term, so a read whose SAE comes after the fall of CLK still keeps precharge off until its word line is down (W6 in doc/design_review.rst).
 
 ## Ports
 
@@ -22,77 +30,84 @@ Note that CE from its register settles well before SETTLED rises, because SETTLE
 | row_decoder | A0 A1 A2 A3 A0_N A1_N A2_N A3_N WLEN WL0..WL15 VDD VSS |
 | replica | WLEN RDEN PRE_N RWL SAE VDD VSS |
 | control | CLK CE WE SAE RWL CLKI WLEN RDEN PRE_N WEP VDD VSS |
+| row_decoder_nor2 | A B Y VDD VSS |
+| row_decoder_nand3 | A B C Y VDD VSS (C next to the output) |
+| row_decoder_inv | A Y VDD VSS |
+| row_decoder_nand2 | L E Y VDD VSS (L next to the output) |
+| row_decoder_driver, row_decoder_driver_finger | A Y VDD VSS |
+
+In the macro, control takes the registered CE_Q and WE_Q on its CE and WE ports.
 
 ## Sizes
 
-Widths in um, l = 0.15 um unless given. A finger count is written as count x width.
+Widths in um, l = 0.15 um. A finger count is written as count x width.
 
 | Stage | NMOS | PMOS | Load |
 |---|---|---|---|
-| Low predecoder NOR2 | 0.84 each | 2.0 each, in series | four row NANDs, 11 fF wire |
+| Low predecoder NOR2 | 0.84 each | 2.0 each, in series | four row NANDs, 11 fF |
 | High predecoder NAND3 | 1.5 each, in series | 1.0 each | inverter |
-| Predecoder inverter | 1.5 | 3.0 | four row NANDs, 11 fF wire |
+| Predecoder inverter | 1.5 | 3.0 | four row NANDs, 11 fF |
 | Row NAND2 | 2.0 each, in series | 1.5 each | driver |
-| Word-line driver | 4 x 1.25 | 4 x 3.25 | word line, 257 fF |
-| Replica and copy driver | 1.25 | 3.25 | a quarter of a word line |
-| Replica cell access, pull-down | 2.0, 3.2 | | mirror bitcell N5 and N1 |
-| Replica footer finger | 8.0, l = 0.16 | | mirrors one cell_quad finger |
-| Replica precharge | | 2.0 | |
+| Word-line driver | 2 x 1.25 | 2 x 3.25 | word line, 94 fF |
+| Replica driver | 1.25 | 3.25 | RWL, 42 fF and the replica cells |
+| Word-line copy driver | 1.25 | 3.25 | WL_COPY, 47 fF |
+| Replica cell access, pull-down, footer finger | 0.6, 1.0, 3.0 | | mirror N5, N1 and one cell_quad finger |
+| Replica off cells | 16 x 0.6 | | gates at VSS, far side at VDD |
+| Replica precharge | | 1.0 | |
 | Detector inverter | 0.42 | 2.0 | |
 | SAE NAND | 2.0 each, in series | 1.0 each | SAE driver |
-| SAE driver | 2 x 1.0 | 4 x 2.0 | 16 sense amplifiers, 16 fF wire |
+| SAE driver | 2 x 1.0 | 4 x 2.0 | 16 sense amplifiers, 16 fF |
 
-Control uses kit cells for its logic: clkbuf_8 (CLKI), dfxtp_1 and inv_2 (dummy path), dlxtn_1, xor2_2, nor2_1, nand4_2 with inv_6 (WLEN), nor2b_1 (RDEN), o21ai_1 and a21oi_1 with buf_8 (PRE_N), and2_4 (WEP).
+The replica's predecode node and the copy's carry 26 fF for the rest of a predecode line (three NAND inputs and the wire), and each single-finger driver input carries 6.3 fF for the missing finger. The replica's pull-down has its gate at VDD, so both replica cells conduct whenever RWL is high.
 
-The word-line load was measured by charging one word line of 16 cell_quad columns from a source. It takes 0.463 pC at 1.8 V, or 257 fF with the footer gates (scratch word-line load deck, tt_27C_1v80, schematic). The replica's predecode node, driver input and word line carry 26 fF, 19 fF and 40 fF of plain capacitance, set in a scratch tracking deck so that RWL crosses 50% 8 ps (tt_27C_1v80) and 15 ps (ss_105C_1v62) after the word line and falls 22 to 31 ps after it, which is the safe side for the precharge release.
+Control uses kit cells for its logic: clkbuf_8 (CLKI), dfxtp_1 and inv_2 (dummy path), dlxtn_1, xor2_2, three inv_1, two nor2_1 (done latch), nand4_2 with inv_6 (WLEN), nor2b_1 (RDEN), two a21oi_1 with buf_8 (PRE_N) and and2_4 (WEP). The top level adds 22 dfxtp_1, the dlclkp_2, four inv_2 and 16 buf_2 on Q.
+
+The word-line load is 94 fF (scratch charge deck, tt_27C_1v80, doc/notes/read-energy-over-limit.md, attempt 2). The replica and the copy take half of it. A change of the cell's access devices or footer moves this load, and the driver, the replica cells and the half loads must follow it (doc/notes/word-line-load-grew.md).
 
 ## Timing
 
-All figures come from the scratch timing testbench (schematic). CLK is driven through a buf_2 at 10 ns and 50% duty, and the 22 registers sit on CLKI. One real column instance (column, with its precharge, write driver and sense amplifier) is on every word line, and the other 15 columns are lumped: 241 fF on each word line, 60 fF on PRE_N, 90 fF on WEP and 75 fF on SAE. Q0 goes through a buf_2 into a register and 10 fF. The cycles are write 0111 (D = 0), write 1000 (D = 1), read 0111, read 1000, two cycles with CE low, write 0011 (D = 0), read 0011 and read 1000. Times are from CLK at the pin, at 50% of VDD.
+The read testbench simulates achquad_core with each supply branch on its own source and every input through a buf_2. Each Q drives a dfxtp_1 and 10 fF. CLK has a 10 ns period with a 5 ns high phase. The testbench writes word 15 with 0, reads it, writes 1, reads it, writes 0 and reads it. Times are from CLK at the pin to the 50% point of WL15, RWL, SAE or the last Q to change, all at 50% of VDD. wl_width_ns comes from the read of 1 and write_wl_width_ns from the write of 1. access_ns is the later of the reads of 1 and 0.
 
-| Figure | tt_27C_1v80 | ss_105C_1v62 |
-|---|---|---|
-| CLK to CLKI | 0.139 ns | 0.209 ns |
-| CLK to PRE_N high | 1.14 to 1.24 ns | 1.70 to 1.82 ns |
-| CLK to word line 50% | 1.32 to 1.42 ns | 1.97 to 2.09 ns |
-| RWL 50% after word line 50% | 9 to 10 ps | 19 ps |
-| CLK to SAE | 1.58 to 1.68 ns | 2.35 to 2.47 ns |
-| Word line to SAE | 0.26 ns | 0.38 ns |
-| CLK to Q0 | 1.99 to 2.14 ns | 3.00 to 3.18 ns |
-| Word-line width, read | 0.93 to 0.94 ns | 1.33 to 1.34 ns |
-| Word-line width, write | 4.34 to 4.44 ns | 3.99 to 4.11 ns |
-| CLK to PRE_N low, read | 2.63 to 2.73 ns | 3.87 to 3.99 ns |
-| CLK to PRE_N low, write | 6.09 ns | 6.57 ns |
-| CLK to WEP high, low | 1.49 to 1.58 ns, 6.32 ns | 2.21 to 2.32 ns, 6.92 ns |
-| CLK to SAE low | 3.25 to 3.35 ns | 4.76 to 4.88 ns |
-| Bitline split at SAE | 1698 to 1734 mV | 1499 to 1531 mV |
-| Word line above 0.45 V while PRE_N is below 50% | 0 ns | 0 ns |
-| PRE_N high before the word line reaches 0.45 V | 0.12 ns | 0.20 ns |
-| Word line below 0.45 V before PRE_N falls, write, read | 0.27 ns, 0.32 ns | 0.41 ns, 0.49 ns |
-| PRE_N, WLEN, SAE and word lines in CE-low cycles | 0 V | 0 V |
-| Highest unselected word line, steps 0111 to 1000 and back | below 1 mV | below 1 mV |
+| Figure | tt_27C_1v80 | ss_n40C_1v62 | fs_n40C_1v62 | sf_105C_1v98 | ff_105C_1v98 |
+|---|---|---|---|---|---|
+| access_ns | 2.00 | 3.08 | 2.39 | 1.77 | 1.58 |
+| wl_ns | 1.25 | 1.94 | 1.46 | 1.12 | 0.99 |
+| rwl_ns | 1.28 | 2.00 | 1.51 | 1.15 | 1.02 |
+| sae_ns | 1.59 | 2.45 | 1.89 | 1.40 | 1.25 |
+| SAE after the word line (ns) | 0.33 | 0.51 | 0.43 | 0.28 | 0.25 |
+| wl_width_ns, read | 0.92 | 1.37 | 1.13 | 0.82 | 0.74 |
+| write_wl_width_ns | 4.33 | 3.82 | 4.14 | 4.42 | 4.50 |
+| wl_precharge_overlap_ns | 0 | 0 | 0 | 0 | 0 |
 
-Every read returned the written value, and Q0 held through both writes and both CE-low cycles at both corners.
+RWL crosses 50% 23 ps (ff_105C_1v98) to 57 ps (ss_n40C_1v62) after the selected word line, so at every corner of the run SAE is timed from a word line that has already opened. The row read_access is met at 3.08 ns against 6 ns, and so is its 4 ns stretch at ss_n40C_1v62. The split at SAE and the VG of the word under read are in doc/column.md and doc/cell.md.
 
-The same testbench at the other three corners (schematic):
+The read energy is the supply charge of each branch over the read cycles of 1 and 0 (10 ns each), averaged over the two.
 
-| Figure | fs_n40C_1v62 | sf_105C_1v98 | ff_105C_1v98 |
-|---|---|---|---|
-| CLK to word line 50% | 1.59 to 1.74 ns | 1.17 to 1.22 ns | 1.04 to 1.08 ns |
-| Word line to SAE | 0.33 ns | 0.22 ns | 0.20 ns |
-| CLK to SAE | 1.92 to 2.08 ns | 1.40 to 1.45 ns | 1.24 to 1.28 ns |
-| CLK to Q0 | 2.43 to 2.65 ns | 1.76 to 1.84 ns | 1.56 to 1.63 ns |
-| Bitline split at SAE | 1545 to 1572 mV | 1809 to 1856 mV | 1762 to 1815 mV |
-| Word line above 0.45 V while PRE_N is below 50% | 0 ns | 0 ns | 0 ns |
-| PRE_N high before the word line reaches 0.45 V | 0.15 ns | 0.11 ns | 0.10 ns |
-| Word line below 0.45 V before PRE_N falls, write, read | 0.34 ns, 0.40 ns | 0.22 ns, 0.27 ns | 0.19 ns, 0.23 ns |
-| PRE_N in CE-low cycles | 0 V | 0 V | 0 V |
+| Branch (pJ) | tt_27C_1v80 | ss_n40C_1v62 | fs_n40C_1v62 | sf_105C_1v98 | ff_105C_1v98 |
+|---|---|---|---|---|---|
+| registers | 0.22 | 0.17 | 0.17 | 0.29 | 0.30 |
+| control | 0.98 | 0.75 | 0.78 | 1.27 | 1.35 |
+| replica | 0.86 | 0.67 | 0.69 | 1.08 | 1.11 |
+| row | 0.51 | 0.40 | 0.41 | 0.65 | 0.88 |
+| column | 4.77 | 3.96 | 3.86 | 5.97 | 6.37 |
+| outputs | 0.47 | 0.37 | 0.37 | 0.57 | 0.60 |
+| energy_pj | 7.82 | 6.33 | 6.28 | 9.83 | 10.61 |
 
-Reads and Q0 hold were correct at all three.
+The row read_energy bounds tt_27C_1v80 alone, at 8 pJ. How the first cut's 10.5 pJ came down is in doc/notes/read-energy-over-limit.md.
+
+The retention testbench writes every word, holds 10 us of standby, and reads every word, with clocked CE-low cycles on both sides of standby and the address steps 0011 to 0100 and 0111 to 1000.
+
+| Figure | tt_27C_1v80 | ss_n40C_1v62 | fs_n40C_1v62 | sf_105C_1v98 | ff_105C_1v98 | Limit |
+|---|---|---|---|---|---|---|
+| bit_errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| q_write_changes | 0 | 0 | 0 | 0 | 0 | 0 |
+| unselected_wl_mv | 5.91 | 3.40 | 4.59 | 7.36 | 8.42 | 200 |
+| idle_pre_n_mv | 0.40 | 0.21 | 0.65 | 1.16 | 0.87 | 200 |
+| wl_precharge_overlap_ns | 0 | 0 | 0 | 0 | 0 | 0 |
 
 ## Known limits
 
-- The refined cell reads much faster than the replica was planned for. The bitline falls at up to 6 V/ns (timing testbench with the bench precharge stand-in, tt_27C_1v80, schematic), which is about 150 uA into 25 fF. The split at SAE is therefore far above 100 mV at every corner run, and the bitline swings fully, because the word line needs 0.7 ns (tt_27C_1v80) to 0.95 ns (ss_105C_1v62) from SAE to close through the done latch, WLEN and the decoder. A full swing of one bitline in each of 16 columns costs about 1.3 pJ against the 1.0 pJ budget line, unless the word line is closed sooner.
-- CLK to the word line at ss_105C_1v62 is up to 0.19 ns over the sum of its budget lines (1.9 ns). Word line to SAE is 0.12 ns inside its own line, so CLK to SAE is within 0.07 ns of its budget sum.
-- The crossings outside the five corners have not been run, and the testbench has no mismatch. The smallest timing margin seen is 0.10 ns between PRE_N rising and the word line reaching 0.45 V (ff_105C_1v98).
-- Any change of the cell's access devices or footer moves the word-line load. The driver, the replica cells and the quarter loads must then follow it.
+- Every read bitline swings fully before the word line falls, so the self-timed word line saves no bitline energy, and the read energy at tt_27C_1v80 is only 0.18 pJ under its limit (doc/notes/read-energy-over-limit.md).
+- The data clock gate delays CLKD behind CLKI and lengthens the hold of the D pins. The delay cells that would restore it are not built, and no testbench changes D at its hold time (W5 in doc/design_review.rst).
+- The RWL hold of precharge is built, but no read runs with a CLK high phase shorter than CLK to SAE (W6 in doc/design_review.rst).
+- The read and retention testbenches have no mismatch. The crossings outside the five corners are in doc/corners.md.
