@@ -110,3 +110,26 @@ Three benches were cut after that run:
 
 Relaxing retention's time-step control (`trtol=14`) cut its time points by 28% at tt_27C_1v80 but
 its CPU time by only 14%, and moved idle_pre_n_mv from 0.40 mV to 1.80 mV, so it was not kept.
+
+The clean-clone run of `bash .ci/run` on commit 7c3dce4 (empty HOME, four jobs, 8 cores, 24 GB),
+with these cuts in, ended SIGNOFF OPEN after 37 min 33 s of wall time and 149.5 min of CPU time
+(`/usr/bin/time -v`, user plus system). Its minutes by bench, from its run folders as above (four
+jobs on eight cores, so wall minutes are close to CPU minutes):
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| retention | 5 | 43.9 |
+| snm | 150 | 27.1 |
+| seu | 5 | 18.0 |
+| word_read | 30 | 14.7 |
+| read | 5 | 14.4 |
+| qcrit | 5 | 11.3 |
+| sa_offset | 30 | 9.8 |
+| leakage | 5 | 6.4 |
+| write_trip | 30 | 3.1 |
+
+That is at the 150 CPU-minute budget with nothing to spare, and the drawn slice's configuration
+(its sa_offset samples, DRC, LVS and extraction) is still to be added, so the budget is not met
+yet. On a machine with two cores the same work would take about 75 minutes. Retention is now
+the largest cost, and its 36 clocked cycles of the whole macro are what the specification's
+row asks for.
