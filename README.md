@@ -82,11 +82,11 @@ not built.
 | slice_area | reported | not drawn | | pending |
 | model_agreement, March C- controller rows | | not built | | pending |
 
-(1) From `signoff sim signoff/achquad.toml seu --corner C` at each corner after the bench was
-shortened to its two read cycles (the sign-off run above used the longer bench, whose operating
-point at fs_n40C_1v62 fell back to a transient one). (2) From `signoff sim signoff/achquad.toml
-sa_offset --corner tt_27C_1v80 --samples 30` with the ramp at 1 mV a cycle; the sign-off run
-above, at 0.5 mV a cycle, gave 6.06 mV.
+(1), (2) From the clean-clone run of `bash .ci/run` on commit 7c3dce4, after seu was shortened to
+its two read cycles and the sa_offset ramp was set to 1 mV a cycle (doc/runtime.md). The sign-off
+run above used the longer benches, and gave 6.06 mV for sa_offset, with its seu operating point at
+fs_n40C_1v62 taken from ngspice's transient fallback. Every other figure of the CI run equals that
+of the sign-off run above.
 
 The project's own rows, which hold the tests of the design review (doc/design_review.rst):
 
