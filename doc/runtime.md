@@ -133,3 +133,9 @@ That is at the 150 CPU-minute budget with nothing to spare, and the drawn slice'
 yet. On a machine with two cores the same work would take about 75 minutes. Retention is now
 the largest cost, and its 36 clocked cycles of the whole macro are what the specification's
 row asks for.
+
+A second clean-clone run on commit 02359df, whose changes since 7c3dce4 are documents and one
+netlist comment, took 43 min 43 s and 174.2 min of CPU time, with retention at 53.1, seu at 27.7
+and snm at 29.8 minutes and the other benches within 1.6 minutes of the table above. The same
+benches on the same machine thus vary by about 15% in CPU time from run to run, and the budget of
+150 CPU-minutes is missed in one of the two runs even before the slice's configuration is added.
