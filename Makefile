@@ -6,7 +6,7 @@ CORNER ?= tt_27C_1v80
 # the kit's binned model cards, so the sign-off takes one job for each 6 GB of memory, at most one a core.
 JOBS ?= $(shell awk -v cores=$$(nproc) '/MemTotal/ { jobs = int($$2 / 6000000); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
-.PHONY: all generate sim signoff test pytest vt-corners footer-sweep crossings clean
+.PHONY: all generate layout sim signoff test pytest vt-corners footer-sweep crossings clean
 
 all: signoff
 
@@ -14,11 +14,22 @@ generate:
 	python3 scripts/gen_achquad.py
 	python3 scripts/gen_benches.py
 
+PDK_ROOT ?= /opt/pdk
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/column_slice.gds
+
+build/layout/column_slice.gds: layout/column_slice.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/column_slice.tcl </dev/null
+	test -s $@
+
 # one bench at one corner, while designing
-sim:
+sim: layout
 	signoff sim signoff/achquad.toml $(BENCH) --corner $(CORNER)
 
-signoff:
+signoff: layout
 	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 
 pytest:
@@ -37,7 +48,7 @@ footer-sweep:
 CROSSING_CORNERS ?= ss_105C_1v62 fs_105C_1v62 ff_105C_1v62 tt_n40C_1v80 tt_105C_1v80 ss_n40C_1v62_rc_low ff_105C_1v98_rc_high
 CROSSING_BENCHES ?= snm write_trip sa_offset leakage word_read read
 
-crossings:
+crossings: layout
 	@status=0; for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 		signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 -j 1 --out build/crossings/$$corner/$$bench || status=1; \
 	done; done; exit $$status

@@ -7,11 +7,12 @@ VDD vdd 0 {vdd}
 VSS vss 0 0
 
 * RAMP
-* The difference BL - BLB climbs from -50 mV to +50 mV over 100 SAE cycles (1 mV per cycle),
-* about a common mode 50 mV below VDD.
+* The difference BL - BLB climbs from -100 mV to +100 mV over 100 SAE cycles (2 mV per cycle),
+* about a common mode 50 mV below VDD. The range holds the drawn slice's systematic offset as
+* well as its spread.
 .param cm={vdd-0.05} span=200n
-VBL bls 0 pwl(0 {cm-0.025} {span} {cm+0.025})
-VBLB blbs 0 pwl(0 {cm+0.025} {span} {cm-0.025})
+VBL bls 0 pwl(0 {cm-0.05} {span} {cm+0.05})
+VBLB blbs 0 pwl(0 {cm+0.05} {span} {cm-0.05})
 RBL bls bl 5k
 RBLB blbs blb 5k
 
@@ -34,8 +35,8 @@ CQ q vss 10f
 .tran 10p 202n
 
 * MEASURES
-* The first cycle resolves at -50 mV and clears Q, so the first rise of Q marks the offset.
+* The first cycle resolves at -100 mV and clears Q, so the first rise of Q marks the offset.
 * The difference is taken at the SAE edge that set Q.
 .meas tran q_set_time when v(q)={vdd/2} rise=1 td=3n
-.meas tran offset_mv param='-50 + 0.5e9*(1e-9 + 2e-9*floor((q_set_time-1e-9)/2e-9))'
+.meas tran offset_mv param='-100 + 1e9*(1e-9 + 2e-9*floor((q_set_time-1e-9)/2e-9))'
 .end

@@ -72,7 +72,13 @@ def load_curve(path):
         raise CurveError(f"{path}: expected two columns and at least two rows")
     if not np.all(np.isfinite(data[:, :2])):
         raise CurveError(f"{path}: holds non-finite values")
-    return data[:, 0], data[:, 1]
+
+    # The bench appends a fine sweep around the trip to the coarse one, so points come out of
+    # order and some forced values repeat.
+    order = np.argsort(data[:, 0], kind="stable")
+    forced, response = data[order, 0], data[order, 1]
+    keep = np.concatenate(([True], np.diff(forced) > 0))
+    return forced[keep], response[keep]
 
 
 def main():

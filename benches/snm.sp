@@ -81,6 +81,11 @@ RFB FORCE x0.b 1e12
 .csparam sweep_top={vdd}
 .save v(x0.a) v(x0.b) v(vg)
 
+* SWEEPS
+* ngspice in HSPICE mode solves every point of a dc sweep from scratch, so each point costs a
+* whole operating point. Each curve is swept at 20 mV, then again at 5 mV over 300 mV around
+* its trip, where a coarse step would move the margin by up to 3 mV at the cold corners. The
+* fine points are appended to the same file, and seevinck.py sorts them in.
 .control
 set wr_singlescale
 op
@@ -88,12 +93,25 @@ let vg_read = v(vg)*1000
 echo vg_read_mv = $&vg_read
 
 alter RFA = 1
-dc VFORCE 0 $&sweep_top 5m
+dc VFORCE 0 $&sweep_top 20m
 wrdata snm_b_of_a.txt v(x0.b)
+let high = mean(v(x0.b) gt sweep_top/2) * length(v(x0.b))
+let lo = max(high - 8, 0) * 20m
+let hi = min(lo + 0.3, sweep_top)
+set appendwrite
+dc VFORCE $&lo $&hi 5m
+wrdata snm_b_of_a.txt v(x0.b)
+unset appendwrite
 
 alter RFA = 1e12
 alter RFB = 1
-dc VFORCE 0 $&sweep_top 5m
+dc VFORCE 0 $&sweep_top 20m
+wrdata snm_a_of_b.txt v(x0.a)
+let high = mean(v(x0.a) gt sweep_top/2) * length(v(x0.a))
+let lo = max(high - 8, 0) * 20m
+let hi = min(lo + 0.3, sweep_top)
+set appendwrite
+dc VFORCE $&lo $&hi 5m
 wrdata snm_a_of_b.txt v(x0.a)
 .endc
 

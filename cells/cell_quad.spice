@@ -22,20 +22,4 @@ XC0 VG0 VG0 VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.08 as=1.08 pd=8.54
 XC1 VG1 VG1 VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
 XC2 VG2 VG2 VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
 XC3 VG3 VG3 VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
-
-* WIRE LOADS
-* 0.2 fF/um: 13.6 um of bitline and inner supply, 5 um of word line and of VG in this column
-CBL BL VSS 2.7f
-CBLB BLB VSS 2.7f
-CVDDC VDDC VSS 2.7f
-CVDDD VDDD VSS 2.7f
-CWL0 WL0 VSS 1.0f
-CWL1 WL1 VSS 1.0f
-CWL2 WL2 VSS 1.0f
-CWL3 WL3 VSS 1.0f
-CVG0 VG0 VSS 1.0f
-CVG1 VG1 VSS 1.0f
-CVG2 VG2 VSS 1.0f
-CVG3 VG3 VSS 1.0f
-
 .ends

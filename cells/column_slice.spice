@@ -3,10 +3,4 @@ XQUAD BL BLB WL0 WL1 WL2 WL3 VG0 VG1 VG2 VG3 VDDC VDDD VDD VSS cell_quad
 XPRE BL BLB PRE_N VDD precharge
 XWD BL BLB D WEP VDDC VDDD VDD VSS write_driver
 XSA BL BLB SAE Q VDD VSS sense_amp
-
-* WIRE LOADS
-CBL BL VSS 2f    $ 10 um of bitline through the periphery
-CBLB BLB VSS 2f
-CVDDC VDDC VSS 2f  $ 10 um of inner supply
-CVDDD VDDD VSS 2f
 .ends

@@ -30,7 +30,10 @@ XDONEN SAE DONE VSS VSS VDD VDD DONE_N sky130_fd_sc_hd__nor2_1
 * WORD LINE ENABLE
 XWLEN SETTLED CLKI CE DONE_N VSS VSS VDD VDD WLEN_N sky130_fd_sc_hd__nand4_2
 XWLENB WLEN_N VSS VSS VDD VDD WLEN sky130_fd_sc_hd__inv_6
-CWLEN WLEN VSS 16f ; 80 um to the decoder and the replica
+* WLEN runs 180 um along the decoder of the drawn rows (36 fF). Once the drawn slices loaded
+* PRE_N, a word line passed 0.4 V before PRE_N reached VDD/2 at ss_n40C_1v62, by about 60 ps
+* with 16 fF here and in some accesses still with 36 fF, so 14 fF more delay the word lines.
+CWLEN WLEN VSS 50f
 
 * READ ENABLE
 XRDEN WE CE VSS VSS VDD VDD RDEN sky130_fd_sc_hd__nor2b_1
@@ -44,8 +47,8 @@ XCINV COPY_H_N COPY_H VDD VSS row_decoder_inv
 CCH COPY_H VSS 26f ; rest of a predecode line: three NAND inputs and the wire
 XCNAND2 COPY_H VDD COPY_WLB VDD VSS row_decoder_nand2
 XCDRV COPY_WLB WL_COPY VDD VSS row_decoder_driver_finger
-CCWB COPY_WLB VSS 6.3f ; the driver's other finger
-CWLC WL_COPY VSS 47f ; half of a 94 fF word line
+CCWB COPY_WLB VSS 12.1f ; the driver's other finger
+CWLC WL_COPY VSS 89f ; half of a 178 fF word line
 XWLCN WL_COPY VSS VSS VDD VDD WL_COPY_N sky130_fd_sc_hd__inv_1
 
 * PRECHARGE RELEASE
@@ -60,6 +63,9 @@ XPREB PRE VSS VSS VDD VDD PRE_N sky130_fd_sc_hd__buf_8
 CPRE PRE_N VSS 16f ; 80 um along the precharge row
 
 * WRITE ENABLE
-XWEP PRE_N WE VSS VSS VDD VDD WEP sky130_fd_sc_hd__and2_4
+* The drawn slices put about 28 fF of wire and gates on WEP in each column, so a buf_16 drives
+* the row. The and2_4 alone took 3 ns to raise WEP at ss_n40C_1v62, past the word line's fall.
+XWEP PRE_N WE VSS VSS VDD VDD WEP_I sky130_fd_sc_hd__and2_4
+XWEPB WEP_I VSS VSS VDD VDD WEP sky130_fd_sc_hd__buf_16
 CWEP WEP VSS 16f ; 80 um along the write drivers
 .ends

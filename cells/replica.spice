@@ -9,8 +9,8 @@ XHI RWL_H_N RWL_H VDD VSS row_decoder_inv
 CH RWL_H VSS 26f ; rest of a predecode line: three NAND inputs and the wire
 XR RWL_H VDD RWL_B VDD VSS row_decoder_nand2
 XD RWL_B RWL VDD VSS row_decoder_driver_finger
-CB RWL_B VSS 6.3f ; the driver's other finger
-CRWL RWL VSS 42f ; half of a 94 fF word line, less the replica gates
+CB RWL_B VSS 12.1f ; the driver's other finger
+CRWL RWL VSS 84f ; half of a 178 fF word line, less the replica gates
 
 * REPLICA BITLINE
 XPRE RBL PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54

@@ -1,4 +1,4 @@
-* two fingers on a 94 fF word line
+* two fingers on a 178 fF word line: 16 drawn columns of 6.2 fF wire and 4.9 fF of gates
 .subckt row_decoder_driver A Y VDD VSS
 XF1 A Y VDD VSS row_decoder_driver_finger
 XF2 A Y VDD VSS row_decoder_driver_finger

@@ -5,7 +5,10 @@ data through particle strikes. It stores the per-lane equaliser coefficients and
 optical-link retimer, where one flipped bit drops a link. Every bit is a Quatro-10T cell, whose
 four storage nodes restore a struck node through the second pair, and each word has one footer
 gated by its word line that cuts standby leakage. The macro is hand-written ngspice netlists on
-nfet_01v8 and pfet_01v8, with sky130_fd_sc_hd registers on every input and kit buffers on Q.
+nfet_01v8 and pfet_01v8, with sky130_fd_sc_hd registers on every input and kit buffers on Q. One
+column slice (four cells with their footers, precharge, write driver and sense amplifier) is
+drawn, and every bench that holds it simulates its extracted netlist, in all 16 columns of the
+macro.
 
 ## Block diagram
 
@@ -34,12 +37,13 @@ nfet_01v8 and pfet_01v8, with sky130_fd_sc_hd registers on every input and kit b
 | Block | File | Content |
 |---|---|---|
 | bitcell | cells/bitcell.spice | Quatro-10T cell |
-| cell_quad | cells/cell_quad.spice | four cells of one column, one footer finger and one VG clamp for each of their words, wire loads |
+| cell_quad | cells/cell_quad.spice | four cells of one column, one footer finger and one VG clamp for each of their words |
+| quad_wires | cells/quad_wires.spice | wire loads of a quad not drawn, taken from the drawn slice |
 | precharge | cells/precharge.spice | two precharge PMOS and an equaliser |
 | write_driver | cells/write_driver.spice | full-swing driver of both bitlines while WEP is high, and the write assist that pulls the column's inner supply VDDC or VDDD to VSS on the side that must fall |
 | sense_amp | cells/sense_amp.spice | clocked latch-type amplifier with its inputs on the gates, and an output latch |
-| column_slice | cells/column_slice.spice | cell_quad, precharge, write driver and sense amplifier |
-| column | cells/column.spice | column_slice and three more cell_quad |
+| column_slice | cells/column_slice.spice, drawn by layout/column_slice.tcl | cell_quad, precharge, write driver and sense amplifier |
+| column | cells/column.spice | column_slice and three more cell_quad with their quad_wires |
 | row_decoder | cells/row_decoder.spice | two 2-to-4 predecoders, 16 NAND2 and 16 word-line drivers, from the gates in cells/row_decoder_*.spice that the replica and the word-line copy also use |
 | replica | cells/replica.spice | replica word line, replica bitline, detector and SAE driver |
 | control | cells/control.spice | clock buffer, dummy address path, WLEN, precharge and write pulse timing, word-line copy for writes |
@@ -59,51 +63,54 @@ nfet_01v8 and pfet_01v8, with sky130_fd_sc_hd registers on every input and kit b
 
 ## Results
 
-Every figure below comes from the schematic: no block is drawn yet, so the rows that the
-specification sets on the extracted slice (read access, sense-amplifier offset) are judged on the
-schematic until the slice is drawn. Unless the row names another run, the figure comes from one
-run of the whole sign-off, `signoff run signoff/achquad.toml -j 4` (2026-12-24), and the worst
-corner is given. The verdict is SIGNOFF OPEN while the items in `signoff/pending` are unmet or
-not built.
+The column slice is drawn, and every bench that holds it simulates the extracted slice in all 16
+columns. Unless the row names another run, the figure comes from one run of the whole sign-off,
+`signoff run signoff/achquad.toml -j 4` (2026-12-25, extracted slice, WLEN at 36 fF), and the
+worst corner is given. Retention at ss_n40C_1v62 then showed a 0.12 ns precharge overlap, which
+50 fF on WLEN removed (doc/notes/drawn-slice-wire-load.md). The verdict is SIGNOFF OPEN while the
+items in `signoff/pending` are unmet or not built.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | function_typical: writes, 10 us standby, reads | 0 bit errors at tt | 0 | tt_27C_1v80 | met |
 | retention | 0 bit errors | 0 | every corner | met |
-| read_access, clock edge to last Q at 50% | 6 ns | 3.08 ns | ss_n40C_1v62 | met |
-| read_access_stretch | 4 ns at ss | 3.08 ns | ss_n40C_1v62 | met |
-| read_energy | 8 pJ at tt | 7.82 pJ | tt_27C_1v80 | met |
-| seu, 12 fC on each node holding 1, hold and read (1) | 0 flips | 0 | every corner | met |
-| qcrit, weakest node, both polarities, hold and read | reported | 25.9 fC, charge into A holding 0, hold | ss_n40C_1v62 | reported |
-| read_snm, mean - 3 sigma of 30 samples | 100 mV | 289 mV | sf_105C_1v98 | met |
-| sa_offset sigma, 30 samples (2) | 8 mV (stretch 5 mV) | 5.93 mV | tt_27C_1v80 | met, stretch missed |
-| standby_leakage, footered | 2 uA | 0.117 uA | ff_105C_1v98 | met |
+| read_access, clock edge to last Q at 50% | 6 ns | 4.23 ns | ss_n40C_1v62 | met |
+| read_access_stretch | 4 ns at ss | 4.23 ns | ss_n40C_1v62 | stretch missed |
+| read_energy | 8 pJ at tt | 14.98 pJ (schematic 7.82 pJ) | tt_27C_1v80 | missed, pending |
+| seu, 12 fC on each node holding 1, hold and read | 0 flips | 0 | every corner | met |
+| qcrit, weakest node, both polarities, hold and read (schematic cell) | reported | 25.9 fC, charge into A holding 0, hold | ss_n40C_1v62 | reported |
+| read_snm, mean - 3 sigma of 30 samples (schematic cell) | 100 mV | 289 mV | sf_105C_1v98 | met |
+| sa_offset sigma, 30 samples | 8 mV (stretch 5 mV) | 8.77 mV (9.49 mV in signoff/column_slice.toml) | tt_27C_1v80 | missed, pending |
+| standby_leakage, footered (schematic array) | 2 uA | 0.117 uA | ff_105C_1v98 | met |
 | standby_leakage_unfootered | printed | 0.162 uA | ff_105C_1v98 | printed |
-| slice_area | reported | not drawn | | pending |
+| slice_area | reported | 1786 um2 (22.8 x 78.1 um) | drawn slice | reported |
 | model_agreement, March C- controller rows | | not built | | pending |
 
-(1), (2) From the clean-clone run of `bash .ci/run` on commit 7c3dce4, after seu was shortened to
-its two read cycles and the sa_offset ramp was set to 1 mV a cycle (doc/runtime.md). The sign-off
-run above used the longer benches, and gave 6.06 mV for sa_offset, with its seu operating point at
-fs_n40C_1v62 taken from ngspice's transient fallback. Every other figure of the CI run equals that
-of the sign-off run above.
+The drawn slice passes DRC and LVS, and its planted layout fault is caught by LVS
+(`signoff run signoff/column_slice.toml`). The slice and the cost of its wire load are in
+doc/layout.md.
 
-The project's own rows, which hold the tests of the design review (doc/design_review.rst):
+![Column slice](doc/column_slice_layout.png)
+
+The project's own rows, which hold the tests of the design review (doc/design_review.rst). The
+write_time, split_at_sae and precharge-overlap figures come from the extracted run above; the
+others are from the schematic sign-off run of 2026-12-24, before the slice was drawn, and were
+not read again from the extracted run:
 
 | Row | Bound | Figure | Where | Status |
 |---|---|---|---|---|
 | write_trip, D - C after a write of 0 over 1, 30 samples | 1000 mV or more | 1661 mV | fs_n40C_1v62 | met |
-| write_time, all four nodes written after the word line's 50% point, 30 samples | 1.5 ns | 1.28 ns | fs_n40C_1v62 | met |
+| write_time, all four nodes written after the word line's 50% point, 30 samples | 1.5 ns | 2.73 ns (schematic 1.28 ns) | fs_n40C_1v62 | missed, pending |
 | unselected_word_line | 200 mV | 8.4 mV | ff_105C_1v98 | met |
-| split_at_sae | 100 mV or more | 1356 mV | fs_n40C_1v62 | met |
+| split_at_sae | 100 mV or more | 669 mV | fs_n40C_1v62 | met |
 | q_held_in_writes | 0 bits | 0 | every corner | met |
-| precharge_overlap_read, precharge_overlap_retention | 0 ns | 0 ns | every corner | met |
+| precharge_overlap_read, precharge_overlap_retention | 0 ns | 0 ns, retention 0.12 ns at ss_n40C_1v62 before WLEN got 50 fF | every corner | met in the scratch run after the change |
 | idle_precharge, PRE_N in clocked CE-low cycles | 200 mV | 1.2 mV | sf_105C_1v98 | met |
 | vg_standby, settled | 250 mV | 246 mV | fs_n40C_1v62 | met |
 | vg_read, VG of the word under read | 100 mV | 59 mV | ff_105C_1v98 | met |
 | word_read_flips, one word read from settled standby VG, 30 samples | 0 bits | 0 | fs_n40C_1v62 | met |
 
-Other figures of the same run (read bench): the word line reaches 50% 1.25 ns after CLK at
+Other figures of the schematic run (read bench): the word line reaches 50% 1.25 ns after CLK at
 tt_27C_1v80 and 1.94 ns at ss_n40C_1v62, SAE fires 0.33 ns and 0.51 ns after it, and a read holds
 the word line for 0.92 ns and 1.37 ns. The cell sinks about 200 uA, so each read bitline swings
 fully before the word line falls (bl_swing_mv), and the energy was brought under its limit in the
@@ -114,7 +121,7 @@ The crossings outside the five corners are in doc/corners.md.
 ## Running
 
 The project needs the sign-off command `signoff`, installed on the design machines, together with
-ngspice, the SKY130 kit under `$PDK_ROOT` and Python 3 with NumPy and pytest. `signoff` is the
+ngspice, Magic, the SKY130 kit under `$PDK_ROOT` and Python 3 with NumPy and pytest. `signoff` is the
 project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failing item is listed in `signoff/pending`, which CI prints.
 
@@ -127,7 +134,9 @@ bash .ci/run        # the tests: installs what they need, then runs `make test`
 
 `make test` runs the Python tests (`python3 -m pytest -q tests`) and `signoff run` on each
 configuration in signoff/. While designing, `make sim BENCH=read CORNER=tt_27C_1v80` runs one bench
-at one corner. `make generate` types out the top level and the whole-macro benches again
+at one corner. `make layout` draws the column slice into build/layout/column_slice.gds (the
+sign-off targets draw it first), and `$PYTHON_EXE scripts/plot_layout.py` renders
+doc/column_slice_layout.png from it. `make generate` types out the top level and the whole-macro benches again
 (scripts/gen_achquad.py and scripts/gen_benches.py), `make vt-corners` and `make footer-sweep`
 run the development decks of benches/dev outside the sign-off, and `make crossings` runs the
 shortest bench of each block at the crossing corners of benches/crossings.toml (doc/corners.md).
@@ -136,6 +145,7 @@ shortest bench of each block at the crossing corners of benches/crossings.toml (
 
 - doc/design_review.rst: the findings of the plan's review and the test that covers each.
 - doc/cell.md, doc/column.md, doc/timing.md: the design notes of the blocks.
+- doc/layout.md: the drawn column slice.
 - doc/corners.md: the corners, their thresholds and the crossings.
 - doc/qcrit.md: the critical-charge search.
 - doc/runtime.md: the cost of the whole-macro runs.

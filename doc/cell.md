@@ -78,7 +78,7 @@ The footer finger has the access devices' length, so it turns on together with t
 
 The reasoning of the length sweep still holds. `make footer-sweep` (benches/dev/footer_sweep.sp, ff_105C_1v98) compares the on resistance of a 1 um finger with its off current at VDD and at 0.25 V for lengths from 0.15 to 0.5 um. Off current does not decide the length, because the footers are a small share of the array's leakage at every length. Beyond about 0.2 um a longer finger even leaks more per micron (reverse short-channel effect). The sweep was not part of the sign-off run, so its figures are not repeated here. In the leakage testbench at ff_105C_1v98 the footers of all 16 words carry 0.011 uA of the array's 0.117 uA.
 
-The word-line load is 94 fF with these fingers and access devices (scratch charge deck, tt_27C_1v80, doc/notes/read-energy-over-limit.md, attempt 2). A change of the access devices or the footer moves it, and the decoder driver and the replica must follow (doc/notes/word-line-load-grew.md).
+The word-line load was 94 fF with these fingers and access devices on the schematic (scratch charge deck, tt_27C_1v80, doc/notes/read-energy-over-limit.md, attempt 2), and is about 178 fF with the drawn slice's wire (doc/timing.md). A change of the access devices or the footer moves it, and the decoder driver and the replica must follow (doc/notes/word-line-load-grew.md).
 
 | Corner | vg_read_mv, read testbench |
 |---|---|

@@ -1,8 +1,8 @@
 # Column periphery
 
-Each column has one precharge block, one write driver and one sense amplifier below its 16 cells, on the bitlines BL and BLB and on the inner supplies VDDC and VDDD. The column slice (cell_quad, precharge, write_driver, sense_amp) is the block that will be drawn, and the column adds three more cell_quad on the same four lines.
+Each column has one precharge block, one write driver and one sense amplifier below its 16 cells, on the bitlines BL and BLB and on the inner supplies VDDC and VDDD. The column slice (cell_quad, precharge, write_driver, sense_amp) is drawn (doc/layout.md), and the column adds three more cell_quad on the same four lines, each with the wire loads of quad_wires.
 
-Every figure below comes from the schematic. Unless another source is named, it comes from the whole sign-off run `signoff run signoff/achquad.toml -j 4` of the present tree.
+Unless another source is named, the figures below come from the schematic, in the whole sign-off run `signoff run signoff/achquad.toml -j 4` made before the slice was drawn. The figures of the drawn slice are in doc/layout.md and doc/notes/drawn-slice-wire-load.md.
 
 ## Blocks
 
@@ -11,8 +11,8 @@ Every figure below comes from the schematic. Unless another source is named, it 
 | precharge | BL BLB PRE_N VDD | two precharge PMOS 1.0/0.15 and one equaliser PMOS 0.5/0.15 |
 | write_driver | BL BLB D WEP VDDC VDDD VDD VSS | data and enable inverters, two bitline drivers and the write assist |
 | sense_amp | BL BLB SAE Q VDD VSS | StrongARM latch, two inverters and a NOR set-reset latch |
-| column_slice | BL BLB VDDC VDDD WL0..WL3 VG0..VG3 PRE_N WEP D SAE Q VDD VSS | cell_quad, precharge, write_driver, sense_amp, 2 fF on each of BL, BLB, VDDC and VDDD (10 um) |
-| column | WL0..WL15 VG0..VG15 PRE_N WEP D SAE Q VDD VSS | column_slice and three cell_quad |
+| column_slice | BL BLB VDDC VDDD WL0..WL3 VG0..VG3 PRE_N WEP D SAE Q VDD VSS | cell_quad, precharge, write_driver, sense_amp; its wiring comes from the extracted layout |
+| column | WL0..WL15 VG0..VG15 PRE_N WEP D SAE Q VDD VSS | column_slice and three cell_quad with their quad_wires |
 
 BL, BLB, VDDC and VDDD are ports of column_slice so that the testbenches can reach them. In column they are internal.
 
@@ -71,19 +71,19 @@ The output latch is skewed because a symmetric latch starts at its metastable po
 
 ## Offset
 
-The sa_offset testbench drives BL and BLB of one column slice through 5 kOhm from a common mode 50 mV below VDD. It ramps BL - BLB from -50 mV to +50 mV and takes the offset at the SAE edge (2 ns cycle) that first sets Q. In the sign-off run the ramp rose 0.5 mV per SAE cycle. The testbench in the tree now rises 1 mV per cycle.
+The sa_offset testbench drives BL and BLB of one column slice through 5 kOhm from a common mode 50 mV below VDD. It ramps BL - BLB from -100 mV to +100 mV, 2 mV per SAE cycle (2 ns), and takes the offset at the SAE edge that first sets Q. The range was widened from +-50 mV at 1 mV a cycle because the drawn slice has a systematic offset of about 35 mV.
 
-| Figure, sa_offset at tt_27C_1v80, 30 samples | Value | Limit |
-|---|---|---|
-| offset sigma | 6.06 mV | 8 mV (stretch 5 mV) |
-| mean | -0.65 mV | |
-| range | -11.75 to 8.25 mV | |
+| Figure, sa_offset at tt_27C_1v80, 30 samples | Schematic | Extracted slice | Limit |
+|---|---|---|---|
+| offset sigma | 5.96 mV | 9.49 mV | 8 mV (stretch 5 mV) |
+| mean | -0.07 mV | 35.2 mV | |
+| range | | 17 to 55 mV | |
 
-The offset meets the 8 mV row and misses the 5 mV stretch row.
+Both columns come from `signoff sim signoff/column_slice.toml sa_offset --corner tt_27C_1v80 --samples 30`, the schematic one with `--schematic`. The cause of the miss on the drawn slice is in doc/notes/drawn-slice-wire-load.md.
 
 ## Column in the macro
 
-The read testbench writes and reads word 15 of the whole macro with both data values (doc/timing.md). split_mv is the smallest bitline split at the 50% point of SAE over every column and both values. bl_swing_mv is the largest drop of a bitline below VDD when the word line falls. energy_column_pj is the energy of the 16 columns a read, averaged over the read of 1 and the read of 0.
+On the schematic slice (the sign-off run named above), the read testbench writes and reads word 15 of the whole macro with both data values (doc/timing.md). split_mv is the smallest bitline split at the 50% point of SAE over every column and both values. bl_swing_mv is the largest drop of a bitline below VDD when the word line falls. energy_column_pj is the energy of the 16 columns a read, averaged over the read of 1 and the read of 0.
 
 | Corner | split_mv | bl_swing_mv | energy_column_pj |
 |---|---|---|---|
@@ -100,4 +100,4 @@ The split is far above the 100 mV of row split_at_sae at every corner, and every
 - The 5 mV stretch offset needs more input and latch area, which costs read energy, or a trim.
 - The bitlines swing fully in every read, and the margin of the read energy to its 8 pJ limit is small (doc/timing.md).
 - The D hold under the data clock gate, a strike during a write, the write energy and a read right after a write are open (W2 to W5 in doc/design_review.rst).
-- The slice is not drawn, so sa_offset and the wire loads are schematic figures.
+- On the drawn slice sa_offset, read energy and write_time are missed (doc/notes/drawn-slice-wire-load.md).

@@ -139,3 +139,57 @@ netlist comment, took 43 min 43 s and 174.2 min of CPU time, with retention at 5
 and snm at 29.8 minutes and the other benches within 1.6 minutes of the table above. The same
 benches on the same machine thus vary by about 15% in CPU time from run to run, and the budget of
 150 CPU-minutes is missed in one of the two runs even before the slice's configuration is added.
+
+## Read SNM sweeps
+
+The snm bench was the third largest cost, at 27 to 30 minutes for 150 short runs. We profiled one
+sample at tt_27C_1v80 (the run.sp of `signoff sim signoff/achquad.toml snm --corner tt_27C_1v80
+--samples 3`, rerun with `ngspice -b` under signoff's start-up file and `rusage`, schematic):
+
+| Step | Cost |
+|---|---|
+| Reading and expanding the netlist | 0.9 s |
+| Operating point | 12 iterations |
+| Two dc sweeps of 361 points | 12,665 iterations, 8.3 s |
+
+That is about 17 Newton iterations for every point, and a 10 mV or 20 mV step costs the same per
+point. The cause is the HSPICE compatibility mode (`ngbehavior=hsa`) that signoff sets for the kit.
+In that mode ngspice solves each point of a dc sweep as a new operating point instead of starting
+from the last solution. A resistor and diode swept in 1 mV steps took 8.4 iterations a point with
+the mode and 2.0 without it. The cost of a run therefore goes with the number of points.
+
+Each curve is now swept at 20 mV over the whole range, then at 5 mV over 300 mV around its trip,
+which the deck finds from the coarse sweep. That gives 152 points a curve instead of 361. Because
+every point is solved from scratch, the points shared with the old 5 mV sweep come out the same
+(one point of sample 1 differed by 0.75 mV). The fine points are appended to the same file, and
+seevinck.py sorts them in.
+
+We chose the step by thinning the curves of the 150 runs of the last whole sign-off offline. A
+uniform 10 mV step moved one sample's margin by up to 3.2 mV at ss_n40C_1v62 and fs_n40C_1v62,
+where the trip is steep, and a uniform 20 mV step by up to 8.9 mV. A 20 mV step with 5 mV within
+150 mV of the trip moved no sample by more than 0.37 mV at any corner.
+
+Before and after, on the schematic (mismatch seeds are the same in both):
+
+| Run | Before | After |
+|---|---|---|
+| ngspice CPU time of one run, tt_27C_1v80 sample 1, both decks back to back at a load of 2 | 12.5 s | 5.5 s |
+| read_snm_mv at tt_27C_1v80, 3sigma of 3 samples (`--samples 3`) | 362.08 | 362.00 |
+| read_snm_mv at sf_105C_1v98, 3sigma of 30 samples (`--samples 30`) | 288.90 | 288.81 |
+| Largest change of one sample's read_snm_mv, both runs | | 0.37 mV |
+| vg_read_mv at sf_105C_1v98, sample 1 | 66.64 | 66.64 |
+
+sf_105C_1v98 is the corner where read_snm is lowest. The 30 runs there took 384 s of CPU with the
+old deck (ngspice and seevinck.py, two at a time) and 190 s with the new one (`/usr/bin/time -v`
+on the whole `signoff sim ... -j 2`, signoff's own work included). Scaled to 150 runs, the bench
+should fall from 27 to 30 minutes to about 13 to 15, which saves about 14 CPU-minutes. This has not
+been measured in a clean-clone run yet, and it is short of the 25 CPU-minutes that the budget needs.
+
+Three levers were tried on word_read at fs_n40C_1v62 (one sample, `ngspice -b` on its run.sp,
+schematic slice), where a run takes 28.6 s: 6 s to read the netlist, about 10 s for the operating
+point and 11.8 s for 583 time points. None was kept:
+- `.option bypass=1` took 1,718 transient iterations instead of 1,470 and no less time.
+- Nodesets for the low storage nodes and the four VG nodes did not save the operating point, which
+  still fell back to dynamic gmin stepping after plain Newton failed.
+- A 20 ps step cap instead of 10 ps halved the time points (307) but saved only 3.5 s, and moved
+  vg_peak_mv from 288.8 mV to 283.2 mV.

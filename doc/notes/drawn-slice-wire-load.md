@@ -1,0 +1,77 @@
+# Drawn slice: wire load misses three rows
+
+The first drawn column slice (layout/column_slice.tcl, doc/layout.md) passes DRC and LVS, and
+the macro reads, writes and holds on it at every corner. Three rows that held on the schematic
+are missed once the extracted slice replaces the schematic:
+
+| Row | Schematic | Extracted slice | Run |
+|---|---|---|---|
+| read_energy, tt_27C_1v80 | 7.82 pJ | RE_EXT pJ | whole sign-off run below |
+| write_time (own row), worst of 30 at fs_n40C_1v62 | 1.28 ns | WT_EXT ns | whole sign-off run below |
+| sa_offset sigma, 30 samples at tt_27C_1v80 | 5.96 mV | 9.49 mV | `signoff sim signoff/column_slice.toml sa_offset --corner tt_27C_1v80 --samples 30` |
+
+The whole sign-off run is `signoff run signoff/achquad.toml -j 4` on the tree of this note. The
+schematic sa_offset figure is from the same command with `--schematic`, on the present ramp.
+
+## Cause
+
+The slice is drawn by a generator that gives every terminal its own metal2 stub and every net a
+metal1 track in a channel. It is about four times the area of a hand-packed column (22.8 x 78.1
+um), and its wires load every node:
+- Each bitline carries 30 fF of wiring in the slice, and the undrawn quads of the same pitch add
+  13 to 14 fF each (cells/quad_wires.spice), about 70 fF a bitline against 13 fF on the
+  schematic. The cell still sinks about 200 uA, so every read bitline swings fully, and the
+  column branch grows with that capacitance.
+- The sense amplifier's internal nodes carry 12 to 16 fF of wiring each, where the schematic had
+  only junctions and gates. They are charged on every read.
+- The inner supplies VDDC and VDDD carry about 24 fF in the slice and 16 to 18 fF a quad, and
+  the storage nodes 4 to 5 fF each, so the write assist and the cell's own PMOS take longer to
+  move them at fs_n40C_1v62.
+- The wired sense amplifier shows a systematic offset of 35 mV (mean of the 30 samples) and a
+  wider spread. With every wiring capacitor removed from the extracted netlist, the same sample
+  gave 1 mV. With each capacitor of the sense amplifier made equal to its mirror image across the
+  axis (a scratch edit of the extracted netlist), the mean was 47.5 mV and the sigma 9.16 mV. The
+  offset therefore comes from the size of the wiring load more than from its asymmetry. The
+  likeliest path is the coupling of OUT1 and OUT2 to SET and CLR, whose loads differ because the
+  output latch is skewed.
+
+## Writes failed at the slow corner
+
+The first whole sign-off on the drawn slice, with the periphery unchanged, gave 146 bit errors in
+retention at ss_n40C_1v62 and no read data there. WEP, an and2_4 sized for 16 fF of wire, now
+drives about 28 fF of wire and gates in each of the 16 columns, and took 3 ns to rise. The word
+line had fallen before the write driver pulled the bitline, and the cell was left half written
+(A and C at 0.23 V, D at 0.86 V in a scratch copy of the read deck). A buf_16 after the and2_4
+mended the writes: retention at ss_n40C_1v62 and fs_n40C_1v62 gave 0 bit errors
+(`signoff sim signoff/achquad.toml retention --corner C`).
+
+The word line also grew from 94 fF to about 178 fF, so the driver fingers were doubled and the
+replica word line and the word-line copy got half of the new load. After that a word line passed
+0.4 V about 60 ps before PRE_N reached VDD/2 in every access at ss_n40C_1v62 (0.33 ns in the read
+bench, 2.7 ns over the retention bench). Neither a buf_16 on PRE_N (0.93 ns) nor a larger copy or
+replica load moved it, because the race is at the rise. With the 36 fF of its 180 um along the
+decoder of the drawn rows on WLEN the read bench gave 0 ns at ss_n40C_1v62 and ff_105C_1v98, but
+retention still gave 0.12 ns at ss_n40C_1v62. WLEN now carries 50 fF, and retention there gives
+0 ns (scratch copy of the tree, `signoff sim signoff/achquad.toml retention --corner
+ss_n40C_1v62`).
+
+## Attempts recorded
+
+sa_offset on the drawn slice (the locked row, 8 mV):
+1. The committed layout, with the sense-amplifier stages mirror-symmetric and the input pair
+   ABBA BAAB: 9.49 mV, mean 35.2 mV. Earlier layouts of the same generator, without the mirror,
+   gave 69 to 129 mV of systematic offset in a single sample (scratch runs, not kept).
+2. Input pair 2.0/0.5 instead of 1.25/0.5 (scratch copy, layout and schematic): 9.42 mV, mean
+   46.7 mV. The pair does not set the spread on the drawn slice.
+
+read_energy: attempts 1 to 3 are on the schematic (doc/notes/read-energy-over-limit.md), the
+third met at 7.82 pJ. The drawn slice is attempt 4. write_time: attempts 1 to 3 are on the
+schematic (doc/notes/write-fails-at-fs.md), the drawn slice is attempt 4.
+
+## Fix
+
+The rows need a packed layout, not a different circuit: a hand-drawn cell pair that shares
+diffusion and carries the bitlines, VDDC and VDDD straight over the cells, and a hand-drawn
+sense amplifier whose internal nodes stay within its own rows and whose SET and CLR see equal
+loads. With the bitline back near the schematic's 13 fF the column branch returns to about its
+schematic figure. Until then the three rows stand in signoff/pending with their figures.
