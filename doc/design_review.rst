@@ -269,8 +269,8 @@ eight findings and where each is covered now:
        strike's time against the word line (strike_wl*_ns, strike_sae*_ns).
    * - F7
      - CI took about 185 CPU-minutes.
-     - Cheaper retention, seu and qcrit; CPU time of each bench in doc/runtime.md from the
-       clean-clone run.
+     - Cheaper retention, seu, qcrit and snm; CPU time in doc/runtime.md from the clean-clone
+       runs. With the drawn slice CI took 172.6 CPU-minutes, so the item stays open (ci_time).
    * - F8
      - Six outputs moved in the first write at ss_n40C_1v62.
      - Skewed output latch (doc/notes/outputs-move-in-first-write.md). ``retention`` at every

@@ -64,19 +64,17 @@ macro.
 ## Results
 
 The column slice is drawn, and every bench that holds it simulates the extracted slice in all 16
-columns. Unless the row names another run, the figure comes from one run of the whole sign-off,
-`signoff run signoff/achquad.toml -j 4` (2026-12-25, extracted slice, WLEN at 36 fF), and the
-worst corner is given. Retention at ss_n40C_1v62 then showed a 0.12 ns precharge overlap, which
-50 fF on WLEN removed (doc/notes/drawn-slice-wire-load.md). The verdict is SIGNOFF OPEN while the
+columns. Unless the row names another run, the figure comes from the clean-clone run of `bash
+.ci/run` on commit 44d0580 (2026-12-25, extracted slice), and the worst corner is given. The verdict is SIGNOFF OPEN while the
 items in `signoff/pending` are unmet or not built.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | function_typical: writes, 10 us standby, reads | 0 bit errors at tt | 0 | tt_27C_1v80 | met |
 | retention | 0 bit errors | 0 | every corner | met |
-| read_access, clock edge to last Q at 50% | 6 ns | 4.23 ns | ss_n40C_1v62 | met |
-| read_access_stretch | 4 ns at ss | 4.23 ns | ss_n40C_1v62 | stretch missed |
-| read_energy | 8 pJ at tt | 14.98 pJ (schematic 7.82 pJ) | tt_27C_1v80 | missed, pending |
+| read_access, clock edge to last Q at 50% | 6 ns | 4.28 ns | ss_n40C_1v62 | met |
+| read_access_stretch | 4 ns at ss | 4.28 ns | ss_n40C_1v62 | stretch missed |
+| read_energy | 8 pJ at tt | 15.02 pJ (schematic 7.82 pJ) | tt_27C_1v80 | missed, pending |
 | seu, 12 fC on each node holding 1, hold and read | 0 flips | 0 | every corner | met |
 | qcrit, weakest node, both polarities, hold and read (schematic cell) | reported | 25.9 fC, charge into A holding 0, hold | ss_n40C_1v62 | reported |
 | read_snm, mean - 3 sigma of 30 samples (schematic cell) | 100 mV | 289 mV | sf_105C_1v98 | met |
@@ -93,8 +91,8 @@ doc/layout.md.
 ![Column slice](doc/column_slice_layout.png)
 
 The project's own rows, which hold the tests of the design review (doc/design_review.rst). The
-write_time, split_at_sae and precharge-overlap figures come from the extracted run above; the
-others are from the schematic sign-off run of 2026-12-24, before the slice was drawn, and were
+write_time figure comes from the CI run above, split_at_sae from the whole sign-off run of the
+same tree before WLEN got 50 fF; the others are from the schematic sign-off run of 2026-12-24, before the slice was drawn, and were
 not read again from the extracted run:
 
 | Row | Bound | Figure | Where | Status |
@@ -104,7 +102,7 @@ not read again from the extracted run:
 | unselected_word_line | 200 mV | 8.4 mV | ff_105C_1v98 | met |
 | split_at_sae | 100 mV or more | 669 mV | fs_n40C_1v62 | met |
 | q_held_in_writes | 0 bits | 0 | every corner | met |
-| precharge_overlap_read, precharge_overlap_retention | 0 ns | 0 ns, retention 0.12 ns at ss_n40C_1v62 before WLEN got 50 fF | every corner | met in the scratch run after the change |
+| precharge_overlap_read, precharge_overlap_retention | 0 ns | 0 ns | every corner | met (CI run) |
 | idle_precharge, PRE_N in clocked CE-low cycles | 200 mV | 1.2 mV | sf_105C_1v98 | met |
 | vg_standby, settled | 250 mV | 246 mV | fs_n40C_1v62 | met |
 | vg_read, VG of the word under read | 100 mV | 59 mV | ff_105C_1v98 | met |

@@ -193,3 +193,16 @@ point and 11.8 s for 583 time points. None was kept:
   still fell back to dynamic gmin stepping after plain Newton failed.
 - A 20 ps step cap instead of 10 ps halved the time points (307) but saved only 3.5 s, and moved
   vg_peak_mv from 288.8 mV to 283.2 mV.
+
+## With the drawn slice
+
+The clean-clone run of `bash .ci/run` on commit 44d0580 (empty HOME, four jobs, 8 cores, 24 GB)
+holds the drawn slice's configuration, the extracted slice in every macro bench and the cheaper
+snm sweeps above. It ended SIGNOFF OPEN for both configurations after 43 min 44 s of wall time and
+172.6 min of CPU time (`/usr/bin/time -v`, user plus system). A run of `signoff run
+signoff/achquad.toml -j 4` alone on the same tree, with WLEN at 36 fF, took 36 min 37 s and 145.8
+CPU-minutes, and `signoff run signoff/column_slice.toml -j 2` (30 sa_offset samples, DRC, LVS,
+extraction and the layout fault) 14.5 CPU-minutes. The budget of 150 CPU-minutes is missed at the
+third attempt. The extracted slices add wiring capacitors to every column, and the whole-macro
+benches remain the largest cost.
+

@@ -6,12 +6,11 @@ are missed once the extracted slice replaces the schematic:
 
 | Row | Schematic | Extracted slice | Run |
 |---|---|---|---|
-| read_energy, tt_27C_1v80 | 7.82 pJ | RE_EXT pJ | whole sign-off run below |
-| write_time (own row), worst of 30 at fs_n40C_1v62 | 1.28 ns | WT_EXT ns | whole sign-off run below |
+| read_energy, tt_27C_1v80 | 7.82 pJ | 15.02 pJ | clean-clone CI run, commit 44d0580 |
+| write_time (own row), worst of 30 at fs_n40C_1v62 | 1.28 ns | 2.73 ns | clean-clone CI run, commit 44d0580 |
 | sa_offset sigma, 30 samples at tt_27C_1v80 | 5.96 mV | 9.49 mV | `signoff sim signoff/column_slice.toml sa_offset --corner tt_27C_1v80 --samples 30` |
 
-The whole sign-off run is `signoff run signoff/achquad.toml -j 4` on the tree of this note. The
-schematic sa_offset figure is from the same command with `--schematic`, on the present ramp.
+The CI run is `bash .ci/run` on a clean clone with an empty HOME. The schematic sa_offset figure is from the same command with `--schematic`, on the present ramp.
 
 ## Cause
 
