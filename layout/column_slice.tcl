@@ -114,7 +114,6 @@ proc tap {kind x y} {
 }
 
 # one generated device, placed by its channel's centre x and the edge of its channel nearest
-# one generated device, placed by its channel's centre x and the edge of its channel nearest
 # the gate contact's side (top when up is 1); returns the drain, gate and source via points
 proc device {kind name model w l x edge up} {
     set W [units $w]
@@ -319,7 +318,7 @@ foreach entry $stages {
 # TRUNKS
 # stubs of each net in each channel, supplies apart
 set stubs {}
-foreach plan $plans index [lsearch -all $plans *] {
+foreach plan $plans {
     lassign $plan lower_kind lower_plan lower_supply upper_kind upper_plan upper_supply
     set here {}
     foreach terminal [lindex $lower_plan 1] {
@@ -386,7 +385,7 @@ dict for {net indices} $reach {
 set far [expr {$right + 100000}]
 set across {}
 set assigned {}
-foreach here $stubs plan $plans index [lsearch -all $stubs *] {
+foreach here $stubs plan $plans {
     set spans {}
     dict for {net xs} $here {
         set low [tcl::mathfunc::min {*}$xs]
@@ -505,7 +504,7 @@ set width [expr {$gutter + [llength $columns] * $pitch + $margin}]
 
 # WIRING
 # stubs from each via to its track or rail, tracks out to their trunks, rails across the slice
-proc stubs {terminals supply rail nets} {
+proc draw_stubs {terminals supply rail nets} {
     foreach terminal $terminals {
         lassign $terminal net x y
         set end [expr {$net eq $supply ? $rail : [dict get $nets $net]}]
@@ -515,8 +514,8 @@ proc stubs {terminals supply rail nets} {
 }
 foreach channel $channels {
     lassign $channel lower_terminals lower_supply lower_rail upper_terminals upper_supply upper_rail nets spans
-    stubs $lower_terminals $lower_supply $lower_rail $nets
-    stubs $upper_terminals $upper_supply $upper_rail $nets
+    draw_stubs $lower_terminals $lower_supply $lower_rail $nets
+    draw_stubs $upper_terminals $upper_supply $upper_rail $nets
     set xs {}
     foreach terminal [concat $lower_terminals $upper_terminals] {
         lassign $terminal net x

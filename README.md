@@ -82,10 +82,17 @@ items in `signoff/pending` are unmet or not built.
 | standby_leakage, footered (schematic array) | 2 uA | 0.117 uA | ff_105C_1v98 | met |
 | standby_leakage_unfootered | printed | 0.162 uA | ff_105C_1v98 | printed |
 | slice_area | reported | 1786 um2 (22.8 x 78.1 um) | drawn slice | reported |
-| model_agreement, March C- controller rows | | not built | | pending |
+| model_agreement, model access against the transistors with the extracted slice | 15% at tt | 1.6% (2.674 ns against 2.716 ns) | tt_27C_1v80 | met (model bench, a run of the tree before this commit's CI run) |
+| bist_bench, March C- controller against the model: failed checks | 0 | 0 of 72 | one run | met |
+| bist_reset, unknown outputs after reset in Icarus | 0 | 0 | one run | met |
+| bist_route, route violations in the stock flow | 0 | 0 | routed | met |
+| bist setup and hold slack, 5% derate | 0 ns or more | setup 6.50 and 11.35 ns, hold 0.95 and 0.23 ns | ss_100C_1v60 and ff_n40C_1v95 Liberty | met |
 
 The drawn slice passes DRC and LVS, and its planted layout fault is caught by LVS
-(`signoff run signoff/column_slice.toml`). The slice and the cost of its wire load are in
+(`signoff run signoff/column_slice.toml`). The planted circuit faults are a footer length slip,
+caught on vg_read, which also moves the model's cell current and read energy (doc/model.md), and a
+cell pull-down pair at the pull-up width, caught on read_snm. The planted logic fault, a March
+element that skips its read, is caught by bist_bench. The datasheet is doc/datasheet.md. The slice and the cost of its wire load are in
 doc/layout.md.
 
 ![Column slice](doc/column_slice_layout.png)
@@ -119,7 +126,9 @@ The crossings outside the five corners are in doc/corners.md.
 ## Running
 
 The project needs the sign-off command `signoff`, installed on the design machines, together with
-ngspice, Magic, the SKY130 kit under `$PDK_ROOT` and Python 3 with NumPy and pytest. `signoff` is the
+ngspice, Magic, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, Icarus Verilog
+(iverilog, vvp) for the model and the self-test, and Yosys, OpenROAD and OpenSTA with the
+OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow) for the self-test's stock flow. `signoff` is the
 project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failing item is listed in `signoff/pending`, which CI prints.
 
@@ -134,7 +143,10 @@ bash .ci/run        # the tests: installs what they need, then runs `make test`
 configuration in signoff/. While designing, `make sim BENCH=read CORNER=tt_27C_1v80` runs one bench
 at one corner. `make layout` draws the column slice into build/layout/column_slice.gds (the
 sign-off targets draw it first), and `$PYTHON_EXE scripts/plot_layout.py` renders
-doc/column_slice_layout.png from it. `make generate` types out the top level and the whole-macro benches again
+doc/column_slice_layout.png from it. `bash scripts/bist_flow.sh` runs the stock flow on the March C- controller into build/bist_flow, and
+`python3 scripts/datasheet_plots.py build/signoff/achquad/spec build/dev/footer_sweep/ff_105C_1v98/run.log`
+draws the datasheet's plots into doc/ from a sign-off run and the footer sweep (it needs
+matplotlib). `make generate` types out the top level and the whole-macro benches again
 (scripts/gen_achquad.py and scripts/gen_benches.py), `make vt-corners` and `make footer-sweep`
 run the development decks of benches/dev outside the sign-off, and `make crossings` runs the
 shortest bench of each block at the crossing corners of benches/crossings.toml (doc/corners.md).
@@ -144,6 +156,9 @@ shortest bench of each block at the crossing corners of benches/crossings.toml (
 - doc/design_review.rst: the findings of the plan's review and the test that covers each.
 - doc/cell.md, doc/column.md, doc/timing.md: the design notes of the blocks.
 - doc/layout.md: the drawn column slice.
+- doc/datasheet.md: the macro's figures at each corner, its timing and its cautions.
+- doc/model.md: the timed model, its equations and the bench that gives its parameters.
+- doc/bist.md: the March C- controller, its testbench and its stock flow.
 - doc/corners.md: the corners, their thresholds and the crossings.
 - doc/qcrit.md: the critical-charge search.
 - doc/runtime.md: the cost of the whole-macro runs.

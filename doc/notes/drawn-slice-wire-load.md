@@ -29,10 +29,9 @@ um), and its wires load every node:
 - The wired sense amplifier shows a systematic offset of 35 mV (mean of the 30 samples) and a
   wider spread. With every wiring capacitor removed from the extracted netlist, the same sample
   gave 1 mV. With each capacitor of the sense amplifier made equal to its mirror image across the
-  axis (a scratch edit of the extracted netlist), the mean was 47.5 mV and the sigma 9.16 mV. The
-  offset therefore comes from the size of the wiring load more than from its asymmetry. The
-  likeliest path is the coupling of OUT1 and OUT2 to SET and CLR, whose loads differ because the
-  output latch is skewed.
+  axis (a scratch edit of the extracted netlist), the mean was 47.5 mV and the sigma 9.16 mV.
+  Removing the couplings between the sense amplifier's own nodes does remove most of it (see
+  the attempts below).
 
 ## Writes failed at the slow corner
 
@@ -61,7 +60,42 @@ sa_offset on the drawn slice (the locked row, 8 mV):
    ABBA BAAB: 9.49 mV, mean 35.2 mV. Earlier layouts of the same generator, without the mirror,
    gave 69 to 129 mV of systematic offset in a single sample (scratch runs, not kept).
 2. Input pair 2.0/0.5 instead of 1.25/0.5 (scratch copy, layout and schematic): 9.42 mV, mean
-   46.7 mV. The pair does not set the spread on the drawn slice.
+   46.7 mV. A wider pair alone does not set the spread on the drawn slice.
+3. Input pair 2.0/1.0 (scratch copy, layout and schematic): 8.65 mV, mean 60 mV (41 to 79 mV),
+   `signoff sim signoff/column_slice.toml sa_offset --corner tt_27C_1v80 --samples 30`. The same
+   copy read at 2.84 ns and 16.69 pJ at tt_27C_1v80 (`signoff sim signoff/achquad.toml read`),
+   against 2.72 ns and 15.02 pJ. It was not kept, because it still misses the row and adds 1.7 pJ
+   to a row that is missed already.
+
+Before attempt 3 we looked for the device that sets the spread. Each case below reruns the 30
+run folders of one `--samples 30` run of the committed slice with one change typed into the
+extracted netlist, so every case sees the same mismatch draws (scratch decks, tt_27C_1v80):
+
+| Change to the extracted slice | sigma | mean |
+|---|---|---|
+| none | 9.49 mV | 35.2 mV |
+| every capacitor of the sense amplifier's nodes removed | 8.67 mV | 3.9 mV |
+| every capacitor of the slice removed | 8.24 mV | 2.5 mV |
+| latch NMOS at w=4.0 | 9.36 mV | 62.7 mV |
+| latch PMOS at 1.68/0.3 | 9.93 mV | 45.9 mV |
+| reset PMOS at twice the width and length | 9.19 mV | 33.7 mV |
+| input pair at 1.25/1.0 | 7.63 mV | 36.9 mV |
+| input pair at 2.0/1.0 | 6.05 mV | 40.7 mV |
+| input pair at 2.5/1.0 | 5.76 mV | 40.4 mV |
+
+The input pair's area sets the spread, and its length more than its width. The wiring adds about
+1.3 mV to it. With another 30 seeds the schematic gave 6.99 mV and the extracted slice without its
+capacitors 7.45 mV, so the schematic's 5.96 mV was a low draw and the schematic's own margin to
+8 mV is thinner than that figure shows.
+
+Drawn at 2.0/1.0, the longer pair moved the tracks of the channel, and the extracted couplings
+inside the sense amplifier came out uneven: TAIL couples 1.76 fF to OUT1 and 0.16 fF to OUT2, SET
+1.31 fF to X1 where CLR has 0.14 fF to X2, and CLR 1.98 fF to OUT2 where SET has 0.45 fF to OUT1.
+Removing only the couplings between the sense amplifier's own nodes halved the mean offset of
+four samples (52.5 to 24.5 mV), so those couplings set most of the systematic part and add to the
+spread. The generator puts the two nets of a pair on different tracks of a channel, each with
+other neighbours. A track order that nests the pairs about the axis (X1 OUT1 OUT2 X2, with a
+self-symmetric net only at the centre), or a hand-drawn sense amplifier, is the next step.
 
 read_energy: attempts 1 to 3 are on the schematic (doc/notes/read-energy-over-limit.md), the
 third met at 7.82 pJ. The drawn slice is attempt 4. write_time: attempts 1 to 3 are on the
