@@ -65,7 +65,7 @@ macro.
 
 The column slice is drawn, and every bench that holds it simulates the extracted slice in all 16
 columns. Unless the row names another run, the figure comes from the clean-clone run of `bash
-.ci/run` on commit 44d0580 (2026-12-25, extracted slice), and the worst corner is given. The verdict is SIGNOFF OPEN while the
+.ci/run` on commit d0ba155 (2026-12-25, extracted slice), and the worst corner is given. The verdict is SIGNOFF OPEN while the
 items in `signoff/pending` are unmet or not built.
 
 | Row | Limit | Figure | Where | Status |
@@ -82,7 +82,7 @@ items in `signoff/pending` are unmet or not built.
 | standby_leakage, footered (schematic array) | 2 uA | 0.117 uA | ff_105C_1v98 | met |
 | standby_leakage_unfootered | printed | 0.162 uA | ff_105C_1v98 | printed |
 | slice_area | reported | 1786 um2 (22.8 x 78.1 um) | drawn slice | reported |
-| model_agreement, model access against the transistors with the extracted slice | 15% at tt | 1.6% (2.674 ns against 2.716 ns) | tt_27C_1v80 | met (model bench, a run of the tree before this commit's CI run) |
+| model_agreement, model access against the transistors with the extracted slice | 15% at tt | 1.57% (2.674 ns against 2.716 ns) | tt_27C_1v80 | met |
 | bist_bench, March C- controller against the model: failed checks | 0 | 0 of 72 | one run | met |
 | bist_reset, unknown outputs after reset in Icarus | 0 | 0 | one run | met |
 | bist_route, route violations in the stock flow | 0 | 0 | routed | met |

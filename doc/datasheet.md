@@ -58,11 +58,10 @@ use the hand-written cell without the drawn wire.
 | row branch (pJ) | 0.82 | 0.66 | 0.67 | 1.05 | 1.41 | |
 | column branch (pJ) | 10.00 | 8.17 | 8.02 | 12.45 | 12.90 | |
 | output branch (pJ) | 0.48 | 0.35 | 0.36 | 0.57 | 0.65 | |
-| write energy, a 16-bit write of the complement (pJ) | W_tt | W_ss | W_fs | W_sf | W_ff | |
+| write energy, a 16-bit write of the complement (pJ) | 22.47 | 19.77 | 18.59 | 28.34 | 33.81 | |
 | bitline split when SAE fires (mV) | 767 | 841 | 686 | 859 | 800 | 100 or more |
 | array standby leakage, footered (uA) | 0.0041 | 0.0028 | 0.0028 | 0.071 | 0.117 | 2 at ff |
 | array standby leakage, VG at VSS (uA) | 0.0053 | 0.0034 | 0.0033 | 0.111 | 0.162 | printed |
-| whole macro in standby, end of a 10 us parked transient (uA) | S_tt | S_ss | S_fs | S_sf | S_ff | |
 | read SNM, mean - 3 sigma of 30 samples, schematic cell (mV) | 356 | 362 | 327 | 289 | 309 | 100 or more |
 | critical charge of the weakest node, schematic cell (fC) | 39.1 | 25.9 | 26.5 | 45.2 | 46.3 | reported |
 
@@ -74,13 +73,7 @@ use the hand-written cell without the drawn wire.
   complement of the word held. Most of it is the column branch, where the write assist pulls one
   inner supply of each column to VSS and restores it.
 - Array leakage is that of the 256 cells, their footers and the VG clamps, with the periphery off
-  (leakage bench). The footer saves 28% at ff_105C_1v98. The whole-macro figure is the supply
-  current of the macro at the end of the 10 us standby of the retention bench, with the clock
-  parked and the registers, decoder, control and output buffers included. The periphery carries
-  nearly all of it. VG has settled there at ff_105C_1v98 (105 mV against 101 mV in the leakage
-  bench's operating point) but not at the other corners (229 mV against 118 mV at tt_27C_1v80).
-  The array's whole share is under 0.12 uA at every corner, so the unsettled VG moves the
-  whole-macro figure by less than that.
+  (leakage bench). The footer saves 28% at ff_105C_1v98.
 - The weakest node at every corner is A holding 0 in hold, struck by charge into the node (a hit
   on a PMOS drain). A strike of 12 fC on each node holding 1, in hold and in read, flips no bit at
   any corner (seu bench).
@@ -146,5 +139,14 @@ model and reports pass, fail and the first failing address.
   upsets are not simulated.
 - No bench changes D at its hold time, and no read runs with a CLK high phase shorter than CLK to
   SAE. Write energy is not printed. These review tests are open in signoff/pending.
+- The standby current of the whole macro with its periphery is not given. The retention bench's
+  10 us park does not settle it. A scratch copy of that bench with the macro on its own supply
+  gave an average over the last 4 us of -1.30 uA at tt_27C_1v80 and -0.10 uA at ss_n40C_1v62
+  (charge flowing back into the supply), with VG at 229 mV against 118 mV settled at tt. In the
+  clean-clone CI run of commit d0ba155 the current at one time point at the end of the park swung
+  from -86 to +63 uA between corners, because the steps of up to 1 us leave it ringing. The
+  parked macro added to the leakage bench, which starts from the operating point, grew a run to
+  8.1 GB at ff_105C_1v98 in a scratch copy before the kernel ended it, more than four CI jobs can
+  hold. A bench of its own is needed (signoff/pending, datasheet_standby_current).
 - Read energy, sense-amplifier offset and write time miss their limits on the drawn slice, as
   listed above and in signoff/pending.

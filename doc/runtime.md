@@ -206,3 +206,36 @@ extraction and the layout fault) 14.5 CPU-minutes. The budget of 150 CPU-minutes
 third attempt. The extracted slices add wiring capacitors to every column, and the whole-macro
 benches remain the largest cost.
 
+
+## With the model, the self-test and the circuit faults
+
+The clean-clone run of `bash .ci/run` on commit d0ba155 (empty HOME, four jobs, 8 cores, 24 GB)
+adds the model bench, the self-test's three command benches and the two circuit faults and one
+logic fault. It ended SIGNOFF OPEN for both configurations after 50 min 5 s of wall time and 171.4
+min of CPU time (`/usr/bin/time -v`, 9998.6 s user and 282.8 s system). Its minutes by bench, from
+the run folders' file times (wall minutes of single-thread runs, four at a time):
+
+| Configuration | Bench | Runs | Minutes |
+|---|---|---|---|
+| achquad | retention | 5 | 44.3 |
+| achquad | read | 5 | 14.6 |
+| achquad | word_read | 30 | 13.9 |
+| achquad | seu | 5 | 13.1 |
+| column_slice | sa_offset | 30 | 12.8 |
+| achquad | snm | 150 | 12.4 |
+| achquad | sa_offset | 30 | 10.7 |
+| achquad | qcrit | 5 | 8.6 |
+| achquad | leakage | 5 | 4.1 |
+| achquad | write_trip | 30 | 3.4 |
+| achquad | model | 1 | 2.9 |
+| achquad | bist_flow | 1 | 1.3 |
+| achquad | bist_bench, bist_reset | 2 | under 0.1 |
+
+The faults of achquad took 836 s of wall time at four jobs. The footer fault reruns the read bench
+at five corners and the pull-down fault the snm bench's 150 runs, so each costs about as much as
+its bench above. The total stayed near the 172.6 CPU-minutes of commit 44d0580 because the same
+benches came out cheaper in this run. Read from that run's folders in the same way, retention
+took 57.0 minutes, seu 23.1, read 16.3, word_read 16.1 and snm 15.3, against 44.3, 13.1, 14.6,
+13.9 and 12.4 here, with the same netlists, and decks that differ only in measures and the
+retention macro's own supply source. That is the run-to-run spread seen before, and it is as
+large as the new benches and faults. The budget of 150 CPU-minutes is still missed.
