@@ -1,3 +1,4 @@
+// Reset test of the March C- controller: no output may be unknown after reset.
 `timescale 1ns / 1ps
 
 module achquad_bist_reset_tb;

@@ -1,3 +1,4 @@
+// Self-checking testbench of the March C- controller against the model, clean and with memory faults.
 `timescale 1ns / 1ps
 
 module bist_case #(

@@ -1,3 +1,4 @@
+// The model with one memory fault planted between it and the controller.
 `timescale 1ns / 1ps
 
 module achquad_faulty #(

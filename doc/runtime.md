@@ -239,3 +239,8 @@ took 57.0 minutes, seu 23.1, read 16.3, word_read 16.1 and snm 15.3, against 44.
 13.9 and 12.4 here, with the same netlists, and decks that differ only in measures and the
 retention macro's own supply source. That is the run-to-run spread seen before, and it is as
 large as the new benches and faults. The budget of 150 CPU-minutes is still missed.
+
+A second clean-clone run on commit 1d63f4a, whose retention deck is again that of 44d0580 and
+whose other changes are documents, took 51 min 59 s and 178.4 CPU-minutes (10425.6 s user and
+280.3 s system), with seu at 20.1 minutes against 13.1 above. Every row's figure came out the same,
+apart from three retention figures in their sixth digit.
