@@ -160,6 +160,7 @@ def periphery(bench):
     sae = net_capacitance(bench.slice, "SAE")
     pre = net_capacitance(bench.slice, "PRE_N")
     wep = net_capacitance(bench.slice, "WEP")
+    was = net_capacitance(bench.slice, "WAS")
     word_line = net_capacitance(bench.wires, "WL0")
     first = WORD - WORD % 4
     for column in range(COLUMNS):
@@ -171,7 +172,7 @@ def periphery(bench):
         lines.append(f"XSA{column} {connect(bench.sense_ports, nets, 'sense_amp')} sense_amp")
         lines.append(f"XPRE{column} {connect(bench.precharge_ports, nets, 'precharge')} precharge")
         lines += [f"CSAE{column} SAE VSS {sae:.4e}", f"CPRE{column} PRE_N VSS {pre:.4e}",
-                  f"CWEP{column} WEP VSS {wep:.4e}"]
+                  f"CWEP{column} WEP VSS {wep:.4e}", f"CWAS{column} WAS VSS {was:.4e}"]
     lines += [f"CWL{word} WL{word} VSS {COLUMNS * word_line:.4e}" for word in range(first)]
 
     lines += [f".tran 10p {ns(end)} 0 {FINE_STEP * 1e9:.4f}n", ".control", "run"]
@@ -184,6 +185,8 @@ def periphery(bench):
                   f"meas tran pre_on_{tag} when v(pre_n)={half} fall=1 from=$&pre_off_{tag}"]
     lines += [f"meas tran wep_on_w when v(wep)={half} rise=1 from=$&clk_w",
               f"meas tran wep_off_w when v(wep)={half} fall=1 from=$&wep_on_w",
+              f"meas tran was_on_w when v(was)={half} rise=1 from=$&clk_w",
+              f"meas tran was_off_w when v(was)={half} fall=1 from=$&was_on_w",
               f"meas tran data_w when v(d{COLUMNS - 1}_q)={half} rise=1 from=$&clk_w",
               f"meas tran dummy_r when v(xcontrol.dummy)={half} cross=1 from=$&clk_r",
               f"meas tran wlb_r when v(xdecoder.wlb{WORD})={half} fall=1 from=$&clk_r",
@@ -197,7 +200,7 @@ def periphery(bench):
         lines.append(f"meas tran q_{supply.lower()} integ i(v{supply.lower()}) from={ns(read.rise)} to={ns(read.rise + PERIOD)}")
     lines += [".endc"]
     wanted = ["clk_w", "clk_r", "dummy_r", "wlb_r", "wl_on_r", "wl_off_r", "sae_on_r", "sae_off_r", "pre_off_r",
-              "pre_on_r", "wl_on_w", "wl_off_w", "pre_off_w", "pre_on_w", "wep_on_w", "wep_off_w", "data_w",
+              "pre_on_r", "wl_on_w", "wl_off_w", "pre_off_w", "pre_on_w", "wep_on_w", "wep_off_w", "was_on_w", "was_off_w", "data_w",
               "sae_low_r", "sae_high_r", "wl_low_r", "wl_high_r"] + [f"q_{supply.lower()}" for supply in SUPPLIES]
     deck = bench.deck("model periphery: control, registers, decoder and replica with the loads of 16 columns", lines)
     return bench.start("periphery", deck), wanted, cycles
@@ -210,7 +213,7 @@ def periphery(bench):
 
 def bitline(bench):
     nets = {f"WL{word}": "VSS" for word in range(WORDS)}
-    nets.update({"PRE_N": "VDD", "WEP": "VSS", "D": "VSS", "SAE": "VSS", "Q": "QI", "VDD": "VDD", "VSS": "VSS"})
+    nets.update({"PRE_N": "VDD", "WEP": "VSS", "WAS": "VSS", "D": "VSS", "SAE": "VSS", "Q": "QI", "VDD": "VDD", "VSS": "VSS"})
     lines = ["VDD VDD 0 {vdd}", "VSS VSS 0 0", "* COLUMN"] + bench.column_lines(nets)
     lines += [f"ISINK BL 0 PULSE(0 {SINK:.4e} {ns(SINK_START)} 10p 10p 20n 40n)", ".ic v(bl)={vdd} v(blb)={vdd}"]
 
@@ -259,10 +262,10 @@ def column(bench, edges, capacitance):
     return reads
 
 
-DRIVERS = (("wl", f"WL{WORD}", "buf_8"), ("pre", "PRE_N", "buf_4"), ("wep", "WEP", "buf_2"), ("d", "D", "buf_2"),
-           ("sae", "SAE", "buf_8"))
+DRIVERS = (("wl", f"WL{WORD}", "buf_8"), ("pre", "PRE_N", "buf_4"), ("wep", "WEP", "buf_2"), ("was", "WAS", "buf_2"),
+           ("d", "D", "buf_2"), ("sae", "SAE", "buf_8"))
 PULSES = {"wl": ("wl_on", "wl_off"), "pre": ("pre_off", "pre_on"), "wep": ("wep_on", "wep_off"),
-          "sae": ("sae_on", "sae_off")}
+          "was": ("was_on", "was_off"), "sae": ("sae_on", "sae_off")}
 
 
 def column_run(bench, edges, shifts):

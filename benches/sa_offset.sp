@@ -25,7 +25,7 @@ XBPRE hi vss vss vdd vdd pre_n sky130_fd_sc_hd__buf_2
 XBLO lo vss vss vdd vdd low sky130_fd_sc_hd__buf_2
 
 * SLICE
-XDUT bl blb vddc vddd low low low low vg0 vg1 vg2 vg3 pre_n low low sae q vdd vss column_slice
+XDUT bl blb vddc vddd low low low low vg0 vg1 vg2 vg3 pre_n low low low sae q vdd vss column_slice
 
 * OUTPUT LOAD
 XREG low q vss vss vdd vdd qr sky130_fd_sc_hd__dfxtp_1

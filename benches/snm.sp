@@ -26,22 +26,22 @@ X12 VDD VDD WL VG VDD VDD VDD VSS bitcell
 X13 VDD VDD WL VG VDD VDD VDD VSS bitcell
 X14 VDD VDD WL VG VDD VDD VDD VSS bitcell
 X15 VDD VDD WL VG VDD VDD VDD VSS bitcell
-XF0 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
-XF1 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
-XF2 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
-XF3 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
-XF4 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
-XF5 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
-XF6 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
-XF7 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
-XF8 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
-XF9 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
-XF10 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
-XF11 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
-XF12 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
-XF13 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
-XF14 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
-XF15 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
+XF0 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.2 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XF1 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.2 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XF2 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.2 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XF3 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.2 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XF4 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.2 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XF5 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.2 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XF6 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.2 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XF7 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.2 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XF8 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.2 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XF9 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.2 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XF10 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.2 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XF11 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.2 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XF12 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.2 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XF13 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.2 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XF14 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.2 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XF15 VG WL VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.2 ad=0.54 as=0.54 pd=4.54 ps=4.54
 XC0 VG VG VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
 XC1 VG VG VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
 XC2 VG VG VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54

@@ -16,10 +16,16 @@ XBPRE PREIN VSS VSS VDD VDD PRE_N sky130_fd_sc_hd__buf_2
 XBWL WLIN VSS VSS VDD VDD WL sky130_fd_sc_hd__buf_2
 XBWEP WEPIN VSS VSS VDD VDD WEP sky130_fd_sc_hd__buf_2
 
+* WRITE ASSIST STROBE
+* Rises with WEP and falls 2.9 ns later, about the strobe that control gives at this bench's
+* corner, so the write must be complete before the inner supply returns.
+VWAS WASIN 0 PWL(0 0 2.1n 0 2.15n {vdd} 5.0n {vdd} 5.05n 0)
+XBWAS WASIN VSS VSS VDD VDD WAS sky130_fd_sc_hd__buf_2
+
 * COLUMN
 * Word 0 of the drawn slice is written. The other 15 words hold alternating data on the same
 * inner supplies.
-XS BL BLB VDDC VDDD WL VSS VSS VSS VG0 VG1 VG2 VG3 PRE_N WEP VSS VSS Q VDD VSS column_slice
+XS BL BLB VDDC VDDD WL VSS VSS VSS VG0 VG1 VG2 VG3 PRE_N WEP WAS VSS VSS Q VDD VSS column_slice
 XQ1 BL BLB VSS VSS VSS VSS VG4 VG5 VG6 VG7 VDDC VDDD VDD VSS cell_quad
 XQ2 BL BLB VSS VSS VSS VSS VG8 VG9 VG10 VG11 VDDC VDDD VDD VSS cell_quad
 XQ3 BL BLB VSS VSS VSS VSS VG12 VG13 VG14 VG15 VDDC VDDD VDD VSS cell_quad

@@ -4,7 +4,7 @@
 * P1 and P2 are kept near minimum length. P2 lifts B once C has fallen in a write.
 XP1 A D VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.113 as=0.113 pd=1.38 ps=1.38  $ l=0.15 leaks 8 nA at ff_105C_1v98
 XP2 B C VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.113 as=0.113 pd=1.38 ps=1.38
-XN1 A B VG VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54  $ cell ratio 1.67
+XN1 A B VG VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54  $ cell ratio 3.2 over the 0.42/0.2 access device
 XN2 B A VG VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 
 * INNER PAIR
@@ -19,8 +19,9 @@ XN3 C B VG VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.35 ad=0.54 as=0.54 pd=4.54 
 XN4 D A VG VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.35 ad=0.54 as=0.54 pd=4.54 ps=4.54
 
 * ACCESS
-* Narrow, because the write assist carries the write and a wider device only adds read current
-XN5 A WL BL VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.162 as=0.162 pd=1.74 ps=1.74
-XN6 B WL BLB VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.162 as=0.162 pd=1.74 ps=1.74
+* Minimum width, because the write assist carries the write and a wider device only adds read
+* current. The footer's length, so the footer turns on with them on a slow word-line edge.
+XN5 A WL BL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.113 as=0.113 pd=1.38 ps=1.38
+XN6 B WL BLB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.113 as=0.113 pd=1.38 ps=1.38
 
 .ends

@@ -1,4 +1,4 @@
-.subckt control CLK CE WE SAE RWL CLKI WLEN RDEN PRE_N WEP VDD VSS
+.subckt control CLK CE WE SAE RWL CLKI WLEN RDEN PRE_N WEP WAS VDD VSS
 
 * CLOCK BUFFER
 XCKB CLK VSS VSS VDD VDD CLKI sky130_fd_sc_hd__clkbuf_8
@@ -68,4 +68,19 @@ CPRE PRE_N VSS 16f ; 80 um along the precharge row
 XWEP PRE_N WE VSS VSS VDD VDD WEP_I sky130_fd_sc_hd__and2_4
 XWEPB WEP_I VSS VSS VDD VDD WEP sky130_fd_sc_hd__buf_16
 CWEP WEP VSS 16f ; 80 um along the write drivers
+
+* WRITE ASSIST STROBE
+* WAS rises with WEP and falls seven delay gates later, about 3 ns at fs_n40C_1v62, once the
+* written cell has flipped with mismatch. Each column's inner supply is then back before WEP
+* ends, so the words not written spend less time on the collapsed supply.
+XWAS1 WEP_I VSS VSS VDD VDD WAS_D1 sky130_fd_sc_hd__dlygate4sd3_1
+XWAS2 WAS_D1 VSS VSS VDD VDD WAS_D2 sky130_fd_sc_hd__dlygate4sd3_1
+XWAS3 WAS_D2 VSS VSS VDD VDD WAS_D3 sky130_fd_sc_hd__dlygate4sd3_1
+XWAS4 WAS_D3 VSS VSS VDD VDD WAS_D4 sky130_fd_sc_hd__dlygate4sd3_1
+XWAS5 WAS_D4 VSS VSS VDD VDD WAS_D5 sky130_fd_sc_hd__dlygate4sd3_1
+XWAS6 WAS_D5 VSS VSS VDD VDD WAS_D6 sky130_fd_sc_hd__dlygate4sd3_1
+XWAS7 WAS_D6 VSS VSS VDD VDD WAS_D7 sky130_fd_sc_hd__dlygate4sd3_1
+XWASG WAS_D7 WEP_I VSS VSS VDD VDD WAS_I sky130_fd_sc_hd__and2b_2
+XWASB WAS_I VSS VSS VDD VDD WAS sky130_fd_sc_hd__buf_8
+CWAS WAS VSS 16f ; 80 um along the write drivers
 .ends

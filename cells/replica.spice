@@ -15,32 +15,36 @@ CRWL RWL VSS 84f ; half of a 178 fF word line, less the replica gates
 * REPLICA BITLINE
 XPRE RBL PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 CRBL RBL VSS 11f ; 55 um of bitline
-* off cells: their node on the replica side holds 1, so they add junctions without leakage
-XOFF0 RBL VSS VDD VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.162 as=0.162 pd=1.74 ps=1.74
-XOFF1 RBL VSS VDD VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.162 as=0.162 pd=1.74 ps=1.74
-XOFF2 RBL VSS VDD VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.162 as=0.162 pd=1.74 ps=1.74
-XOFF3 RBL VSS VDD VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.162 as=0.162 pd=1.74 ps=1.74
-XOFF4 RBL VSS VDD VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.162 as=0.162 pd=1.74 ps=1.74
-XOFF5 RBL VSS VDD VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.162 as=0.162 pd=1.74 ps=1.74
-XOFF6 RBL VSS VDD VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.162 as=0.162 pd=1.74 ps=1.74
-XOFF7 RBL VSS VDD VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.162 as=0.162 pd=1.74 ps=1.74
-XOFF8 RBL VSS VDD VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.162 as=0.162 pd=1.74 ps=1.74
-XOFF9 RBL VSS VDD VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.162 as=0.162 pd=1.74 ps=1.74
-XOFF10 RBL VSS VDD VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.162 as=0.162 pd=1.74 ps=1.74
-XOFF11 RBL VSS VDD VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.162 as=0.162 pd=1.74 ps=1.74
-XOFF12 RBL VSS VDD VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.162 as=0.162 pd=1.74 ps=1.74
-XOFF13 RBL VSS VDD VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.162 as=0.162 pd=1.74 ps=1.74
-XOFF14 RBL VSS VDD VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.162 as=0.162 pd=1.74 ps=1.74
-XOFF15 RBL VSS VDD VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.162 as=0.162 pd=1.74 ps=1.74
+* 12 off cells: their node on the replica side holds 1, so they add junctions without leakage
+XOFF0 RBL VSS VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.113 as=0.113 pd=1.38 ps=1.38
+XOFF1 RBL VSS VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.113 as=0.113 pd=1.38 ps=1.38
+XOFF2 RBL VSS VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.113 as=0.113 pd=1.38 ps=1.38
+XOFF3 RBL VSS VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.113 as=0.113 pd=1.38 ps=1.38
+XOFF4 RBL VSS VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.113 as=0.113 pd=1.38 ps=1.38
+XOFF5 RBL VSS VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.113 as=0.113 pd=1.38 ps=1.38
+XOFF6 RBL VSS VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.113 as=0.113 pd=1.38 ps=1.38
+XOFF7 RBL VSS VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.113 as=0.113 pd=1.38 ps=1.38
+XOFF8 RBL VSS VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.113 as=0.113 pd=1.38 ps=1.38
+XOFF9 RBL VSS VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.113 as=0.113 pd=1.38 ps=1.38
+XOFF10 RBL VSS VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.113 as=0.113 pd=1.38 ps=1.38
+XOFF11 RBL VSS VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.113 as=0.113 pd=1.38 ps=1.38
 
-* 2 CONDUCTING CELLS
-* Access, pull-down and footer finger mirror the bitcell's N5 and N1 and one cell_quad finger.
-XA0 RBL RWL RA0 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.162 as=0.162 pd=1.74 ps=1.74
+* 4 CONDUCTING CELLS
+* Access, pull-down and footer finger mirror the bitcell's N5 and N1 and one cell_quad finger. Four
+* of them fire SAE at a split of a few hundred millivolts, so the word line can fall before the
+* read bitlines swing fully.
+XA0 RBL RWL RA0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.113 as=0.113 pd=1.38 ps=1.38
 XN0 RA0 VDD RVG0 VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XF0 RVG0 RWL VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
-XA1 RBL RWL RA1 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.162 as=0.162 pd=1.74 ps=1.74
+XF0 RVG0 RWL VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.2 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XA1 RBL RWL RA1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.113 as=0.113 pd=1.38 ps=1.38
 XN1 RA1 VDD RVG1 VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XF1 RVG1 RWL VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
+XF1 RVG1 RWL VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.2 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XA2 RBL RWL RA2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.113 as=0.113 pd=1.38 ps=1.38
+XN2 RA2 VDD RVG2 VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XF2 RVG2 RWL VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.2 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XA3 RBL RWL RA3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.113 as=0.113 pd=1.38 ps=1.38
+XN3 RA3 VDD RVG3 VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XF3 RVG3 RWL VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.2 ad=0.54 as=0.54 pd=4.54 ps=4.54
 
 * DETECTOR AND SAE DRIVER
 XDP DET RBL VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54 ; skewed to trip early on the falling bitline

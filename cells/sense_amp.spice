@@ -3,9 +3,9 @@
 XT TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
 
 * INPUT PAIR
-* Four long fingers a side, placed ABBA ABBA. The pair's channel charge is drawn from VDD on
-* every read and was most of the column's read energy at w=2.0, so the area is the least that
-* keeps the offset sigma well under 8 mV.
+* Four long fingers a side, in two rows crossed for a common centroid in both directions. The
+* pair's channel charge is drawn from VDD on every read and was most of the column's read energy
+* at w=2.0, so the area is the least that keeps the offset sigma well under 8 mV.
 XI1A X1 BL TAIL VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.338 as=0.338 pd=3.04 ps=3.04
 XI1B X1 BL TAIL VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.338 as=0.338 pd=3.04 ps=3.04
 XI1C X1 BL TAIL VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.338 as=0.338 pd=3.04 ps=3.04
@@ -14,6 +14,14 @@ XI2A X2 BLB TAIL VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.338 as=0.338 pd=3
 XI2B X2 BLB TAIL VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.338 as=0.338 pd=3.04 ps=3.04
 XI2C X2 BLB TAIL VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.338 as=0.338 pd=3.04 ps=3.04
 XI2D X2 BLB TAIL VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.338 as=0.338 pd=3.04 ps=3.04
+
+* DUMMIES
+* One at each end of both rows of the common-centroid pair, off and on TAIL, so the outer
+* fingers see the same diffusion and poly around them as the inner ones
+XDUM1 TAIL VSS TAIL VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.18 ad=0.338 as=0.338 pd=3.04 ps=3.04
+XDUM2 TAIL VSS TAIL VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.18 ad=0.338 as=0.338 pd=3.04 ps=3.04
+XDUM3 TAIL VSS TAIL VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.18 ad=0.338 as=0.338 pd=3.04 ps=3.04
+XDUM4 TAIL VSS TAIL VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.18 ad=0.338 as=0.338 pd=3.04 ps=3.04
 
 * LATCH
 * The latch NMOS turn on in weak inversion and carry most of the offset, hence l=0.3.

@@ -1,4 +1,4 @@
-.subckt write_driver BL BLB D WEP VDDC VDDD VDD VSS
+.subckt write_driver BL BLB D WEP WAS VDDC VDDD VDD VSS
 * DATA AND ENABLE INVERTERS
 XPD DB D VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
 XND DB D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
@@ -21,16 +21,15 @@ XNBB2 BLB WEP NBB VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=
 XNBB1 NBB D VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
 
 * WRITE ASSIST
-* VDDC = not (WEP and not D), VDDD = not (WEP and D). The inner supply on the side that must
-* fall drops to VSS for the whole write and takes the high inner node of every cell in the
-* column down to a threshold. That node drives only P2 or P1 and P4 or P3, so the 15 words not
-* written keep their data on the outer pair and recover when WEP falls.
-XPC1 VDDC WEP VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+* VDDC = not (WAS and not D), VDDD = not (WAS and D). The inner supply on the side that must
+* fall drops to VSS while WAS is high, which control ends well before WEP, so the high inner node
+* of the 15 words not written sags only briefly and its supply is back before the next access.
+XPC1 VDDC WAS VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XPC2 VDDC DB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XNC1 VDDC WEP NC VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XNC1 VDDC WAS NC VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XNC2 NC DB VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XPD1 VDDD WEP VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XPD1 VDDD WAS VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XPD2 VDDD D VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XND1 VDDD WEP ND VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XND1 VDDD WAS ND VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XND2 ND D VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 .ends

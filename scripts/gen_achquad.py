@@ -42,7 +42,7 @@ def lines():
         yield f"XIA{i} A{i}_Q VSS VSS VDD_REG VDD_REG A{i}_N {HD}inv_2"
     yield ""
     yield "* TIMING"
-    yield "XCONTROL CLK CE_Q WE_Q SAE RWL CLKI WLEN RDEN PRE_N WEP VDD_CTRL VSS control"
+    yield "XCONTROL CLK CE_Q WE_Q SAE RWL CLKI WLEN RDEN PRE_N WEP WAS VDD_CTRL VSS control"
     yield "XREPLICA WLEN RDEN PRE_N RWL SAE VDD_REPLICA VSS replica"
     yield ""
     yield "* ROWS"
@@ -51,7 +51,7 @@ def lines():
     yield ""
     yield "* COLUMNS"
     for i in range(BITS):
-        yield f"XCOL{i} {word_lines} {grounds} PRE_N WEP D{i}_Q SAE QI{i} VDD_COLUMN VSS column"
+        yield f"XCOL{i} {word_lines} {grounds} PRE_N WEP WAS D{i}_Q SAE QI{i} VDD_COLUMN VSS column"
     yield ""
     yield "* OUTPUT BUFFERS"
     for i in range(BITS):

@@ -362,10 +362,21 @@ def seu():
     core = "xcore."
     at_rise, at_sae = 5, 6
     held = [9, 10, at_rise, at_sae]
+
+    # A write of the complement of word COMPLEMENT into word WRITTEN collapses the inner supply of
+    # every column where COMPLEMENT holds 1. Mid-write, A of COMPLEMENT and C of SAGGED are struck
+    # there, and COMPLEMENT is read in the next cycle.
+    written, complement, sagged = 12, 3, 14
+    data = ~pattern(complement) & 0xFFFF
+    write = Cycle("write", written, data)
+    after_write = Cycle("read", complement)
     reads = [Cycle("read", at_rise), Cycle("read", at_sae)]
-    cycles = reads
+    cycles = [write, after_write] + reads
     end = schedule(cycles)
     assert HOLD_STRIKE < START - SETUP_AT_FALL
+    collapsed = [bit for bit in range(BITS) if not data >> bit & 1 and pattern(sagged) >> bit & 1]
+    write_strikes = [(complement, collapsed[0], "a"), (sagged, collapsed[1], "c")]
+    unwritten = held + [complement, sagged]
 
     # the read strikes take four columns of their word, and the hold strikes four more columns
     used = {word: set() for word in held}
@@ -380,8 +391,8 @@ def seu():
         bit = first_bit(pattern(word), value, used[word] | hold_columns)
         hold_columns.add(bit)
         hold_strikes.append((word, bit, name))
-    strikes = [(word, bit, name, number) for number, (word, bit, name) in enumerate(hold_strikes + read_strikes)]
-    hold, rise, sae = strikes[:4], strikes[4:8], strikes[8:]
+    strikes = [(word, bit, name, number) for number, (word, bit, name) in enumerate(hold_strikes + read_strikes + write_strikes)]
+    hold, rise, sae, in_write = strikes[:4], strikes[4:8], strikes[8:12], strikes[12:]
     amplitude = STRIKE_CHARGE / (STRIKE_FALL - STRIKE_RISE)
 
     def exp(scale, at):
@@ -394,28 +405,52 @@ def seu():
     lines += list(sources(stimulus(cycles, SETUP_AT_FALL)))
     lines.append("")
     lines.append("* STRUCK WORDS: set on their high nodes only, so VG settles in the operating point")
-    lines += list(initial_states(core, held))
+    lines += list(initial_states(core, unwritten))
     lines.append("")
     lines.append("* STRIKES: double exponential, 5 ps rise and 50 ps fall, from the struck node to VSS")
     lines.append("* The read strikes start at zero amplitude. The control section stops the run at the first time")
     lines.append("* point past the 50% rise of the struck word line, or of SAE, and switches them on there.")
     for word, bit, name, number in strikes:
-        at = ns(HOLD_STRIKE) if number < 4 else ns(end)
+        at = ns(HOLD_STRIKE if number < 4 else end)
         lines.append(f"ISTRIKE{number} {node(word, bit, name)} 0 EXP({exp(number < 4, at)})")
     lines.append("* ngspice sets no breakpoint at the delay of an EXP source, so a long step can pass over a whole")
-    lines.append("* strike. The corners of VMARK force time points through the hold strikes.")
+    lines.append("* strike. The corners of VMARK force time points through the hold strikes, and through the write")
+    lines.append("* strikes once the control section has found their time.")
     corners = " ".join(f"{ns(HOLD_STRIKE + offset)} 0" for offset in MARKS)
     lines.append(f"VMARK MARK 0 PWL(0 0 {corners})")
     lines.append("RMARK MARK 0 1k")
     lines.append("")
     saves = ["v(q%d)" % bit for bit in range(BITS)] + ["v(vdd)", f"v(xdut.{core}sae)"]
     saves += [f"v(xdut.{core}vg{word})" for word in held] + [f"v(xdut.{core}wl{word})" for word in (at_rise, at_sae)]
-    saves += [f"v({node(word, bit, name)})" for word in held for bit in range(BITS) for name in "abcd"]
+    saves += [f"v({node(word, bit, name)})" for word in unwritten for bit in range(BITS) for name in "abcd"]
+    saves += [f"v(xdut.{core}vg{word})" for word in (complement, sagged)] + [f"v(xdut.{core}wep)", f"v(xdut.{core}was)"]
+    saves += [f"v(xdut.{core}xcol{bit}.vddc)" for bit in collapsed[:2]]
     for start in range(0, len(saves), 12):
         lines.append(".save " + " ".join(saves[start:start + 12]))
 
+    # WRITE STRIKES
+    # A first pass runs to the fall of WAS, where the unwritten words' C is lowest. The second pass
+    # strikes there with VMARK's corners moved onto the strike, which ngspice honours only when an
+    # altered PWL is set before a run.
+    lines += ["", ".control", "let vhalf = @vdd[dc] / 2", "let high90 = @vdd[dc] * 0.9", 'set vh = "$&vhalf"']
+    lines.append(f"stop when time > {ns(write.rise)} when v(xdut.{core}was) > $vh")
+    lines.append(f"tran 10p {ns(end)} 0 {ns(FINE_STEP)}")
+    lines.append("delete all")
+    lines.append(f"stop when v(xdut.{core}was) < $vh")
+    lines.append("resume")
+    lines.append("let strike_write = time[length(time) - 1]")
+    lines.append('set strike_write = "$&strike_write"')
+    lines.append("delete all")
+    marks = []
+    for index, offset in enumerate(MARKS):
+        lines.append(f"let mark{index} = strike_write + {offset:.0e}")
+        marks.append(f"$&mark{index} 0")
+    hold_marks = " ".join(f"{HOLD_STRIKE + offset:.4e} 0" for offset in MARKS)
+    lines.append(f"alter @vmark[pwl] = [ 0 0 {hold_marks} {' '.join(marks)} ]")
+    for word, bit, name, number in in_write:
+        lines.append(f"alter @istrike{number}[exp] = [ {exp(1, '$&strike_write')} ]")
+
     # READ STRIKES, at the stops
-    lines += ["", ".control", "let vhalf = @vdd[dc] / 2", 'set vh = "$&vhalf"']
     lines.append(f"stop when time > {ns(reads[0].rise)} when v(xdut.{core}wl{at_rise}) > $vh")
     lines.append(f"tran 10p {ns(end)} 0 {ns(FINE_STEP)}")
     for group, label, cycle in ((rise, "strike_rise", reads[1]), (sae, "strike_sae", None)):
@@ -428,7 +463,9 @@ def seu():
         lines.append("resume")
 
     # FIGURES
+    # the second pass is a plot of its own, so the strike time comes back from its string
     lines.append("")
+    lines.append("let strike_write = $strike_write")
     for word, bit, name, number in hold:
         lines.append(f"meas tran vg_hold{number} find v(xdut.{core}vg{word}) at={ns(HOLD_STRIKE)}")
         lines.append(f"let vg_hold{number}_mv = vg_hold{number} * 1000")
@@ -448,10 +485,56 @@ def seu():
             lines.append(f'echo "strike_sae{number}_ns = $&after_sae{index}"')
             lines.append(f"let wl_strike{number}_mv = wl_peak{index} * 1000")
             lines.append(f'echo "wl_strike{number}_mv = $&wl_strike{number}_mv"')
+    # WRITE
+    # the unwritten words' low point on C, their VG peak, and the inner supply's return after WAS
+    lines.append(crossing("was_on", f"v(xdut.{core}was)", "rise", write.rise))
+    lines.append(crossing("was_off", f"v(xdut.{core}was)", "fall", write.rise))
+    lines.append(crossing("wep_off", f"v(xdut.{core}wep)", "fall", write.rise))
+    lines.append("let strike_was_ns = (strike_write - was_on) * 1e9")
+    lines.append('echo "strike_was_ns = $&strike_was_ns"')
+    lines.append("let was_width_ns = (was_off - was_on) * 1e9")
+    lines.append('echo "was_width_ns = $&was_width_ns"')
+    lines.append(f"meas tran vddc_struck find v(xdut.{core}xcol{collapsed[0]}.vddc) at=$&strike_write")
+    lines.append("let vddc_at_strike_mv = vddc_struck * 1000")
+    lines.append('echo "vddc_at_strike_mv = $&vddc_at_strike_mv"')
+    window = f"from={ns(write.rise)} to={ns(after_write.rise)}"
+    lines.append("let unwritten_c = 10")
+    lines.append("let unwritten_vg = -1")
+    for word in unwritten:
+        for bit in collapsed:
+            if pattern(word) >> bit & 1 and (word, bit) not in [(w, b) for w, b, _ in write_strikes]:
+                lines.append(f"meas tran c_low{word}_{bit} min v({node(word, bit, 'c')}) {window}")
+                lines.append(f"let unwritten_c = ((c_low{word}_{bit} lt unwritten_c) * c_low{word}_{bit}) + ((c_low{word}_{bit} ge unwritten_c) * unwritten_c)")
+        lines.append(f"meas tran vg_high{word} max v(xdut.{core}vg{word}) {window}")
+        lines.append(keep_max("unwritten_vg", f"vg_high{word}"))
+    lines.append("let unwritten_c_mv = unwritten_c * 1000")
+    lines.append('echo "unwritten_c_mv = $&unwritten_c_mv"')
+    lines.append("let unwritten_vg_mv = unwritten_vg * 1000")
+    lines.append('echo "unwritten_vg_mv = $&unwritten_vg_mv"')
+    lines.append("let recovery_ns = 0")
+    lines.append("let recovery_margin_ns = 10")
+    for bit in collapsed[:2]:
+        lines.append(f"meas tran vddc_back{bit} when v(xdut.{core}xcol{bit}.vddc)=$&high90 rise=1 from=$&was_on")
+        lines.append(f"let back{bit}_ns = (vddc_back{bit} - was_off) * 1e9")
+        lines.append(keep_max("recovery_ns", f"back{bit}_ns"))
+        lines.append(f"let margin{bit}_ns = (wep_off - vddc_back{bit}) * 1e9")
+        lines.append(f"let recovery_margin_ns = ((margin{bit}_ns lt recovery_margin_ns) * margin{bit}_ns) + ((margin{bit}_ns ge recovery_margin_ns) * recovery_margin_ns)")
+    lines.append('echo "vddc_recovery_ns = $&recovery_ns"')
+    lines.append('echo "vddc_back_before_wep_ns = $&recovery_margin_ns"')
+    stored = {complement: pattern(complement)}
+    lines.append("let after_write_errors = 0")
+    for bit in range(BITS):
+        lines.append(f"meas tran aw{bit} find v(q{bit}) at={ns(after_write.rise + SAMPLE)}")
+        lines.append(f"let after_write_errors = after_write_errors + abs((aw{bit} gt vhalf) - {stored[complement] >> bit & 1})")
+    lines.append('echo "after_write_errors = $&after_write_errors"')
+
     # lowest level of each struck node, which shows that its strike landed
     for word, bit, name, number in strikes:
         if number < 4:
             window = f"from={ns(HOLD_STRIKE)} to={ns(HOLD_STRIKE + 0.5e-9)}"
+        elif number >= 12:
+            lines.append(f"let after{number} = strike_write + 0.5e-9")
+            window = f"from=$&strike_write to=$&after{number}"
         else:
             at = "strike_rise" if number < 8 else "strike_sae"
             lines.append(f"let after{number} = {at} + 0.5e-9")
@@ -463,10 +546,10 @@ def seu():
     # after the last strike
     lines.append("let last = length(time) - 1")
     lines.append("let flips = 0")
-    for word in held:
-        data = pattern(word)
+    for word in unwritten:
+        stored_word = pattern(word)
         for bit in range(BITS):
-            high, low = (("a", "c"), ("b", "d")) if data >> bit & 1 else (("b", "d"), ("a", "c"))
+            high, low = (("a", "c"), ("b", "d")) if stored_word >> bit & 1 else (("b", "d"), ("a", "c"))
             wrong = " + ".join(f"(v({node(word, bit, lo)})[last] gt v({node(word, bit, hi)})[last])" for hi, lo in zip(high, low))
             lines.append(f"let flips = flips + (({wrong}) gt 0)")
     lines.append('echo "flips = $&flips"')
@@ -564,14 +647,14 @@ def word_read():
     lines += ["", "* COLUMNS", "* WEP, D and SAE are low, so the write drivers hold VDDC and VDDD at VDD."]
     words = " ".join("WL" if k == target else "VSS" for k in range(4))
     for bit in range(BITS):
-        lines.append(f"XS{bit} BL{bit} BLB{bit} VDDC{bit} VDDD{bit} {words} VG0 VG1 VG2 VG3 PRE_N VSS VSS VSS Q{bit} VDD VSS column_slice")
+        lines.append(f"XS{bit} BL{bit} BLB{bit} VDDC{bit} VDDD{bit} {words} VG0 VG1 VG2 VG3 PRE_N VSS VSS VSS VSS Q{bit} VDD VSS column_slice")
     lines += ["", "* REST OF EACH BITLINE",
               "* The other 12 cells of a column add their off access devices, whose far side holds 1 on BL",
               "* and 0 on BLB, and three quads of wire."]
     for bit in range(BITS):
         for cell in range(WORDS - 4):
-            lines.append(f"XOBL{bit}_{cell} BL{bit} VSS VDD VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.162 as=0.162 pd=1.74 ps=1.74")
-            lines.append(f"XOBB{bit}_{cell} BLB{bit} VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.162 as=0.162 pd=1.74 ps=1.74")
+            lines.append(f"XOBL{bit}_{cell} BL{bit} VSS VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.113 as=0.113 pd=1.38 ps=1.38")
+            lines.append(f"XOBB{bit}_{cell} BLB{bit} VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.113 as=0.113 pd=1.38 ps=1.38")
         for quad in range(1, 4):
             lines.append(f"XW{bit}_{quad} BL{bit} BLB{bit} VDDC{bit} VDDD{bit} {' '.join(['VSS'] * 9)} quad_wires")
     lines += ["", "* STORED DATA",
