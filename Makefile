@@ -19,7 +19,7 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/column_slice.gds
 
-build/layout/column_slice.gds: layout/column_slice.tcl
+build/layout/column_slice.gds: $(wildcard layout/*.tcl)
 	mkdir -p build/layout
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/column_slice.tcl </dev/null

@@ -34,9 +34,9 @@ XW2 BL BLB VDDC VDDD VSS VSS VSS VSS VG8 VG9 VG10 VG11 VSS quad_wires
 XW3 BL BLB VDDC VDDD VSS VSS VSS VSS VG12 VG13 VG14 VG15 VSS quad_wires
 
 * LOADS
-* The other 15 columns on the word line: 10.4 fF each, its wire in the drawn slice and the gates
-* of two access devices and a footer finger
-CWL WL VSS 156f
+* The other 15 columns on the word line: 7.7 fF each, 2.78 fF of wire in the cell tile and the
+* gates of two access devices and a footer finger
+CWL WL VSS 115f
 
 * STORED DATA
 * High nodes only, so the low nodes and VG settle in the operating point

@@ -12,7 +12,7 @@ XDINV DUMMY VSS VSS VDD VDD DUMMY_N sky130_fd_sc_hd__inv_2
 XDGATE DUMMY_N VSS DUMMY_P VDD VSS row_decoder_nor2
 XDLOAD DUMMY_N VSS DUMMY_SPARE VDD VSS row_decoder_nor2 ; second predecoder input on A_N
 CDN DUMMY_N VSS 10f ; address wire from the registers
-CDP DUMMY_P VSS 31f ; four row NAND inputs and 55 um of predecode wire
+CDP DUMMY_P VSS 42f ; four row NAND inputs and 94 um of predecode wire
 
 * SETTLE DETECTOR
 * The latch keeps last cycle's DUMMY_P while CLKI is high, so SETTLED rises once
@@ -30,10 +30,10 @@ XDONEN SAE DONE VSS VSS VDD VDD DONE_N sky130_fd_sc_hd__nor2_1
 * WORD LINE ENABLE
 XWLEN SETTLED CLKI CE DONE_N VSS VSS VDD VDD WLEN_N sky130_fd_sc_hd__nand4_2
 XWLENB WLEN_N VSS VSS VDD VDD WLEN sky130_fd_sc_hd__inv_6
-* WLEN runs 180 um along the decoder of the drawn rows (36 fF). Once the drawn slices loaded
-* PRE_N, a word line passed 0.4 V before PRE_N reached VDD/2 at ss_n40C_1v62, by about 60 ps
-* with 16 fF here and in some accesses still with 36 fF, so 14 fF more delay the word lines.
-CWLEN WLEN VSS 50f
+* WLEN runs 94 um along the decoder (22 fF). With the channel-routed slices on PRE_N a word
+* line passed 0.4 V before PRE_N reached VDD/2 at ss_n40C_1v62, by about 60 ps, so 14 fF more
+* delay the word lines.
+CWLEN WLEN VSS 36f
 
 * READ ENABLE
 XRDEN WE CE VSS VSS VDD VDD RDEN sky130_fd_sc_hd__nor2b_1
@@ -44,11 +44,11 @@ XRDEN WE CE VSS VSS VDD VDD RDEN sky130_fd_sc_hd__nor2b_1
 * WE gates it, so it stays low in reads, where RWL does its job.
 XCNAND3 WE VDD WLEN COPY_H_N VDD VSS row_decoder_nand3
 XCINV COPY_H_N COPY_H VDD VSS row_decoder_inv
-CCH COPY_H VSS 26f ; rest of a predecode line: three NAND inputs and the wire
+CCH COPY_H VSS 37f ; rest of a predecode line: three NAND inputs and 94 um of wire
 XCNAND2 COPY_H VDD COPY_WLB VDD VSS row_decoder_nand2
 XCDRV COPY_WLB WL_COPY VDD VSS row_decoder_driver_finger
 CCWB COPY_WLB VSS 12.1f ; the driver's other finger
-CWLC WL_COPY VSS 89f ; half of a 178 fF word line
+CWLC WL_COPY VSS 62f ; half of a 123 fF word line
 XWLCN WL_COPY VSS VSS VDD VDD WL_COPY_N sky130_fd_sc_hd__inv_1
 
 * PRECHARGE RELEASE
@@ -60,14 +60,14 @@ XCEN CE VSS VSS VDD VDD CE_N sky130_fd_sc_hd__inv_1
 XPRE1 SETTLED DONE_N RWL VSS VSS VDD VDD OPEN_N sky130_fd_sc_hd__a21oi_1
 XPRE2 OPEN_N WL_COPY_N CE_N VSS VSS VDD VDD PRE sky130_fd_sc_hd__a21oi_1
 XPREB PRE VSS VSS VDD VDD PRE_N sky130_fd_sc_hd__buf_8
-CPRE PRE_N VSS 16f ; 80 um along the precharge row
+CPRE PRE_N VSS 2f ; 10 um to the first column, whose tiles carry the rest
 
 * WRITE ENABLE
-* The drawn slices put about 28 fF of wire and gates on WEP in each column, so a buf_16 drives
-* the row. The and2_4 alone took 3 ns to raise WEP at ss_n40C_1v62, past the word line's fall.
+* Every column puts the gates of its write driver on WEP, so a buf_16 drives the row. With the
+* channel-routed slices the and2_4 alone took 3 ns to raise WEP at ss_n40C_1v62.
 XWEP PRE_N WE VSS VSS VDD VDD WEP_I sky130_fd_sc_hd__and2_4
 XWEPB WEP_I VSS VSS VDD VDD WEP sky130_fd_sc_hd__buf_16
-CWEP WEP VSS 16f ; 80 um along the write drivers
+CWEP WEP VSS 2f ; 10 um to the first column, whose tiles carry the rest
 
 * WRITE ASSIST STROBE
 * WAS rises with WEP and falls seven delay gates later, about 3 ns at fs_n40C_1v62, once the
@@ -82,5 +82,5 @@ XWAS6 WAS_D5 VSS VSS VDD VDD WAS_D6 sky130_fd_sc_hd__dlygate4sd3_1
 XWAS7 WAS_D6 VSS VSS VDD VDD WAS_D7 sky130_fd_sc_hd__dlygate4sd3_1
 XWASG WAS_D7 WEP_I VSS VSS VDD VDD WAS_I sky130_fd_sc_hd__and2b_2
 XWASB WAS_I VSS VSS VDD VDD WAS sky130_fd_sc_hd__buf_8
-CWAS WAS VSS 16f ; 80 um along the write drivers
+CWAS WAS VSS 2f ; 10 um to the first column, whose tiles carry the rest
 .ends

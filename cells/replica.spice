@@ -6,15 +6,15 @@
 * full loads, so RWL tracks the word line.
 XH RDEN VDD WLEN RWL_H_N VDD VSS row_decoder_nand3
 XHI RWL_H_N RWL_H VDD VSS row_decoder_inv
-CH RWL_H VSS 26f ; rest of a predecode line: three NAND inputs and the wire
+CH RWL_H VSS 37f ; rest of a predecode line: three NAND inputs and 94 um of wire
 XR RWL_H VDD RWL_B VDD VSS row_decoder_nand2
 XD RWL_B RWL VDD VSS row_decoder_driver_finger
 CB RWL_B VSS 12.1f ; the driver's other finger
-CRWL RWL VSS 84f ; half of a 178 fF word line, less the replica gates
+CRWL RWL VSS 57f ; half of a 123 fF word line, less the replica gates
 
 * REPLICA BITLINE
 XPRE RBL PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-CRBL RBL VSS 11f ; 55 um of bitline
+CRBL RBL VSS 22f ; 16 cell tiles of bitline
 * 12 off cells: their node on the replica side holds 1, so they add junctions without leakage
 XOFF0 RBL VSS VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.113 as=0.113 pd=1.38 ps=1.38
 XOFF1 RBL VSS VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.113 as=0.113 pd=1.38 ps=1.38
@@ -56,7 +56,7 @@ XSP2 SAE SAE_N VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.54 as=0.54 pd=4
 XSP3 SAE SAE_N VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
 XSN0 SAE SAE_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XSN1 SAE SAE_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-CSAE SAE VSS 16f ; 80 um along the sense amplifiers
+CSAE SAE VSS 2f ; 10 um to the first column, whose tiles carry the rest
 .ends
 
 * drives the 10 um SAE driver

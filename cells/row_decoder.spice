@@ -20,15 +20,15 @@ XH3 A3 A2 WLEN HN3 VDD VSS row_decoder_nand3
 XHI3 HN3 H3 VDD VSS row_decoder_inv
 
 * PREDECODE WIRES
-* 55 um along the decoder
-CL0 L0 VSS 11f
-CL1 L1 VSS 11f
-CL2 L2 VSS 11f
-CL3 L3 VSS 11f
-CH0 H0 VSS 11f
-CH1 H1 VSS 11f
-CH2 H2 VSS 11f
-CH3 H3 VSS 11f
+* 94 um along the decoder
+CL0 L0 VSS 22f
+CL1 L1 VSS 22f
+CL2 L2 VSS 22f
+CL3 L3 VSS 22f
+CH0 H0 VSS 22f
+CH1 H1 VSS 22f
+CH2 H2 VSS 22f
+CH3 H3 VSS 22f
 
 * ROW NAND AND DRIVER
 XR0 H0 L0 WLB0 VDD VSS row_decoder_nand2

@@ -277,3 +277,69 @@ eight findings and where each is covered now:
      - Six outputs moved in the first write at ss_n40C_1v62.
      - Skewed output latch (doc/notes/outputs-move-in-first-write.md). ``retention`` at every
        corner, own row q_held_in_writes.
+
+Review of the drawn slice
+-------------------------
+
+The channel-routed slice, the model, the self-test and the datasheet were reviewed on the landed
+macro. Its findings D1 to D10 and where each is covered now:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 60
+
+   * - #
+     - Finding
+     - Fix, and the test or run that covers it
+   * - D1
+     - The slice's generator placed every device on its own and wired each terminal through
+       routing channels, 253 um2 a bit and 82 to 88 fF on each bitline of a column.
+     - The cell is one tile, mirrored and abutted four high, with the periphery in tiles of the
+       same 6.00 um pitch (doc/layout.md). ``signoff run signoff/column_slice.toml`` prints
+       column_slice.area_um2 and the bench ``bitline_cap`` the capacitance of BL and BLB for a
+       whole 16-cell column; read_energy and write_time are rows on the extracted slice. Built.
+   * - D2
+     - The sense amplifier's wiring was lopsided, with a mean offset of 35 mV.
+     - The amplifier is a half mirrored about the column's axis, the input pair in a
+       two-dimensional common centroid with dummies at both ends of both rows. sa_offset on both
+       configurations, and the own row sa_mean_offset (mean within 5 mV at tt_27C_1v80) on both.
+       Built.
+   * - D3
+     - The footer fingers were 3.0/0.15, the minimum length.
+     - Footer fingers 2.0/0.2, and the access devices at 0.2 so that F2 still holds. ``leakage``
+       prints the footered and unfootered figures at every corner, ``read`` vg_read at every
+       corner, and ``word_read`` the flips with 30 samples at fs_n40C_1v62. The planted
+       footer_length_slip follows the new size. Built.
+   * - D4
+     - The cell sank about 200 uA, so every read bitline swung fully.
+     - Access devices at 0.42/0.2 (about 128 uA at tt_27C_1v80), four conducting replica cells.
+       ``read`` prints split_mv and bl_swing_mv at every corner. The bitlines still swing fully
+       before the word line falls, and the column branch of the read energy is not split by
+       block, because the extracted slice has one VDD. Both are listed in ``signoff/pending``.
+       Partly built.
+   * - D5
+     - The model does not check the read margin.
+     - Pending, with the model.
+   * - D6
+     - The self-test bench never exercises the final r0 element.
+     - Pending, with the self-test.
+   * - D7
+     - The datasheet lacks standby current, setup, hold and minimum cycle, and its plots do not
+       name their run.
+     - Pending, with the datasheet.
+   * - D8
+     - The layout script was a general router.
+     - The tiles are drawn by explicit coordinates and abutted by layout/column_slice.tcl, with
+       no search, track assignment or constraint graph (doc/layout.md). DRC and LVS in
+       ``signoff run signoff/column_slice.toml``, and the planted layout fault
+       input_finger_on_blb caught by LVS. Built.
+   * - D9
+     - The seu bench's read strikes deliver about 8 fC.
+     - Pending, with the seu bench's forced time points.
+   * - D10
+     - A write held its column's inner supply at VSS for the whole WEP.
+     - The assist runs on its own strobe WAS, which control ends seven delay gates after WEP
+       rises, so VDDC and VDDD are back before WEP falls. ``seu`` strikes A and C of words not
+       written with 12 fC in the middle of a write, reads the complement in the next cycle, and
+       prints unwritten_c_mv, unwritten_vg_mv, vddc_recovery_ns and vddc_back_before_wep_ns at
+       every corner, with the own rows read_after_write and assist_recovery. Built.

@@ -33,7 +33,7 @@ def lines():
         yield register(f"RA{i}", "CLKI", f"A{i}", f"A{i}_Q")
     yield "* The data registers load in writes only, so a read does not clock them"
     yield f"XCKD CLKI WE VSS VSS VDD_REG VDD_REG CLKD {HD}dlclkp_2"
-    yield "CCLKD CLKD VSS 16f ; 80 um along the 16 data registers"
+    yield "CCLKD CLKD VSS 22f ; 96 um along the 16 data registers"
     for i in range(BITS):
         yield register(f"RD{i}", "CLKD", f"D{i}", f"D{i}_Q")
     yield ""
