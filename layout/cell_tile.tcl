@@ -9,51 +9,25 @@ set cell_sizes {
 }
 # finger widths: the inner pull-downs and the footer are two fingers each, the clamp four
 
-# paint a box given in um
-proc cell_paint {layer x1 y1 x2 y2} {
-    paint_box $layer [units $x1] [units $y1] [units $x2] [units $y2]
-}
-
-# generated device centred on (x, y) in um, without gate contacts
-proc cell_device {name model w l nf x y} {
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $nf guard 0 topc 0 botc 0 full_metal 1
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move [expr {[units $x] - ($x1 + $x2) / 2}] [expr {[units $y] - ($y1 + $y2) / 2}]
-
-    # Flattened, so that devices of different sizes can share a contact, which Magic refuses
-    # between subcells.
-    flatten -doinplace
-    select clear
-}
-
 # via1 with the metal ends Magic asks for
 proc cell_via {x y} {
     via [units $x] [units $y]
-    cell_paint metal1 [expr {$x - 0.13}] [expr {$y - 0.17}] [expr {$x + 0.13}] [expr {$y + 0.17}]
-    cell_paint metal2 [expr {$x - 0.13}] [expr {$y - 0.17}] [expr {$x + 0.13}] [expr {$y + 0.17}]
+    box_um metal1 [expr {$x - 0.13}] [expr {$y - 0.17}] [expr {$x + 0.13}] [expr {$y + 0.17}]
+    box_um metal2 [expr {$x - 0.13}] [expr {$y - 0.17}] [expr {$x + 0.13}] [expr {$y + 0.17}]
 }
 
 # via2 drawn at the 0.28 that Magic checks, with its landings
 proc cell_via2 {x y} {
-    cell_paint metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    cell_paint metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    cell_paint via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    box_um metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    box_um metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    box_um via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
 # poly pad with its licon and local interconnect
 proc cell_gate_contact {x y} {
-    cell_paint poly [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    cell_paint polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    cell_paint locali [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
-}
-
-# local interconnect to metal1
-proc cell_mcon {x y} {
-    cell_paint locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    cell_paint viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    cell_paint metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+    box_um poly [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    box_um polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    box_um locali [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
 }
 
 proc draw_cell_tile {} {
@@ -127,83 +101,83 @@ proc draw_cell_tile {} {
     foreach side {1 -1} suffix {L R} {
         set m [list apply {{side axis x} {expr {$axis + $side * ($x - $axis)}}} $side $axis]
         set first [expr {$side == 1}]
-        cell_device [expr {$first ? "XN5" : "XN6"}] nfet_01v8 $access_w $access_l 1 [{*}$m $access_x] [expr {$cell_bottom + $access_w / 2}]
-        cell_device [expr {$first ? "XN1" : "XN2"}] nfet_01v8 $outer_w $outer_l 1 [{*}$m $outer_x] $cell_y
-        cell_device [expr {$first ? "XN3" : "XN4"}] nfet_01v8_lvt $inner_w $inner_l 2 [{*}$m $inner_x] $cell_y
-        cell_device [expr {$first ? "XP1" : "XP2"}] pfet_01v8 $pull_up_w $pull_up_l 1 [{*}$m $p1_x] $p_y
-        cell_device [expr {$first ? "XP3" : "XP4"}] pfet_01v8 $pull_up_w $pull_up_l 1 [{*}$m $p3_x] $p_y
+        fet [expr {$first ? "XN5" : "XN6"}] nfet_01v8 $access_w $access_l 1 [{*}$m $access_x] [expr {$cell_bottom + $access_w / 2}]
+        fet [expr {$first ? "XN1" : "XN2"}] nfet_01v8 $outer_w $outer_l 1 [{*}$m $outer_x] $cell_y
+        fet [expr {$first ? "XN3" : "XN4"}] nfet_01v8_lvt $inner_w $inner_l 2 [{*}$m $inner_x] $cell_y
+        fet [expr {$first ? "XP1" : "XP2"}] pfet_01v8 $pull_up_w $pull_up_l 1 [{*}$m $p1_x] $p_y
+        fet [expr {$first ? "XP3" : "XP4"}] pfet_01v8 $pull_up_w $pull_up_l 1 [{*}$m $p3_x] $p_y
         foreach g $clamp_gates index {1 2} {
-            cell_device XC$suffix$index nfet_01v8 $clamp_w $clamp_l 1 [{*}$m $g] $footer_y
+            fet XC$suffix$index nfet_01v8 $clamp_w $clamp_l 1 [{*}$m $g] $footer_y
         }
-        cell_device XF$suffix nfet_01v8 $footer_w $footer_l 1 [{*}$m [lindex $footer_gates 0]] $footer_y
+        fet XF$suffix nfet_01v8 $footer_w $footer_l 1 [{*}$m [lindex $footer_gates 0]] $footer_y
     }
 
     # WELLS AND TAPS
-    cell_paint nwell 0 [expr {$p_bottom - 0.31}] $width $height
+    box_um nwell 0 [expr {$p_bottom - 0.31}] $width $height
     # narrow well taps, left of the P1 and P2 gates that pass them
     foreach x {0.305 5.695} {
-        cell_paint nwell [expr {$x < $axis ? 0 : $width - 0.84}] [expr {$tap_y - 0.385}] [expr {$x < $axis ? 0.84 : $width}] $p_bottom
-        cell_paint nsubdiff [expr {$x - 0.125}] [expr {$tap_y - 0.205}] [expr {$x + 0.125}] [expr {$tap_y + 0.205}]
-        cell_paint nsubdiffcont [expr {$x - 0.085}] [expr {$tap_y - 0.085}] [expr {$x + 0.085}] [expr {$tap_y + 0.085}]
-        cell_paint locali [expr {$x - 0.085}] [expr {$tap_y - 0.165}] [expr {$x + 0.085}] [expr {$tap_y + 0.165}]
-        cell_mcon $x $tap_y
+        box_um nwell [expr {$x < $axis ? 0 : $width - 0.84}] [expr {$tap_y - 0.385}] [expr {$x < $axis ? 0.84 : $width}] $p_bottom
+        box_um nsubdiff [expr {$x - 0.125}] [expr {$tap_y - 0.205}] [expr {$x + 0.125}] [expr {$tap_y + 0.205}]
+        box_um nsubdiffcont [expr {$x - 0.085}] [expr {$tap_y - 0.085}] [expr {$x + 0.085}] [expr {$tap_y + 0.085}]
+        box_um locali [expr {$x - 0.085}] [expr {$tap_y - 0.165}] [expr {$x + 0.085}] [expr {$tap_y + 0.165}]
+        mcon_um $x $tap_y
         cell_via $x $tap_y
     }
     foreach x {0.45 5.55} {
-        cell_paint psubdiff [expr {$x - 0.205}] [expr {$footer_y - 0.205}] [expr {$x + 0.205}] [expr {$footer_y + 0.205}]
-        cell_paint psubdiffcont [expr {$x - 0.085}] [expr {$footer_y - 0.085}] [expr {$x + 0.085}] [expr {$footer_y + 0.085}]
-        cell_paint locali [expr {$x - 0.085}] [expr {$footer_y - 0.165}] [expr {$x + 0.085}] [expr {$footer_y + 0.165}]
-        cell_mcon $x $footer_y
-        cell_paint metal1 [expr {$x - 0.115}] 0.07 [expr {$x + 0.115}] $footer_y
+        box_um psubdiff [expr {$x - 0.205}] [expr {$footer_y - 0.205}] [expr {$x + 0.205}] [expr {$footer_y + 0.205}]
+        box_um psubdiffcont [expr {$x - 0.085}] [expr {$footer_y - 0.085}] [expr {$x + 0.085}] [expr {$footer_y + 0.085}]
+        box_um locali [expr {$x - 0.085}] [expr {$footer_y - 0.165}] [expr {$x + 0.085}] [expr {$footer_y + 0.165}]
+        mcon_um $x $footer_y
+        box_um metal1 [expr {$x - 0.115}] 0.07 [expr {$x + 0.115}] $footer_y
     }
 
     # SUPPLY TRACKS
-    cell_paint metal2 0 0 0.35 $height
-    cell_paint metal2 [expr {$width - 0.35}] 0 $width $height
-    cell_paint metal2 [expr {$axis - 0.15}] 0 [expr {$axis + 0.15}] $height
+    box_um metal2 0 0 0.35 $height
+    box_um metal2 [expr {$width - 0.35}] 0 $width $height
+    box_um metal2 [expr {$axis - 0.15}] 0 [expr {$axis + 0.15}] $height
     foreach x {0.9 2.1 3.9 5.1} {
-        cell_paint metal2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $height
+        box_um metal2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $height
     }
 
     # FOOTER AND CLAMP
     # VSS rail under the row, VG bus over it, clamp gates tied to the bus
-    cell_paint metal1 0.335 0.07 5.665 0.24
+    box_um metal1 0.335 0.07 5.665 0.24
     foreach x [list [expr {$clamp_x}] $axis [expr {2 * $axis - $clamp_x}]] {
-        cell_paint metal1 [expr {$x - 0.115}] 0.07 [expr {$x + 0.115}] $footer_top
+        box_um metal1 [expr {$x - 0.115}] 0.07 [expr {$x + 0.115}] $footer_top
     }
     cell_via $axis $footer_y
     set vg_right [expr {2 * $axis - $vg_footer}]
-    cell_paint metal1 [expr {$vg_footer - 0.115}] [expr {$bus_y - 0.115}] [expr {$vg_right + 0.115}] [expr {$bus_y + 0.115}]
+    box_um metal1 [expr {$vg_footer - 0.115}] [expr {$bus_y - 0.115}] [expr {$vg_right + 0.115}] [expr {$bus_y + 0.115}]
     foreach x [list $vg_footer [expr {$axis - $reach * 2 - $footer_l}] [expr {$axis + $reach * 2 + $footer_l}] $vg_right] {
-        cell_paint metal1 [expr {$x - 0.115}] $footer_top [expr {$x + 0.115}] $bus_y
+        box_um metal1 [expr {$x - 0.115}] $footer_top [expr {$x + 0.115}] $bus_y
     }
     foreach side {1 -1} {
         set x [expr {$axis + $side * ($clamp_x - $axis)}]
         set g1 [expr {$axis + $side * ([lindex $clamp_gates 0] - $axis)}]
         set g2 [expr {$axis + $side * ([lindex $clamp_gates 1] - $axis)}]
         foreach g [list $g1 $g2] {
-            cell_paint poly [expr {$g - $clamp_l / 2}] $footer_top [expr {$g + $clamp_l / 2}] $bus_y
+            box_um poly [expr {$g - $clamp_l / 2}] $footer_top [expr {$g + $clamp_l / 2}] $bus_y
         }
-        cell_paint poly [expr {min($g1, $g2) - $clamp_l / 2}] [expr {$bus_y - 0.075}] [expr {max($g1, $g2) + $clamp_l / 2}] [expr {$bus_y + 0.075}]
+        box_um poly [expr {min($g1, $g2) - $clamp_l / 2}] [expr {$bus_y - 0.075}] [expr {max($g1, $g2) + $clamp_l / 2}] [expr {$bus_y + 0.075}]
         cell_gate_contact $x $bus_y
-        cell_mcon $x $bus_y
+        mcon_um $x $bus_y
     }
 
     # WORD LINE
     # one poly line joins the access gates and the footer fingers
     set access_right [expr {2 * $axis - $access_x}]
-    cell_paint poly [expr {$access_x - $access_l / 2}] [expr {$word_y - 0.075}] [expr {$access_right + $access_l / 2}] [expr {$word_y + 0.075}]
+    box_um poly [expr {$access_x - $access_l / 2}] [expr {$word_y - 0.075}] [expr {$access_right + $access_l / 2}] [expr {$word_y + 0.075}]
     foreach x [list $access_x $access_right] {
-        cell_paint poly [expr {$x - $access_l / 2}] $word_y [expr {$x + $access_l / 2}] $cell_bottom
+        box_um poly [expr {$x - $access_l / 2}] $word_y [expr {$x + $access_l / 2}] $cell_bottom
     }
     foreach x $footer_gates {
-        cell_paint poly [expr {$x - $footer_l / 2}] $footer_top [expr {$x + $footer_l / 2}] $word_y
+        box_um poly [expr {$x - $footer_l / 2}] $footer_top [expr {$x + $footer_l / 2}] $word_y
     }
     cell_gate_contact 1.28 $word_y
-    cell_mcon 1.28 $word_y
+    mcon_um 1.28 $word_y
     cell_via 1.28 $word_y
     cell_via2 1.5 $word_y
-    cell_paint metal3 0 [expr {$word_y - 0.15}] $width [expr {$word_y + 0.15}]
+    box_um metal3 0 [expr {$word_y - 0.15}] $width [expr {$word_y + 0.15}]
 
     # VIRTUAL GROUND
     # shared source of the outer and inner pull-downs filled in
@@ -211,23 +185,23 @@ proc draw_cell_tile {} {
         set x1 [expr {$axis + $side * ($vg_outer - $axis)}]
         set x2 [expr {$axis + $side * ($vg_inner - $axis)}]
         foreach layer {ndiff locali metal1} {
-            cell_paint $layer $x1 [expr {$cell_y - $outer_w / 2}] $x2 [expr {$cell_y + $outer_w / 2}]
+            box_um $layer $x1 [expr {$cell_y - $outer_w / 2}] $x2 [expr {$cell_y + $outer_w / 2}]
         }
     }
     foreach x [list 1.64 $axis 4.36] {
-        cell_paint metal1 [expr {$x - 0.07}] $bus_y [expr {$x + 0.07}] $cell_bottom
+        box_um metal1 [expr {$x - 0.07}] $bus_y [expr {$x + 0.07}] $cell_bottom
     }
     cell_via [expr {2 * $axis - $vg_inner}] $cell_y
     cell_via2 4.5 $cell_y
-    cell_paint metal3 0 [expr {$cell_y - 0.15}] $width [expr {$cell_y + 0.15}]
+    box_um metal3 0 [expr {$cell_y - 0.15}] $width [expr {$cell_y + 0.15}]
 
     # BIT LINES
     # via under the row, so that the A contact below the bit line keeps its spacing
     foreach side {1 -1} {
         set x [expr {$axis + $side * ($bl_x - $axis)}]
         set track [expr {$axis + $side * (0.87 - $axis)}]
-        cell_paint metal1 [expr {$x - 0.115}] $low_y [expr {$x + 0.115}] $cell_bottom
-        cell_paint metal1 [expr {min($x, $track) - 0.115}] [expr {$low_y - 0.115}] [expr {max($x, $track) + 0.115}] [expr {$low_y + 0.115}]
+        box_um metal1 [expr {$x - 0.115}] $low_y [expr {$x + 0.115}] $cell_bottom
+        box_um metal1 [expr {min($x, $track) - 0.115}] [expr {$low_y - 0.115}] [expr {max($x, $track) + 0.115}] [expr {$low_y + 0.115}]
         cell_via $track [expr {$low_y - 0.05}]
     }
 
@@ -236,63 +210,63 @@ proc draw_cell_tile {} {
     set b_x [expr {2 * $axis - $a_x}]
     set b_pad [lindex $inner_gates 1]
     foreach g [list [expr {$outer_x}] {*}$inner_gates] l [list $outer_l $inner_l $inner_l] {
-        cell_paint poly [expr {$g - $l / 2}] [expr {$low_y - 0.075}] [expr {$g + $l / 2}] $cell_bottom
+        box_um poly [expr {$g - $l / 2}] [expr {$low_y - 0.075}] [expr {$g + $l / 2}] $cell_bottom
     }
-    cell_paint poly [expr {$outer_x - $outer_l / 2}] [expr {$low_y - 0.075}] [expr {$b_pad + $inner_l / 2}] [expr {$low_y + 0.075}]
+    box_um poly [expr {$outer_x - $outer_l / 2}] [expr {$low_y - 0.075}] [expr {$b_pad + $inner_l / 2}] [expr {$low_y + 0.075}]
     cell_gate_contact $b_pad $low_y
-    cell_paint locali [expr {$b_pad - 0.165}] [expr {$low_y - 0.085}] [expr {$b_x + 0.085}] [expr {$low_y + 0.085}]
-    cell_paint locali [expr {$b_x - 0.085}] [expr {$low_y - 0.085}] [expr {$b_x + 0.085}] $cell_bottom
+    box_um locali [expr {$b_pad - 0.165}] [expr {$low_y - 0.085}] [expr {$b_x + 0.085}] [expr {$low_y + 0.085}]
+    box_um locali [expr {$b_x - 0.085}] [expr {$low_y - 0.085}] [expr {$b_x + 0.085}] $cell_bottom
 
     set a_pad [expr {2 * $axis - $b_pad}]
     set a_gates [list [expr {2 * $axis - $outer_x}] [expr {2 * $axis - [lindex $inner_gates 0]}] $a_pad]
     foreach g $a_gates l [list $outer_l $inner_l $inner_l] {
-        cell_paint poly [expr {$g - $l / 2}] $cell_top [expr {$g + $l / 2}] [expr {$a_y + 0.075}]
+        box_um poly [expr {$g - $l / 2}] $cell_top [expr {$g + $l / 2}] [expr {$a_y + 0.075}]
     }
-    cell_paint poly [expr {$a_pad - $inner_l / 2}] [expr {$a_y - 0.075}] [expr {2 * $axis - $outer_x + $outer_l / 2}] [expr {$a_y + 0.075}]
+    box_um poly [expr {$a_pad - $inner_l / 2}] [expr {$a_y - 0.075}] [expr {2 * $axis - $outer_x + $outer_l / 2}] [expr {$a_y + 0.075}]
     cell_gate_contact $a_pad $a_y
-    cell_mcon $a_x $a_y
-    cell_paint locali $a_x [expr {$a_y - 0.085}] $a_pad [expr {$a_y + 0.085}]
+    mcon_um $a_x $a_y
+    box_um locali $a_x [expr {$a_y - 0.085}] $a_pad [expr {$a_y + 0.085}]
 
     # storage nodes up to the pull-ups
     foreach x [list $a_x $b_x] {
-        cell_paint metal1 [expr {$x - 0.115}] $cell_top [expr {$x + 0.115}] $p_bottom
+        box_um metal1 [expr {$x - 0.115}] $cell_top [expr {$x + 0.115}] $p_bottom
     }
     set c_x [expr {$inner_x}]
     set d_x [expr {2 * $axis - $c_x}]
     set d_top_x [expr {2 * $axis - $c_top_x}]
-    cell_paint metal1 [expr {$c_x - 0.115}] $cell_top [expr {$c_x + 0.115}] [expr {$c_y + 0.115}]
-    cell_paint metal1 [expr {$c_x - 0.115}] [expr {$c_y - 0.115}] [expr {$c_top_x + 0.115}] [expr {$c_y + 0.115}]
-    cell_paint metal1 [expr {$c_top_x - 0.115}] [expr {$c_y - 0.115}] [expr {$c_top_x + 0.115}] $p_bottom
-    cell_paint metal1 [expr {$d_x - 0.115}] $cell_top [expr {$d_x + 0.115}] [expr {$d_y + 0.115}]
-    cell_paint metal1 [expr {$d_top_x - 0.115}] [expr {$d_y - 0.115}] [expr {$d_x + 0.115}] [expr {$d_y + 0.115}]
-    cell_paint metal1 [expr {$d_top_x - 0.115}] [expr {$d_y - 0.115}] [expr {$d_top_x + 0.115}] $p_bottom
+    box_um metal1 [expr {$c_x - 0.115}] $cell_top [expr {$c_x + 0.115}] [expr {$c_y + 0.115}]
+    box_um metal1 [expr {$c_x - 0.115}] [expr {$c_y - 0.115}] [expr {$c_top_x + 0.115}] [expr {$c_y + 0.115}]
+    box_um metal1 [expr {$c_top_x - 0.115}] [expr {$c_y - 0.115}] [expr {$c_top_x + 0.115}] $p_bottom
+    box_um metal1 [expr {$d_x - 0.115}] $cell_top [expr {$d_x + 0.115}] [expr {$d_y + 0.115}]
+    box_um metal1 [expr {$d_top_x - 0.115}] [expr {$d_y - 0.115}] [expr {$d_x + 0.115}] [expr {$d_y + 0.115}]
+    box_um metal1 [expr {$d_top_x - 0.115}] [expr {$d_y - 0.115}] [expr {$d_top_x + 0.115}] $p_bottom
 
     # D to P1 and P3 gates, C to P2 and P4 gates
     set d_pad $p3_x
     set c_pad [expr {2 * $axis - $p3_x}]
     foreach x [list $p1_x $p3_x] {
-        cell_paint poly [expr {$x - $pull_up_l / 2}] [expr {$d_y - 0.075}] [expr {$x + $pull_up_l / 2}] $p_bottom
+        box_um poly [expr {$x - $pull_up_l / 2}] [expr {$d_y - 0.075}] [expr {$x + $pull_up_l / 2}] $p_bottom
     }
-    cell_paint poly [expr {$p1_x - $pull_up_l / 2}] [expr {$d_y - 0.075}] [expr {$p3_x + $pull_up_l / 2}] [expr {$d_y + 0.075}]
+    box_um poly [expr {$p1_x - $pull_up_l / 2}] [expr {$d_y - 0.075}] [expr {$p3_x + $pull_up_l / 2}] [expr {$d_y + 0.075}]
     cell_gate_contact $d_pad $d_y
     set d_mcon [expr {($d_x + $d_top_x) / 2}]
-    cell_mcon $d_mcon $d_y
-    cell_paint locali $d_pad [expr {$d_y - 0.085}] $d_mcon [expr {$d_y + 0.085}]
+    mcon_um $d_mcon $d_y
+    box_um locali $d_pad [expr {$d_y - 0.085}] $d_mcon [expr {$d_y + 0.085}]
     foreach x [list $c_pad [expr {2 * $axis - $p1_x}]] {
-        cell_paint poly [expr {$x - $pull_up_l / 2}] [expr {$c_y - 0.075}] [expr {$x + $pull_up_l / 2}] $p_bottom
+        box_um poly [expr {$x - $pull_up_l / 2}] [expr {$c_y - 0.075}] [expr {$x + $pull_up_l / 2}] $p_bottom
     }
-    cell_paint poly [expr {$c_pad - $pull_up_l / 2}] [expr {$c_y - 0.075}] [expr {2 * $axis - $p1_x + $pull_up_l / 2}] [expr {$c_y + 0.075}]
+    box_um poly [expr {$c_pad - $pull_up_l / 2}] [expr {$c_y - 0.075}] [expr {2 * $axis - $p1_x + $pull_up_l / 2}] [expr {$c_y + 0.075}]
     cell_gate_contact $c_pad $c_y
     set c_mcon [expr {($c_x + $c_top_x) / 2}]
-    cell_mcon $c_mcon $c_y
-    cell_paint locali $c_mcon [expr {$c_y - 0.085}] $c_pad [expr {$c_y + 0.085}]
+    mcon_um $c_mcon $c_y
+    box_um locali $c_mcon [expr {$c_y - 0.085}] $c_pad [expr {$c_y + 0.085}]
 
     # PULL-UP SUPPLIES
     foreach side {1 -1} {
         set x [expr {$axis + $side * ($vdd_x - $axis)}]
         set tap_x [expr {$side == 1 ? 0.305 : 5.695}]
-        cell_paint metal1 [expr {$x - 0.115}] [expr {$tap_y - 0.115}] [expr {$x + 0.115}] $p_bottom
-        cell_paint metal1 [expr {min($x, $tap_x)}] [expr {$tap_y - 0.115}] [expr {max($x, $tap_x)}] [expr {$tap_y + 0.115}]
+        box_um metal1 [expr {$x - 0.115}] [expr {$tap_y - 0.115}] [expr {$x + 0.115}] $p_bottom
+        box_um metal1 [expr {min($x, $tap_x)}] [expr {$tap_y - 0.115}] [expr {max($x, $tap_x)}] [expr {$tap_y + 0.115}]
         set x [expr {$axis + $side * ($vddc_x - $axis)}]
         cell_via $x $p_y
     }

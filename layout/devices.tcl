@@ -7,11 +7,30 @@ proc paint_box {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# horizontal or vertical path of the given width, centred on its points
-proc path {layer width x1 y1 x2 y2} {
-    set half [expr {$width / 2}]
-    paint_box $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+# the same in um
+proc box_um {layer x1 y1 x2 y2} {
+    paint_box $layer [units $x1] [units $y1] [units $x2] [units $y2]
+}
+
+# local interconnect to metal1, in um
+proc mcon_um {x y} {
+    box_um locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    box_um viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    box_um metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+}
+
+# Generated device without gate contacts, centred on its channel at (x, y) in um. A turned
+# device has its gate along x. Flattened, so that devices of different sizes can share a
+# contact, which Magic refuses between subcells.
+proc fet {name model w l nf x y {turn 0}} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $nf guard 0 topc 0 botc 0 full_metal 1
+    select cell $name
+    if {$turn} { clockwise 90 }
+    lassign [box values] x1 y1 x2 y2
+    move [expr {[units $x] - ($x1 + $x2) / 2}] [expr {[units $y] - ($y1 + $y2) / 2}]
+    flatten -doinplace
+    select clear
 }
 
 # via1 with 0.03 of both metals past it
@@ -38,47 +57,4 @@ proc tap {kind x y} {
     paint_box metal1 [expr {$x - 32}] [expr {$y - 38}] [expr {$x + 32}] [expr {$y + 38}]
     via $x $y
     return [list $x $y]
-}
-
-# One generated device, placed by its channel's centre x and the edge of its channel nearest
-# the gate contact's side (top when up is 1). Returns the drain, gate and source via1 points,
-# drain right of the channel and source left.
-proc device {kind name model w l x edge up} {
-    set W [units $w]
-    set half [expr {[units $l] / 2}]
-    if {$kind eq "n"} {
-        set side [expr {$half + 58}]
-        set gate 32
-        set below [expr {$up ? 26 : 88}]
-    } else {
-        set side [expr {$half + 94}]
-        set gate 41
-        set below [expr {$up ? 62 : 100}]
-    }
-    set sign [expr {$up ? 1 : -1}]
-    set bottom [expr {$up ? $edge - $W - $below : $edge - $below}]
-    box [expr {$x - $side}] $bottom [expr {$x - $side}] $bottom
-    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf 1 guard 0 topc $up botc [expr {1 - $up}] full_metal 1
-
-    # drain and source: metal1 jog out to a via beside the pad
-    set y [expr {$edge - $sign * 42}]
-    set points {}
-    foreach direction {1 -1} {
-        set pad [expr {$x + $direction * ($half + 29)}]
-        set stub [expr {$x + $direction * ($half + 73)}]
-        set inner [expr {$pad - $direction * 23}]
-        set outer [expr {$stub + $direction * 32}]
-        paint_box metal1 [expr {min($inner, $outer)}] [expr {$y - 26}] [expr {max($inner, $outer)}] [expr {$y + 26}]
-        via $stub $y
-        lappend points [list $stub $y]
-    }
-
-    # gate: via on the generator's contact, metal1 grown to enclose it
-    set near [expr {$edge + $sign * $gate}]
-    set far [expr {$near + $sign * 64}]
-    set half_gate [expr {max(32, $half - 4)}]
-    paint_box metal1 [expr {$x - $half_gate}] [expr {min($near, $far)}] [expr {$x + $half_gate}] [expr {max($near, $far)}]
-    set gate_y [expr {$near + $sign * 32}]
-    via $x $gate_y
-    return [list [lindex $points 0] [list $x $gate_y] [lindex $points 1]]
 }

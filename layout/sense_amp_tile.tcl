@@ -165,37 +165,13 @@ proc sense_amp_draw_pair {base} {
     return [list $x1_line $x2_line $tail_line [expr {$vss_high + 32}]]
 }
 
-# box in um
-proc sense_amp_box {layer x1 y1 x2 y2} {
-    paint_box $layer [units $x1] [units $y1] [units $x2] [units $y2]
-}
-
-# Generated device without gate contacts, centred on its channel at (x, y) in um. A turned
-# device has its gate along x. Flattened, so that neighbours can share a contact.
-proc sense_amp_fet {kind name w l x y {turn 0}} {
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__${kind}fet_01v8 $name w $w l $l nf 1 guard 0 topc 0 botc 0 full_metal 1
-    select cell $name
-    if {$turn} { clockwise 90 }
-    lassign [box values] x1 y1 x2 y2
-    move [expr {[units $x] - ($x1 + $x2) / 2}] [expr {[units $y] - ($y1 + $y2) / 2}]
-    flatten -doinplace
-    select clear
-}
-
 # poly contact, its local interconnect long across (h) or along (v)
 proc sense_amp_contact {x y {along h}} {
-    sense_amp_box poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
-    sense_amp_box polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    box_um poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    box_um polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     set a [expr {$along eq "h" ? 0.165 : 0.085}]
     set b [expr {$along eq "h" ? 0.085 : 0.165}]
-    sense_amp_box locali [expr {$x - $a}] [expr {$y - $b}] [expr {$x + $a}] [expr {$y + $b}]
-}
-
-proc sense_amp_mcon_um {x y} {
-    sense_amp_box locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    sense_amp_box viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    sense_amp_box metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+    box_um locali [expr {$x - $a}] [expr {$y - $b}] [expr {$x + $a}] [expr {$y + $b}]
 }
 
 proc sense_amp_via_um {x y} {
@@ -204,27 +180,27 @@ proc sense_amp_via_um {x y} {
 
 # metal1 line through mcons at the given x
 proc sense_amp_line {y args} {
-    foreach x $args { sense_amp_mcon_um $x $y }
+    foreach x $args { mcon_um $x $y }
     set left [tcl::mathfunc::min {*}$args]
     set right [tcl::mathfunc::max {*}$args]
-    sense_amp_box metal1 [expr {$left - 0.145}] [expr {$y - 0.115}] [expr {$right + 0.145}] [expr {$y + 0.115}]
+    box_um metal1 [expr {$left - 0.145}] [expr {$y - 0.115}] [expr {$right + 0.145}] [expr {$y + 0.115}]
 }
 
 # local interconnect riser
 proc sense_amp_riser {x y1 y2} {
-    sense_amp_box locali [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+    box_um locali [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
 }
 
 proc sense_amp_poly {x y1 y2 {width 0.15}} {
-    sense_amp_box poly [expr {$x - $width / 2}] $y1 [expr {$x + $width / 2}] $y2
+    box_um poly [expr {$x - $width / 2}] $y1 [expr {$x + $width / 2}] $y2
 }
 
 # via1 and via2 up to a metal3 line
 proc sense_amp_up {x y} {
     sense_amp_via_um $x $y
-    sense_amp_box metal2 [expr {$x - 0.14}] [expr {$y - 0.2}] [expr {$x + 0.14}] [expr {$y + 0.2}]
-    sense_amp_box via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    sense_amp_box metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    box_um metal2 [expr {$x - 0.14}] [expr {$y - 0.2}] [expr {$x + 0.14}] [expr {$y + 0.2}]
+    box_um via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    box_um metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
 }
 
 proc draw_sense_amp_tile {} {
@@ -264,40 +240,40 @@ proc draw_sense_amp_tile {} {
     set out1_line [expr {$out2_line + 0.45}]
     set sae_high [expr {$out1_line + 0.45}]
     set latch_n_bottom [expr {$sae_high + 0.4}]
-    set latch_n_top [expr {$latch_n_bottom + 2.0}]
-    set latch_n_y [expr {$latch_n_bottom + 1.0}]
+    set latch_n_top [expr {$latch_n_bottom + 3.0}]
+    set latch_n_y [expr {$latch_n_bottom + 1.5}]
     set sae_line [expr {$latch_n_top + 0.35}]
     set tail_y [expr {$sae_line + 0.65}]
     set pair_base [expr {$tail_y + 0.7}]
 
     # OUTPUT NMOS
     # QB side left, Q side right, the inverters on the axis sharing VSS
-    sense_amp_fet n XNQ2 0.42 2.0 3.3 [expr {$long_top - 0.21}]
+    fet XNQ2 nfet_01v8 0.42 2.0 1 3.3 [expr {$long_top - 0.21}]
     foreach {name x} {XNB2 1.34 XNB1 1.78 XNQ1 4.22} {
-        sense_amp_fet n $name 0.84 0.15 $x [expr {$out_n_top - 0.42}]
+        fet $name nfet_01v8 0.84 0.15 1 $x [expr {$out_n_top - 0.42}]
     }
     foreach {name x} {XNS 2.78 XNC 3.22} {
-        sense_amp_fet n $name 0.42 0.15 $x [expr {$out_n_top - 0.21}]
+        fet $name nfet_01v8 0.42 0.15 1 $x [expr {$out_n_top - 0.21}]
     }
 
     # OUTPUT PMOS
-    foreach {name x} {XPQ1 4.22 XPQ2 4.66} { sense_amp_fet p $name 2.0 0.15 $x [expr {$out_p_top - 1.0}] }
-    foreach {name x} {XPS 2.78 XPC 3.22} { sense_amp_fet p $name 0.84 0.15 $x [expr {$out_p_top - 0.42}] }
-    sense_amp_fet p XPB2 0.42 0.5 1.165 [expr {$set_p_bottom + 0.21}]
-    sense_amp_fet p XPB1 0.42 0.15 1.78 [expr {$set_p_bottom + 0.21}]
+    foreach {name x} {XPQ1 4.22 XPQ2 4.66} { fet $name pfet_01v8 2.0 0.15 1 $x [expr {$out_p_top - 1.0}] }
+    foreach {name x} {XPS 2.78 XPC 3.22} { fet $name pfet_01v8 0.84 0.15 1 $x [expr {$out_p_top - 0.42}] }
+    fet XPB2 pfet_01v8 0.42 0.5 1 1.165 [expr {$set_p_bottom + 0.21}]
+    fet XPB1 pfet_01v8 0.42 0.15 1 1.78 [expr {$set_p_bottom + 0.21}]
 
     # LATCH AND RESET PMOS
     # latch pmos over its nmos, X resets outside, OUT resets sharing VDD on the axis
     foreach {left right x w} {XR3 XR4 0.78 0.84 XP1 XP2 1.78 0.84 XR1 XR2 2.78 0.42} {
         set y [expr {$latch_p_top - $w / 2}]
-        sense_amp_fet p $left $w 0.15 $x $y
-        sense_amp_fet p $right $w 0.15 [{*}$mirror $x] $y
+        fet $left pfet_01v8 $w 0.15 1 $x $y
+        fet $right pfet_01v8 $w 0.15 1 [{*}$mirror $x] $y
     }
 
     # LATCH NMOS AND TAIL
-    sense_amp_fet n XN1 2.0 0.3 1.78 $latch_n_y
-    sense_amp_fet n XN2 2.0 0.3 [{*}$mirror 1.78] $latch_n_y
-    sense_amp_fet n XT 1.5 0.15 $axis $tail_y 1
+    fet XN1 nfet_01v8 3.0 0.3 1 1.78 $latch_n_y
+    fet XN2 nfet_01v8 3.0 0.3 1 [{*}$mirror 1.78] $latch_n_y
+    fet XT nfet_01v8 1.5 0.15 1 $axis $tail_y 1
 
     # CHANNEL UNDER THE OUTPUT NMOS
     # VSS, QB to the long device's gate, and Q to its track. Q rises to the next channel at the
@@ -306,19 +282,19 @@ proc draw_sense_amp_tile {} {
     sense_amp_contact 3.3 $q_low
     sense_amp_riser 3.3 $q_low $qb_low
     sense_amp_riser 2.155 $long_top [expr {$vss_line + 0.085}]
-    sense_amp_box locali 4.355 $long_top 4.53 $out_n_bottom
+    box_um locali 4.355 $long_top 4.53 $out_n_bottom
     sense_amp_riser 1.56 $qb_low $out_n_bottom
     foreach x {1.12 2.0 4.0} { sense_amp_riser $x $vss_line $out_n_bottom }
     sense_amp_riser 3.0 $vss_line [expr {$out_n_top - 0.42}]
     sense_amp_line $q_low 4.44 5.0
-    sense_amp_box metal1 1.5 [expr {$q_low - 0.115}] 4.44 [expr {$q_low + 0.115}]
+    box_um metal1 1.5 [expr {$q_low - 0.115}] 4.44 [expr {$q_low + 0.115}]
     sense_amp_via_um 1.5 $q_low
     sense_amp_riser 5.0 $q_low $q_line
     sense_amp_line $qb_low 1.56 3.3
     sense_amp_line $vss_line 0.6 1.12 2.0 3.0 4.0
     sense_amp_via_um 3.0 $vss_line
-    sense_amp_box psubdiff 0.395 [expr {$qb_low - 0.205}] 0.805 [expr {$qb_low + 0.205}]
-    sense_amp_box psubdiffcont 0.515 [expr {$qb_low - 0.085}] 0.685 [expr {$qb_low + 0.085}]
+    box_um psubdiff 0.395 [expr {$qb_low - 0.205}] 0.805 [expr {$qb_low + 0.205}]
+    box_um psubdiffcont 0.515 [expr {$qb_low - 0.085}] 0.685 [expr {$qb_low + 0.085}]
     sense_amp_riser 0.6 [expr {$qb_low - 0.165}] $vss_line
 
     # CHANNEL BETWEEN THE OUTPUT ROWS
@@ -328,14 +304,14 @@ proc draw_sense_amp_tile {} {
         sense_amp_poly $x $out_n_top $top
     }
     sense_amp_poly 1.34 $out_n_top $q_line
-    sense_amp_box poly 0.925 [expr {$q_line - 0.165}] 1.3 [expr {$q_line + 0.165}]
+    box_um poly 0.925 [expr {$q_line - 0.165}] 1.3 [expr {$q_line + 0.165}]
     sense_amp_poly 1.0 $q_line $set_p_bottom
     sense_amp_poly 4.66 $qb_line $out_p_bottom
     foreach x {2.56 3.44} { sense_amp_riser $x [expr {$out_n_top - 0.1}] [expr {$out_p_top - 0.74}] }
     sense_amp_contact 1.78 $set_line
     sense_amp_contact 4.22 $set_line
-    sense_amp_box locali 1.78 [expr {$set_line - 0.085}] 2.56 [expr {$set_line + 0.085}]
-    sense_amp_box locali 3.44 [expr {$set_line - 0.085}] 4.22 [expr {$set_line + 0.085}]
+    box_um locali 1.78 [expr {$set_line - 0.085}] 2.56 [expr {$set_line + 0.085}]
+    box_um locali 3.44 [expr {$set_line - 0.085}] 4.22 [expr {$set_line + 0.085}]
     sense_amp_contact 1.3 $q_line
     sense_amp_contact 4.66 $qb_line v
     sense_amp_riser 1.56 $out_n_top $qb_line
@@ -352,7 +328,7 @@ proc draw_sense_amp_tile {} {
     foreach x {0.56 1.56 4.44 5.44} { sense_amp_riser $x $vdd_line [expr {$latch_p_bottom + 0.1}] }
     foreach x {1.0 2.0 4.0 5.0} { sense_amp_riser $x $out_line [expr {$latch_p_bottom + 0.1}] }
     foreach x {2.56 3.44} { sense_amp_riser $x $out_line [expr {$latch_p_top - 0.32}] }
-    sense_amp_box metal1 2.885 [expr {$out_p_top - 0.5}] 3.115 [expr {$latch_p_top - 0.3}]
+    box_um metal1 2.885 [expr {$out_p_top - 0.5}] 3.115 [expr {$latch_p_top - 0.3}]
     foreach x {2.78 3.22} jog {2.62 3.38} {
         sense_amp_poly $x $out_p_top $out_line
         sense_amp_contact $jog $out_line
@@ -360,11 +336,11 @@ proc draw_sense_amp_tile {} {
     sense_amp_line $vdd_line 0.39 0.56 1.56 2.0 4.0 4.44 5.44 5.61
     tap p [units 0.39] [units $vdd_line]
     tap p [units 5.61] [units $vdd_line]
-    sense_amp_box metal2 0 [expr {$vdd_line - 0.13}] 0.55 [expr {$vdd_line + 0.13}]
-    sense_amp_box metal2 5.45 [expr {$vdd_line - 0.13}] $width [expr {$vdd_line + 0.13}]
+    box_um metal2 0 [expr {$vdd_line - 0.13}] 0.55 [expr {$vdd_line + 0.13}]
+    box_um metal2 5.45 [expr {$vdd_line - 0.13}] $width [expr {$vdd_line + 0.13}]
     foreach x {1.0 5.0} track {1.485 4.515} {
         sense_amp_line $out_line $x
-        sense_amp_box metal1 [expr {min($x, $track)}] [expr {$out_line - 0.115}] [expr {max($x, $track)}] [expr {$out_line + 0.115}]
+        box_um metal1 [expr {min($x, $track)}] [expr {$out_line - 0.115}] [expr {max($x, $track)}] [expr {$out_line + 0.115}]
         sense_amp_via_um $track $out_line
     }
     sense_amp_line $out_line 2.0 2.56
@@ -374,18 +350,18 @@ proc draw_sense_amp_tile {} {
     # OUT2 and OUT1 cross the axis to the opposite gates between two SAE lines, so that both
     # see the same neighbours.
     foreach x {0.78 5.22} { sense_amp_poly $x $latch_p_top $sae_low }
-    sense_amp_box poly 2.705 [expr {$latch_p_top + 0.1}] 3.295 $sae_low
+    box_um poly 2.705 [expr {$latch_p_top + 0.1}] 3.295 $sae_low
     sense_amp_line $sae_low 0.78 3.0 5.22
-    sense_amp_box metal1 0.78 [expr {$sae_high - 0.115}] 5.22 [expr {$sae_high + 0.115}]
+    box_um metal1 0.78 [expr {$sae_high - 0.115}] 5.22 [expr {$sae_high + 0.115}]
     foreach x {0.78 3.0 5.22} { sense_amp_contact $x $sae_low }
     foreach x {1.78 4.22} {
         sense_amp_poly $x $latch_p_top $latch_n_bottom
         sense_amp_poly $x [expr {$latch_p_top + 0.1}] $latch_n_bottom 0.3
     }
-    sense_amp_box locali 1.915 $latch_p_top 2.16 $latch_n_bottom
-    sense_amp_box locali 3.84 $latch_p_top 4.085 $latch_n_bottom
-    sense_amp_box poly 1.48 [expr {$out2_line - 0.165}] 1.78 [expr {$out2_line + 0.165}]
-    sense_amp_box poly 4.22 [expr {$out1_line - 0.165}] 4.52 [expr {$out1_line + 0.165}]
+    box_um locali 1.915 $latch_p_top 2.16 $latch_n_bottom
+    box_um locali 3.84 $latch_p_top 4.085 $latch_n_bottom
+    box_um poly 1.48 [expr {$out2_line - 0.165}] 1.78 [expr {$out2_line + 0.165}]
+    box_um poly 4.22 [expr {$out1_line - 0.165}] 4.52 [expr {$out1_line + 0.165}]
     sense_amp_contact 1.48 $out2_line
     sense_amp_contact 4.52 $out1_line
     sense_amp_line $out2_line 1.48 3.96
@@ -395,7 +371,7 @@ proc draw_sense_amp_tile {} {
     # The tail gate leaves at both ends to a metal1 line under the tail, which rises to the
     # metal3 line beside the VSS track and drops on metal2 to the resets.
     foreach x {1.95 4.05} end {2.2 3.8} {
-        sense_amp_box poly [expr {min($x, $end)}] [expr {$tail_y - 0.075}] [expr {max($x, $end)}] [expr {$tail_y + 0.075}]
+        box_um poly [expr {min($x, $end)}] [expr {$tail_y - 0.075}] [expr {max($x, $end)}] [expr {$tail_y + 0.075}]
         sense_amp_contact $x $tail_y v
         sense_amp_riser $x $sae_line $tail_y
     }
@@ -404,9 +380,9 @@ proc draw_sense_amp_tile {} {
         sense_amp_up $x $sae_line
         sense_amp_via_um $x $sae_low
         sense_amp_via_um $x $sae_high
-        sense_amp_box metal2 [expr {$x - 0.07}] $sae_low [expr {$x + 0.07}] $sae_line
+        box_um metal2 [expr {$x - 0.07}] $sae_low [expr {$x + 0.07}] $sae_line
     }
-    sense_amp_box metal3 0 [expr {$sae_line - 0.15}] $width [expr {$sae_line + 0.15}]
+    box_um metal3 0 [expr {$sae_line - 0.15}] $width [expr {$sae_line + 0.15}]
 
     # TAIL
     sense_amp_via_um 3.0 [expr {$tail_y - 0.22}]
@@ -426,7 +402,7 @@ proc draw_sense_amp_tile {} {
     }
 
     # WELL
-    sense_amp_box nwell 0 [expr {$out_p_bottom - 0.31}] $width [expr {$latch_p_top + 0.31}]
+    box_um nwell 0 [expr {$out_p_bottom - 0.31}] $width [expr {$latch_p_top + 0.31}]
 
     # TRACKS
     foreach {net x half} {VDD 35 35 BL 180 20 VDDC 420 20 VSS 600 30 VDDD 780 20 BLB 1020 20 VDD 1165 35} {
@@ -434,7 +410,7 @@ proc draw_sense_amp_tile {} {
         box [expr {$x - 14}] [expr {$top - 28}] [expr {$x + 14}] $top
         label $net c metal2
     }
-    sense_amp_box metal2 1.4 0 1.6 [expr {$q_low + 0.16}]
+    box_um metal2 1.4 0 1.6 [expr {$q_low + 0.16}]
 
     # PORTS
     dict set ::tile_ports sense_amp_tile SAE [list metal3 0.15 $sae_line]

@@ -1,7 +1,3 @@
-proc write_tile_box {layer x1 y1 x2 y2} {
-    paint_box $layer [units $x1] [units $y1] [units $x2] [units $y2]
-}
-
 # generated nf=1 device without gate contacts, placed by its channel's centre in um
 proc write_tile_fet {kind name w x y} {
     if {$kind eq "n"} {
@@ -108,46 +104,46 @@ proc draw_write_tile {} {
     set y [expr {[lindex $assist_n 0] + 0.5}]
     foreach {name gate} {NC1 2.34 NC2 2.78 ND2 3.22 ND1 3.66} { write_tile_fet n X$name 1.0 $gate $y }
     foreach gate {2.34 2.78 3.22 3.66} {
-        write_tile_box poly [expr {$gate - 0.075}] [lindex $assist_p 1] [expr {$gate + 0.075}] [lindex $assist_n 0]
+        box_um poly [expr {$gate - 0.075}] [lindex $assist_p 1] [expr {$gate + 0.075}] [lindex $assist_n 0]
     }
 
     # VDD rail under the pmos
-    write_tile_box metal1 0 0.15 $width 0.45
+    box_um metal1 0 0.15 $width 0.45
     foreach x {0.2 5.8} { write_tile_via $x 0.3 }
     foreach x {2.12 3.00 3.88} {
-        write_tile_box metal1 [expr {$x - 0.115}] 0.3 [expr {$x + 0.115}] [lindex $assist_p 0]
+        box_um metal1 [expr {$x - 0.115}] 0.3 [expr {$x + 0.115}] [lindex $assist_p 0]
     }
 
     # inner supplies: the nmos drains sit on their tracks, the pmos drains step over
     set y [expr {[lindex $assist_p 0] + 0.5}]
     write_tile_via 2.56 $y
     write_tile_via 3.44 $y
-    write_tile_box metal2 2.0 [expr {$y - 0.13}] 2.69 [expr {$y + 0.13}]
-    write_tile_box metal2 3.31 [expr {$y - 0.13}] 4.0 [expr {$y + 0.13}]
+    box_um metal2 2.0 [expr {$y - 0.13}] 2.69 [expr {$y + 0.13}]
+    box_um metal2 3.31 [expr {$y - 0.13}] 4.0 [expr {$y + 0.13}]
     set y [expr {[lindex $assist_n 0] + 0.5}]
     foreach x {2.10 3.00 3.90} { write_tile_via $x $y }
 
     # DB from channel A and D from its track
     write_tile_contact 2.78 $db_low
     write_tile_via 2.525 $db_low
-    write_tile_box metal1 2.395 [expr {$db_low - 0.115}] 2.895 [expr {$db_low + 0.115}]
+    box_um metal1 2.395 [expr {$db_low - 0.115}] 2.895 [expr {$db_low + 0.115}]
     write_tile_contact 3.22 $d_low
     write_tile_via 4.5 $d_low
-    write_tile_box metal1 3.105 [expr {$d_low - 0.115}] 4.63 [expr {$d_low + 0.115}]
+    box_um metal1 3.105 [expr {$d_low - 0.115}] 4.63 [expr {$d_low + 0.115}]
 
     # WAS over the nmos
     foreach x {2.34 3.66} {
-        write_tile_box poly [expr {$x - 0.075}] [lindex $assist_n 1] [expr {$x + 0.075}] $was_line
+        box_um poly [expr {$x - 0.075}] [lindex $assist_n 1] [expr {$x + 0.075}] $was_line
         write_tile_contact $x $was_line
     }
-    write_tile_box metal1 2.34 [expr {$was_line - 0.115}] 3.66 [expr {$was_line + 0.115}]
+    box_um metal1 2.34 [expr {$was_line - 0.115}] 3.66 [expr {$was_line + 0.115}]
     write_tile_stack 3.475 $was_line [expr {$was_line + 0.33}]
 
     # VSS rail and substrate tap
-    write_tile_box metal1 1.665 [expr {$vss_rail - 0.14}] 4.335 [expr {$vss_rail + 0.14}]
+    box_um metal1 1.665 [expr {$vss_rail - 0.14}] 4.335 [expr {$vss_rail + 0.14}]
     tap n [units 3.0] [units $vss_rail]
     foreach x {1.78 4.22} {
-        write_tile_box metal1 [expr {$x - 0.115}] $vss_rail [expr {$x + 0.115}] [expr {$driver_n_top - 1.5}]
+        box_um metal1 [expr {$x - 0.115}] $vss_rail [expr {$x + 0.115}] [expr {$driver_n_top - 1.5}]
     }
 
     # BITLINE DRIVERS AND INVERTERS
@@ -158,16 +154,16 @@ proc draw_write_tile {} {
     set y [expr {$driver_n_top - 0.21}]
     write_tile_fet n XND 0.42 2.50 $y
     write_tile_fet n XNE 0.42 3.50 $y
-    write_tile_box ndiff 1.925 [expr {$driver_n_top - 0.42}] 2.135 $driver_n_top
-    write_tile_box ndiff 3.865 [expr {$driver_n_top - 0.42}] 4.075 $driver_n_top
+    box_um ndiff 1.925 [expr {$driver_n_top - 0.42}] 2.135 $driver_n_top
+    box_um ndiff 3.865 [expr {$driver_n_top - 0.42}] 4.075 $driver_n_top
 
     set y [expr {$driver_p_bottom + 0.5}]
     foreach {name gate} {PBL2 1.12 PBL1 1.56 PBB1 4.44 PBB2 4.88} { write_tile_fet p X$name 1.0 $gate $y }
     set y [expr {$driver_p_bottom + 0.42}]
     write_tile_fet p XPD 0.84 2.50 $y
     write_tile_fet p XPE 0.84 3.50 $y
-    write_tile_box pdiff 1.925 $driver_p_bottom 2.135 [expr {$driver_p_bottom + 0.84}]
-    write_tile_box pdiff 3.865 $driver_p_bottom 4.075 [expr {$driver_p_bottom + 0.84}]
+    box_um pdiff 1.925 $driver_p_bottom 2.135 [expr {$driver_p_bottom + 0.84}]
+    box_um pdiff 3.865 $driver_p_bottom 4.075 [expr {$driver_p_bottom + 0.84}]
 
     # bitlines drop onto their tracks
     foreach x {0.90 5.10} {
@@ -178,54 +174,54 @@ proc draw_write_tile {} {
     # CHANNEL A
     # shared gates cross on poly, inverter outputs on local interconnect
     foreach gate {1.56 2.50 3.50 4.44} {
-        write_tile_box poly [expr {$gate - 0.075}] $driver_n_top [expr {$gate + 0.075}] $driver_p_bottom
+        box_um poly [expr {$gate - 0.075}] $driver_n_top [expr {$gate + 0.075}] $driver_p_bottom
     }
     foreach x {2.72 3.28} {
-        write_tile_box locali [expr {$x - 0.085}] [expr {$driver_n_top - 0.05}] [expr {$x + 0.085}] [expr {$driver_p_bottom + 0.05}]
+        box_um locali [expr {$x - 0.085}] [expr {$driver_n_top - 0.05}] [expr {$x + 0.085}] [expr {$driver_p_bottom + 0.05}]
     }
 
     # WEP: enable nmos, WEP inverter and the metal3 line
     foreach x {1.12 4.88} {
-        write_tile_box poly [expr {$x - 0.075}] $driver_n_top [expr {$x + 0.075}] $wep_line
+        box_um poly [expr {$x - 0.075}] $driver_n_top [expr {$x + 0.075}] $wep_line
         write_tile_contact $x $wep_line
     }
-    write_tile_box poly 3.50 [expr {$wep_line - 0.075}] 3.70 [expr {$wep_line + 0.075}]
+    box_um poly 3.50 [expr {$wep_line - 0.075}] 3.70 [expr {$wep_line + 0.075}]
     write_tile_contact 3.70 $wep_line
-    write_tile_box metal1 1.12 [expr {$wep_line - 0.115}] 4.88 [expr {$wep_line + 0.115}]
+    box_um metal1 1.12 [expr {$wep_line - 0.115}] 4.88 [expr {$wep_line + 0.115}]
     write_tile_stack 3.475 $wep_line [expr {$wep_line + 0.33}]
 
     # DB: data inverter output to the BL stack and down to the assist
     write_tile_contact 1.56 $db_line
     write_tile_mcon 2.72 $db_line
-    write_tile_box metal1 1.56 [expr {$db_line - 0.115}] 2.72 [expr {$db_line + 0.115}]
+    box_um metal1 1.56 [expr {$db_line - 0.115}] 2.72 [expr {$db_line + 0.115}]
     write_tile_via 2.525 $db_line
-    write_tile_box metal2 2.455 $db_low 2.595 $db_line
+    box_um metal2 2.455 $db_low 2.595 $db_line
 
     # D: the track ends here, on the data inverter and the BLB stack
-    write_tile_box poly 2.30 [expr {$d_line - 0.075}] 2.50 [expr {$d_line + 0.075}]
+    box_um poly 2.30 [expr {$d_line - 0.075}] 2.50 [expr {$d_line + 0.075}]
     write_tile_contact 2.30 $d_line
     write_tile_contact 4.44 $d_line
-    write_tile_box metal1 2.30 [expr {$d_line - 0.115}] 4.5 [expr {$d_line + 0.115}]
+    box_um metal1 2.30 [expr {$d_line - 0.115}] 4.5 [expr {$d_line + 0.115}]
     write_tile_via 4.5 $d_line
 
     # WEPB: enable inverter output to the pmos stacks
     foreach x {1.12 4.88} {
-        write_tile_box poly [expr {$x - 0.075}] $wepb_line [expr {$x + 0.075}] $driver_p_bottom
+        box_um poly [expr {$x - 0.075}] $wepb_line [expr {$x + 0.075}] $driver_p_bottom
         write_tile_contact $x $wepb_line
     }
     write_tile_mcon 3.28 $wepb_line
-    write_tile_box metal1 1.12 [expr {$wepb_line - 0.115}] 4.88 [expr {$wepb_line + 0.115}]
+    box_um metal1 1.12 [expr {$wepb_line - 0.115}] 4.88 [expr {$wepb_line + 0.115}]
 
     # VDD rail and well taps between the driver pmos and the precharge
-    write_tile_box metal1 0 [expr {$vdd_rail - 0.14}] $width [expr {$vdd_rail + 0.14}]
+    box_um metal1 0 [expr {$vdd_rail - 0.14}] $width [expr {$vdd_rail + 0.14}]
     foreach x {1.78 4.22} {
-        write_tile_box metal1 [expr {$x - 0.115}] $driver_p_top [expr {$x + 0.115}] $vdd_rail
+        box_um metal1 [expr {$x - 0.115}] $driver_p_top [expr {$x + 0.115}] $vdd_rail
     }
     foreach y [list $vdd_rail [expr {[lindex $assist_p 0] + 0.5}]] {
         tap p [units 0.39] [units $y]
         tap p [units 5.61] [units $y]
-        write_tile_box metal2 0 [expr {$y - 0.13}] 0.55 [expr {$y + 0.13}]
-        write_tile_box metal2 5.45 [expr {$y - 0.13}] $width [expr {$y + 0.13}]
+        box_um metal2 0 [expr {$y - 0.13}] 0.55 [expr {$y + 0.13}]
+        box_um metal2 5.45 [expr {$y - 0.13}] $width [expr {$y + 0.13}]
     }
 
     # PRECHARGE
@@ -236,38 +232,38 @@ proc draw_write_tile {} {
     write_tile_fet p XP2 1.0 5.32 $y
     write_tile_fet p XP3 0.5 3.00 [expr {[lindex $precharge 1] - 0.25}]
     foreach x {0.46 5.54} {
-        write_tile_box metal1 [expr {$x - 0.115}] $vdd_rail [expr {$x + 0.115}] [lindex $precharge 0]
+        box_um metal1 [expr {$x - 0.115}] $vdd_rail [expr {$x + 0.115}] [lindex $precharge 0]
     }
-    write_tile_box metal1 0.90 [expr {$bitline_bar - 0.115}] 2.78 [expr {$bitline_bar + 0.115}]
-    write_tile_box metal1 3.22 [expr {$bitline_bar - 0.115}] 5.10 [expr {$bitline_bar + 0.115}]
+    box_um metal1 0.90 [expr {$bitline_bar - 0.115}] 2.78 [expr {$bitline_bar + 0.115}]
+    box_um metal1 3.22 [expr {$bitline_bar - 0.115}] 5.10 [expr {$bitline_bar + 0.115}]
     write_tile_via 0.90 $bitline_bar
     write_tile_via 5.10 $bitline_bar
     foreach x {0.68 3.00 5.32} {
-        write_tile_box poly [expr {$x - 0.075}] [lindex $precharge 1] [expr {$x + 0.075}] $pre_n_line
+        box_um poly [expr {$x - 0.075}] [lindex $precharge 1] [expr {$x + 0.075}] $pre_n_line
         write_tile_contact $x $pre_n_line
     }
-    write_tile_box metal1 0.68 [expr {$pre_n_line - 0.115}] 5.32 [expr {$pre_n_line + 0.115}]
+    box_um metal1 0.68 [expr {$pre_n_line - 0.115}] 5.32 [expr {$pre_n_line + 0.115}]
     write_tile_stack 2.525 $pre_n_line [expr {$pre_n_line - 0.33}]
 
     # WELLS
-    write_tile_box nwell 0 0.64 $width [expr {[lindex $assist_p 1] + 0.31}]
-    write_tile_box nwell 0 [expr {$driver_p_bottom - 0.31}] $width [expr {[lindex $precharge 1] + 0.31}]
+    box_um nwell 0 0.64 $width [expr {[lindex $assist_p 1] + 0.31}]
+    box_um nwell 0 [expr {$driver_p_bottom - 0.31}] $width [expr {[lindex $precharge 1] + 0.31}]
 
     # TRACKS
-    write_tile_box metal2 0 0 0.35 $height
-    write_tile_box metal2 5.65 0 $width $height
-    write_tile_box metal2 2.85 0 3.15 $height
-    write_tile_box metal2 1.40 0 1.60 $height
+    box_um metal2 0 0 0.35 $height
+    box_um metal2 5.65 0 $width $height
+    box_um metal2 2.85 0 3.15 $height
+    box_um metal2 1.40 0 1.60 $height
     set bitline_low [expr {$driver_n_top - 0.75 - 0.16}]
-    write_tile_box metal2 0.80 $bitline_low 1.00 $height
-    write_tile_box metal2 5.00 $bitline_low 5.20 $height
+    box_um metal2 0.80 $bitline_low 1.00 $height
+    box_um metal2 5.00 $bitline_low 5.20 $height
     set supply_low [expr {[lindex $assist_p 0] + 0.5 - 0.13}]
-    write_tile_box metal2 2.00 $supply_low 2.20 $height
-    write_tile_box metal2 3.80 $supply_low 4.00 $height
-    write_tile_box metal2 4.40 0 4.60 [expr {$d_line + 0.16}]
+    box_um metal2 2.00 $supply_low 2.20 $height
+    box_um metal2 3.80 $supply_low 4.00 $height
+    box_um metal2 4.40 0 4.60 [expr {$d_line + 0.16}]
     foreach line [list $was_line $wep_line $pre_n_line] shift {0.33 0.33 -0.33} {
         set y [expr {$line + $shift}]
-        write_tile_box metal3 0 [expr {$y - 0.15}] $width [expr {$y + 0.15}]
+        box_um metal3 0 [expr {$y - 0.15}] $width [expr {$y + 0.15}]
     }
 
     # PORTS

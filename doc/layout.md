@@ -2,78 +2,126 @@
 
 The column slice is the one drawn block of the macro: the four cells of words 0 to 3 with the
 footer finger and standby clamp of each word, the precharge, the write driver and the sense
-amplifier of one column. layout/column_slice.tcl draws it in Magic from the kit's device
-generators (`make layout`, which writes build/layout/column_slice.gds). The sign-off extracts it
-(capacitance only) and simulates the extracted netlist in every macro bench in place of the
-schematic, in all 16 columns.
+amplifier of one column. It is built from three tiles of the column's 6.00 um pitch, stacked and
+abutted as a memory array is drawn. `make layout` runs layout/column_slice.tcl in Magic, which
+draws the tiles and writes build/layout/column_slice.gds. The sign-off extracts it (capacitance
+only) and simulates the extracted netlist in every macro bench in place of the schematic, in all
+16 columns.
 
 ![Column slice](column_slice_layout.png)
 
-The picture is made by `$PYTHON_EXE scripts/plot_layout.py` from the built GDS.
+The slice as drawn, write tile at the bottom, then the sense amplifier and the four cells
+(`$PYTHON_EXE scripts/plot_layout.py` from build/layout/column_slice.gds).
 
-## Floorplan
+## Tiles
 
-The slice is built of eight stages stacked from the output at the bottom to the cells at the
-top. A stage is a row of devices with their gate contacts up, a routing channel, and a mirrored
-row with its gate contacts down, each row on its own supply rail. Each terminal of a device rises
-or falls on its own metal2 stub to a metal1 track of its net in the channel, and nets that do not
-overlap share a track. A net that reaches more than one channel gets a metal2 trunk, either
-through a column that is free in every stage between, or in the gutter on the right. The gutter
-also carries the bitlines, the inner supplies and the supplies and outputs that leave the slice.
+| Tile | Script | Size | Content |
+|---|---|---|---|
+| cell | layout/cell_tile.tcl | 6.00 x 5.845 um | one Quatro-10T cell, its word's footer finger (2.0/0.2 in two fingers) and clamp (4.0/0.15 in four) |
+| sense amplifier | layout/sense_amp_tile.tcl | 6.00 x 22.755 um | input pair with dummies, tail, latch, reset, output inverters and the output latch |
+| write | layout/write_tile.tcl | 6.00 x 12.595 um | write assist, bitline drivers, data and enable inverters, precharge |
 
-| Stage | Lower row | Upper row |
+layout/devices.tcl holds the few drawing procedures that the tiles share: a box in um, a
+generated device placed by its channel's centre, vias and taps. layout/column_slice.tcl (68
+lines) draws each tile once, stacks the write tile, the sense amplifier and four cells with every
+other cell flipped, and labels the ports. Every coordinate follows from the tile's own numbers.
+There is no search, track assignment or constraint graph. The three tile scripts are 289, 419
+and 279 lines, longer in all than the 583 lines of the channel-routed generator they replace,
+because every wire is written out.
+
+Every tile carries the same metal2 tracks over its full height, so the tiles join by abutment:
+
+| Track | x (um) | Width (um) |
 |---|---|---|
-| 1 | sense amplifier input pair, 8 fingers ABBA BAAB | latch NMOS, tail in two fingers |
-| 2 | latch and reset PMOS, output inverter PMOS | output inverter NMOS |
-| 3 | output latch NMOS, data and enable inverter NMOS | output latch PMOS, data and enable inverter PMOS |
-| 4 | bitline and write-assist NMOS | write-assist, bitline driver and precharge PMOS |
-| 5 to 8 | cell NMOS with the word's footer finger and clamp | cell PMOS |
+| VDD | 0.2 and 5.8 | 0.3 |
+| BL | 0.9 | 0.2 |
+| Q (write and sense-amplifier tiles) | 1.5 | 0.2 |
+| VDDC | 2.1 | 0.2 |
+| VSS | 3.0 | 0.3 |
+| VDDD | 3.9 | 0.2 |
+| D (write tile) | 4.5 | 0.2 |
+| BLB | 5.1 | 0.2 |
 
-Word lines, VG, PRE_N, WEP and SAE run across the slice on metal1 and are labelled at the left
-edge. BL, BLB, VDDC and VDDD leave at the top edge for the quads above, D, Q, VDD and VSS at the
-bottom. The wells are tied by one tap at the end of each row.
+VDDC and VDDD sit between BL and BLB, so the bitlines never run side by side. Word lines, VG,
+PRE_N, WEP, WAS and SAE cross the tiles on metal3 and are labelled at the left edge. Every well
+keeps 0.635 um from the top and bottom edges of its tile, half the well spacing, and flipped
+cells share their well and supply rail. Each tile taps its substrate and its wells.
 
-Stages 1 and 2 are mirror images about the slice's axis, with X1, OUT1, SET and BL on the left.
-Devices right of the axis have drain and source swapped, and the tail device is split in two
-fingers so that it can sit on the axis. The input pair is a common-centroid row, and each pair of
-nets gets tracks of equal span.
+The cell tile places its generated devices at chosen coordinates and flattens them, so the
+access device, the outer and the inner pull-down of each half share diffusion. The footer finger
+and the clamp of the word sit in a row of their own under the cell, on the tile's VSS rail, with
+VG as a bus above them.
+
+The sense amplifier is one half mirrored about the column's axis at x = 3.0 um: the latch NMOS
+and PMOS, the reset devices and the output inverters mirror each other, and the tail device XT
+sits on the axis, turned, with SAE. The input pair is two rows of six fingers, D A B A B D and
+D B A B A D (A on BL, B on BLB, D a dummy on TAIL with its gate on VSS), so both inputs share
+their centroid in both directions and every finger has a neighbour on each side. Two placements
+were set for equal wiring rather than for compactness: XPB1 and XPB2 sit 0.8 um higher than the
+row, so that SET picks up as much wire as CLR, and the metal2 drop of X2 runs 0.5 um past the X1
+line, to match the coupling to BL that X1 picks up inside the pair.
 
 ## Figures
 
-Figures of the drawn slice from `signoff run signoff/column_slice.toml` and from the extracted
-netlist (build/extracted/column_slice.spice, `signoff extract signoff/column_slice.toml
-column_slice`):
+Figures from `signoff run signoff/column_slice.toml` and from the extracted netlist
+(build/extracted/column_slice.spice, from `signoff extract signoff/column_slice.toml
+column_slice`), on the tree of this commit:
 
 | Figure | Value |
 |---|---|
-| size | 22.8 x 78.1 um |
-| area (column_slice.area_um2) | 1786 um2 |
-| DRC (KLayout deck and Magic's full rules), LVS | clean, match (100 devices, 19 ports) |
-| wiring capacitance, whole slice | 317 fF |
-| BL, BLB | 30.2 fF, 31.7 fF |
-| each word line, each VG | 6.2 fF, 9.4 fF |
-| SAE, PRE_N | 15.0 fF, 6.0 fF |
-| sense amplifier X1, X2, OUT1, OUT2 | 15.8, 15.6, 12.6, 12.6 fF |
-| cell storage node A, C | 5.3, 3.7 fF |
+| size | 6.00 x 58.73 um |
+| area (column_slice.area_um2) | 352.4 um2, 88.1 um2 a bit of the slice |
+| cell tile, with the word's footer finger and clamp | 35.1 um2 a bit |
+| DRC (KLayout deck and Magic's full rules), LVS | clean, match (104 devices, 20 ports) |
+| wiring capacitance, whole slice | 148.4 fF |
+| BL, BLB in the slice | 15.2 fF, 15.4 fF |
+| BL, BLB of a whole 16-cell column, devices included (bench bitline_cap, tt_27C_1v80) | 42.7 fF, 42.8 fF |
+| each word line, each VG, in one column | 2.78 fF, 5.49 fF |
+| SAE, PRE_N, WEP, WAS, in one column | 6.2, 2.5, 2.9, 2.3 fF |
+| sense amplifier X1, X2 | 6.498, 6.507 fF |
+| sense amplifier OUT1, OUT2 | 3.994, 4.000 fF |
+| sense amplifier SET, CLR | 1.486, 1.485 fF |
 
-The schematic had assumed 4.7 fF on each bitline and 1 fF on each word line of the slice, and
-no wiring on the sense amplifier's nodes. The undrawn quads of each column (cells/quad_wires.spice)
-now carry the wiring of the drawn cells: 12.7 and 14.1 fF on BL and BLB, 15.9 and 17.7 fF on VDDC
-and VDDD from the four cell stages extracted alone, and the slice's own 6.2 fF on each word line
-and 9.4 fF on each VG.
+The mirror nodes' totals agree within 0.2%. Their capacitance to VSS alone differs by 4.2% on
+X1 and X2 and 3.4% on SET and CLR. The channel-routed slice had 12 to 16 fF on each of these
+nodes and a mean offset of 35 mV.
 
-## What the drawn slice costs
+Two budgets of the plan are missed. The cell tile is 35.1 um2 a bit against 25 um2, and the
+bitline of a whole column is 42.7 fF against 30 fF. In the cell tile each bitline runs beside a
+VDD track and over the cell's own wiring (1.36 fF a tile, 0.48 fF of it to VDD), so the 16 cell
+tiles alone give 21.8 fF of wire, and the sense-amplifier and write tiles add 9.8 fF, since BL
+crosses the whole sense amplifier to reach the write driver below it.
 
-The generator's layout is about four times the area of a hand-packed column, and its wires load
-every node. Three rows that held on the schematic are missed on the extracted slice: read
-energy, the own row write_time, and the locked sa_offset, where the drawn sense amplifier also
-shows a systematic offset. The figures, causes and the way forward are in
-doc/notes/drawn-slice-wire-load.md.
+## Undrawn quads and periphery wire
 
-The word-line path follows the drawn slice: the word line is about 178 fF, its driver fingers
-were doubled, the replica word line and the word-line copy carry half of it, and WLEN carries
-50 fF, 36 fF for 180 um along the decoder and 14 fF that hold the word lines behind PRE_N. WEP is driven by a buf_16, because the and2_4 alone took 3 ns
-to raise it at ss_n40C_1v62 and the writes failed. The other periphery wire estimates (predecode
-lines, replica bitline, data clock) are still those of a column pitch of about 5 um, and the
-replica bitline still models 55 um of bitline. The drawn slices carry PRE_N, WEP and SAE across
-the array, so the 16 fF on each of those lines in control and replica counts that wire twice.
+The three quads above the slice in each column are simulated from their schematic with
+cells/quad_wires.spice, four cell tiles extracted alone, each net's total lumped to VSS:
+
+| Net | Per cell tile | Per quad |
+|---|---|---|
+| BL, BLB | 1.364, 1.355 fF | 5.46, 5.42 fF |
+| VDDC, VDDD | 1.189, 1.183 fF | 4.76, 4.73 fF |
+| word line, one column | 2.78 fF | |
+| VG, one column | 5.49 fF | |
+
+The periphery outside the slice is not drawn. Its wire loads are set from the new pitch, with
+the array 96 um wide (16 columns of 6.00 um) and 93.5 um high (16 cell tiles of 5.845 um), and
+with 0.23 fF/um for a line along the array or the decoder, the bitline's metal2 in the cell tile
+(1.36 fF over 5.845 um):
+
+| Load | Where | Value | Derivation |
+|---|---|---|---|
+| word line | row_decoder_driver | 123 fF | 16 columns of 2.78 fF wire and 4.9 fF of gates (two 0.42/0.2 access devices and a 2.0/0.2 footer finger) |
+| WL_COPY, RWL | control, replica | 62 fF, 57 fF | half a word line, less the replica's own gates on RWL |
+| predecode lines L0-L3, H0-H3 | row_decoder | 22 fF each | 94 um along the decoder |
+| COPY_H, RWL_H | control, replica | 37 fF | three NAND inputs (15 fF) and 94 um of wire |
+| DUMMY_P | control | 42 fF | four NAND inputs (20 fF) and 94 um of wire |
+| WLEN | control | 36 fF | 94 um along the decoder (22 fF) and 14 fF that hold the word lines behind PRE_N |
+| replica bitline | replica | 22 fF | 16 cell tiles of bitline |
+| PRE_N, WEP, WAS, SAE | control, replica | 2 fF each | 10 um from the control block to the first column; each column's tiles carry their own 2.3 to 6.2 fF |
+| CLKD | achquad | 22 fF | 96 um along the 16 data registers |
+
+The channel-routed slice had a word line of 178 fF and counted 16 fF on PRE_N, WEP and SAE on
+top of the slices' own wire. Still estimated rather than extracted are the wire of the decoder,
+the replica column and the control block themselves, and the clock and address wires inside
+the control block (CLKI, DUMMY_N), which do not depend on the column pitch.
