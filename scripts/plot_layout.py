@@ -14,7 +14,7 @@ def main(gds="build/layout/column_slice.gds", png="doc/column_slice_layout.png")
     view.load_layer_props(LAYERS)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 320, 1100)
+    view.save_image(png, 240, 1900)
 
 
 if __name__ == "__main__":

@@ -7,8 +7,8 @@ four storage nodes restore a struck node through the second pair, and each word 
 gated by its word line that cuts standby leakage. The macro is hand-written ngspice netlists on
 nfet_01v8 and pfet_01v8, with sky130_fd_sc_hd registers on every input and kit buffers on Q. One
 column slice (four cells with their footers, precharge, write driver and sense amplifier) is
-drawn, and every bench that holds it simulates its extracted netlist, in all 16 columns of the
-macro.
+drawn as abutted tiles, and every bench that holds it simulates its extracted netlist, in all 16
+columns of the macro.
 
 ## Block diagram
 
@@ -38,11 +38,11 @@ macro.
 |---|---|---|
 | bitcell | cells/bitcell.spice | Quatro-10T cell |
 | cell_quad | cells/cell_quad.spice | four cells of one column, one footer finger and one VG clamp for each of their words |
-| quad_wires | cells/quad_wires.spice | wire loads of a quad not drawn, taken from the drawn slice |
+| quad_wires | cells/quad_wires.spice | wire loads of a quad not drawn, from the extracted cell tile |
 | precharge | cells/precharge.spice | two precharge PMOS and an equaliser |
 | write_driver | cells/write_driver.spice | full-swing driver of both bitlines while WEP is high, and the write assist that pulls the column's inner supply VDDC or VDDD to VSS on the side that must fall |
 | sense_amp | cells/sense_amp.spice | clocked latch-type amplifier with its inputs on the gates, and an output latch |
-| column_slice | cells/column_slice.spice, drawn by layout/column_slice.tcl | cell_quad, precharge, write driver and sense amplifier |
+| column_slice | cells/column_slice.spice, drawn by layout/column_slice.tcl from the tiles of layout/ | cell_quad, precharge, write driver and sense amplifier |
 | column | cells/column.spice | column_slice and three more cell_quad with their quad_wires |
 | row_decoder | cells/row_decoder.spice | two 2-to-4 predecoders, 16 NAND2 and 16 word-line drivers, from the gates in cells/row_decoder_*.spice that the replica and the word-line copy also use |
 | replica | cells/replica.spice | replica word line, replica bitline, detector and SAE driver |
@@ -63,65 +63,61 @@ macro.
 
 ## Results
 
-The column slice is drawn, and every bench that holds it simulates the extracted slice in all 16
-columns. Unless the row names another run, the figure comes from the clean-clone run of `bash
-.ci/run` on commit d0ba155 (2026-12-25, extracted slice), and the worst corner is given. The verdict is SIGNOFF OPEN while the
-items in `signoff/pending` are unmet or not built.
+The column slice is drawn as abutted tiles of the column's 6.00 um pitch (doc/layout.md), and
+every bench that holds it simulates the extracted slice in all 16 columns. Each figure below
+names its run: `signoff sim signoff/achquad.toml BENCH --corner CORNER` (extracted unless marked
+schematic, which adds `--schematic`) or `signoff run signoff/column_slice.toml`, on the commit
+given. Rows not rerun since the slice was redrawn are marked so and carry no figure here. The
+verdict is SIGNOFF OPEN while the items in `signoff/pending` are unmet or not built.
 
-| Row | Limit | Figure | Where | Status |
-|---|---|---|---|---|
-| function_typical: writes, 10 us standby, reads | 0 bit errors at tt | 0 | tt_27C_1v80 | met |
-| retention | 0 bit errors | 0 | every corner | met |
-| read_access, clock edge to last Q at 50% | 6 ns | 4.28 ns | ss_n40C_1v62 | met |
-| read_access_stretch | 4 ns at ss | 4.28 ns | ss_n40C_1v62 | stretch missed |
-| read_energy | 8 pJ at tt | 15.02 pJ (schematic 7.82 pJ) | tt_27C_1v80 | missed, pending |
-| seu, 12 fC on each node holding 1, hold and read | 0 flips | 0 | every corner | met |
-| qcrit, weakest node, both polarities, hold and read (schematic cell) | reported | 25.9 fC, charge into A holding 0, hold | ss_n40C_1v62 | reported |
-| read_snm, mean - 3 sigma of 30 samples (schematic cell) | 100 mV | 289 mV | sf_105C_1v98 | met |
-| sa_offset sigma, 30 samples | 8 mV (stretch 5 mV) | 8.77 mV (9.49 mV in signoff/column_slice.toml) | tt_27C_1v80 | missed, pending |
-| standby_leakage, footered (schematic array) | 2 uA | 0.117 uA | ff_105C_1v98 | met |
-| standby_leakage_unfootered | printed | 0.162 uA | ff_105C_1v98 | printed |
-| slice_area | reported | 1786 um2 (22.8 x 78.1 um) | drawn slice | reported |
-| model_agreement, model access against the transistors with the extracted slice | 15% at tt | 1.57% (2.674 ns against 2.716 ns) | tt_27C_1v80 | met |
-| bist_bench, March C- controller against the model: failed checks | 0 | 0 of 72 | one run | met |
-| bist_reset, unknown outputs after reset in Icarus | 0 | 0 | one run | met |
-| bist_route, route violations in the stock flow | 0 | 0 | routed | met |
-| bist setup and hold slack, 5% derate | 0 ns or more | setup 6.50 and 11.35 ns, hold 0.95 and 0.23 ns | ss_100C_1v60 and ff_n40C_1v95 Liberty | met |
+| Row | Limit | Figure | Where | Run | Status |
+|---|---|---|---|---|---|
+| function_typical, retention | 0 bit errors | not rerun | every corner | | |
+| read_access, clock edge to last Q at 50% | 6 ns | 2.36 ns | tt_27C_1v80 | read, 18fa416 | met at tt; ss not rerun |
+| read_energy | 8 pJ at tt | 11.11 pJ | tt_27C_1v80 | read, 18fa416 | missed, pending |
+| seu, 12 fC on each node holding 1, hold, read and during a write | 0 flips | 0 | tt, ss_n40C_1v62, ff_105C_1v98 | seu, schematic, feca15c | met on the schematic |
+| sa_offset sigma, 30 samples | 8 mV (stretch 5 mV) | 5.57 mV | tt_27C_1v80 | column_slice, 18fa416 | met, stretch missed |
+| slice_area | reported | 358.4 um2 (6.00 x 59.73 um) | drawn slice | column_slice, 18fa416 | reported |
+| read_snm, standby_leakage, qcrit, model_agreement | | not rerun | | | |
+| bist_bench, bist_reset, bist_route, bist setup and hold | | not rerun, the logic is unchanged | | | |
 
-The drawn slice passes DRC and LVS, and its planted layout fault is caught by LVS
-(`signoff run signoff/column_slice.toml`). The planted circuit faults are a footer length slip,
-caught on vg_read, which also moves the model's cell current and read energy (doc/model.md), and a
-cell pull-down pair at the pull-up width, caught on read_snm. The planted logic fault, a March
-element that skips its read, is caught by bist_bench. The datasheet is doc/datasheet.md. The slice and the cost of its wire load are in
-doc/layout.md.
+The slice's own rows (signoff/column_slice.toml, commit 18fa416, extracted, tt_27C_1v80):
+
+| Row | Bound | Figure | Status |
+|---|---|---|---|
+| sa_mean_offset, mean of 30 samples | within 5 mV | 7.67 mV | missed, pending |
+| bitline_cap, bitline_bar_cap, a whole 16-cell column | 30 fF (plan's budget) | 42.9 fF, 42.9 fF | missed, pending |
+| mirror_caps, largest difference within a mirror pair of the sense amplifier | 5% | 0.15% | met |
+
+The drawn slice passes DRC and LVS, and its planted layout fault (an input finger's gate on BLB)
+is caught by LVS. The planted circuit faults are a footer length slip, caught on vg_read, a
+standby clamp with its gate on the word line, caught on vg_standby (343 mV at tt_27C_1v80 in a
+copy with the patch), and a cell pull-down pair at the pull-up width, which read_snm no longer
+catches (doc/notes/pull-down-fault-not-caught.md). The planted logic fault, a March element that
+skips its read, is caught by bist_bench. The datasheet (doc/datasheet.md) still gives the
+figures of the channel-routed slice, each with its run.
 
 ![Column slice](doc/column_slice_layout.png)
 
-The project's own rows, which hold the tests of the design review (doc/design_review.rst). The
-write_time figure comes from the CI run above, split_at_sae from the whole sign-off run of the
-same tree before WLEN got 50 fF; the others are from the schematic sign-off run of 2026-12-24, before the slice was drawn, and were
-not read again from the extracted run:
+The project's own rows of the macro, which hold the tests of the design review
+(doc/design_review.rst):
 
-| Row | Bound | Figure | Where | Status |
-|---|---|---|---|---|
-| write_trip, D - C after a write of 0 over 1, 30 samples | 1000 mV or more | 1661 mV | fs_n40C_1v62 | met |
-| write_time, all four nodes written after the word line's 50% point, 30 samples | 1.5 ns | 2.73 ns (schematic 1.28 ns) | fs_n40C_1v62 | missed, pending |
-| unselected_word_line | 200 mV | 8.4 mV | ff_105C_1v98 | met |
-| split_at_sae | 100 mV or more | 669 mV | fs_n40C_1v62 | met |
-| q_held_in_writes | 0 bits | 0 | every corner | met |
-| precharge_overlap_read, precharge_overlap_retention | 0 ns | 0 ns | every corner | met (CI run) |
-| idle_precharge, PRE_N in clocked CE-low cycles | 200 mV | 1.2 mV | sf_105C_1v98 | met |
-| vg_standby, settled | 250 mV | 246 mV | fs_n40C_1v62 | met |
-| vg_read, VG of the word under read | 100 mV | 59 mV | ff_105C_1v98 | met |
-| word_read_flips, one word read from settled standby VG, 30 samples | 0 bits | 0 | fs_n40C_1v62 | met |
+| Row | Bound | Figure | Where | Run | Status |
+|---|---|---|---|---|---|
+| write_trip, D - C after a write of 0 over 1, 30 samples | 1000 mV or more | 1674 mV | fs_n40C_1v62 | write_trip, b32d495 | met |
+| write_time, all four nodes written after the word line's 50% point, 30 samples | 1.5 ns | 2.50 ns (schematic 2.12 ns) | fs_n40C_1v62 | write_trip, b32d495 | missed, pending |
+| split_at_sae | 100 mV or more | 909 mV | tt_27C_1v80 | read, 18fa416 | met at tt |
+| precharge_overlap_read | 0 ns | 0 ns | tt_27C_1v80 | read, 18fa416 | met at tt |
+| vg_read, VG of the word under read | 100 mV | 62 mV | tt_27C_1v80 | read, 18fa416 | met at tt |
+| read_after_write, the complement read in the next cycle and two reads after | 0 bits | 0 | tt, ss_n40C_1v62, ff_105C_1v98 | seu, schematic, feca15c | met on the schematic |
+| assist_recovery, VDDC back at 90% before WEP falls | 0 ns or more | 1.14 ns | ss_n40C_1v62 | seu, schematic, feca15c | met on the schematic |
+| unselected_word_line, q_held_in_writes, precharge_overlap_retention, idle_precharge, vg_standby, word_read_flips | | not rerun | | | |
 
-Other figures of the schematic run (read bench): the word line reaches 50% 1.25 ns after CLK at
-tt_27C_1v80 and 1.94 ns at ss_n40C_1v62, SAE fires 0.33 ns and 0.51 ns after it, and a read holds
-the word line for 0.92 ns and 1.37 ns. The cell sinks about 200 uA, so each read bitline swings
-fully before the word line falls (bl_swing_mv), and the energy was brought under its limit in the
-sense amplifier and the clocks instead (doc/notes/read-energy-over-limit.md). In word_read the VG
-of the read word peaks at 287 mV at fs_n40C_1v62, from its settled standby level of about 245 mV.
-The crossings outside the five corners are in doc/corners.md.
+In the seu runs the words not written during a write kept C at 959 mV or more and VG at 580 mV
+or less (ff_105C_1v98), and the assist strobe WAS was 1.96 to 2.67 ns wide. In the read at
+tt_27C_1v80 the read bitline still swings 1774 mV before the word line falls, because the cell
+sinks about 128 uA into 42.9 fF (doc/notes/packed-slice-attempts.md). The crossings outside
+the five corners are in doc/corners.md.
 
 ## Running
 

@@ -14,11 +14,11 @@ Every figure below comes from the schematic. Unless another source is named, it 
 | N1, N2 | nfet_01v8 | A, B, VG and B, A, VG | 1.0/0.15 |
 | P3, P4 | pfet_01v8 | C, D, VDDC and D, C, VDDD | 0.42/0.25 |
 | N3, N4 | nfet_01v8_lvt | C, B, VG and D, A, VG | 2.0/0.35 |
-| N5, N6 | nfet_01v8 | A, WL, BL and B, WL, BLB | 0.6/0.15 |
-| footer finger | nfet_01v8 | VGk, WLk, VSS | 3.0/0.15 |
+| N5, N6 | nfet_01v8 | A, WL, BL and B, WL, BLB | 0.42/0.2 |
+| footer finger | nfet_01v8 | VGk, WLk, VSS | 2.0/0.2 |
 | standby clamp | nfet_01v8 | VGk, VGk, VSS | 4.0/0.15 |
 
-Every PMOS body is at VDD, including those of P3 and P4, and every NMOS body is at VSS. cell_quad adds 2.7 fF on BL, BLB, VDDC and VDDD (13.6 um at 0.2 fF/um) and 1.0 fF on each word line and VG (5 um).
+Every PMOS body is at VDD, including those of P3 and P4, and every NMOS body is at VSS. The cell is drawn as a tile of the column slice (doc/layout.md), and the undrawn quads carry the wire of four extracted cell tiles (cells/quad_wires.spice).
 
 | Port | Function |
 |---|---|
@@ -74,11 +74,11 @@ The weakest corner is sf_105C_1v98, at 288.9 mV against the specification's 100 
 
 ## Footer
 
-The footer finger has the access devices' length, so it turns on together with them on a slow word-line edge. A longer footer let VG of the word under read rise before the footer conducted at the slow corner (F2 in doc/design_review.rst). The width is set by the VG rise budget of 100 mV with 16 fingers carrying a whole word read.
+The footer finger is 0.2 um long, above the kit's minimum, and the access devices have the same length, so the footer turns on together with them on a slow word-line edge. A longer footer let VG of the word under read rise before the footer conducted at the slow corner (F2 in doc/design_review.rst). The width is set by the VG rise budget of 100 mV with 16 fingers carrying a whole word read.
 
-The reasoning of the length sweep still holds. `make footer-sweep` (benches/dev/footer_sweep.sp, ff_105C_1v98) compares the on resistance of a 1 um finger with its off current at VDD and at 0.25 V for lengths from 0.15 to 0.5 um. Off current does not decide the length, because the footers are a small share of the array's leakage at every length. Beyond about 0.2 um a longer finger even leaks more per micron (reverse short-channel effect). The sweep was not part of the sign-off run, so its figures are not repeated here. In the leakage testbench at ff_105C_1v98 the footers of all 16 words carry 0.011 uA of the array's 0.117 uA.
+The reasoning of the length sweep still holds. `make footer-sweep` (benches/dev/footer_sweep.sp, ff_105C_1v98) compares the on resistance of a 1 um finger with its off current at VDD and at 0.25 V for lengths from 0.15 to 0.5 um. Off current does not decide the length, because the footers are a small share of the array's leakage at every length. Beyond about 0.2 um a longer finger even leaks more per micron (reverse short-channel effect). The sweep was not part of the sign-off run, so its figures are not repeated here.
 
-The word-line load was 94 fF with these fingers and access devices on the schematic (scratch charge deck, tt_27C_1v80, doc/notes/read-energy-over-limit.md, attempt 2), and is about 178 fF with the drawn slice's wire (doc/timing.md). A change of the access devices or the footer moves it, and the decoder driver and the replica must follow (doc/notes/word-line-load-grew.md).
+The word line carries about 123 fF: 16 columns of 2.78 fF of wire in the cell tile and 4.9 fF of gates (doc/layout.md). A change of the access devices or the footer moves it, and the decoder driver and the replica must follow (doc/notes/word-line-load-grew.md).
 
 | Corner | vg_read_mv, read testbench |
 |---|---|
@@ -109,6 +109,6 @@ The limits are 250 mV on the settled standby VG (row vg_standby) and 2 uA on the
 ## Open points
 
 - Standby VG at fs_n40C_1v62 is 246.2 mV, 4 mV under its 250 mV limit, and 244.2 mV at ss_n40C_1v62.
-- One cell sinks about 200 uA at tt_27C_1v80 with the bitline at VDD, so every read bitline swings fully before the word line falls. A cell weak enough to fix that fails the write or the read stability (doc/notes/read-energy-over-limit.md, attempt 3).
-- A strike during a write on a word that holds the complement, the write energy and a read of such a word right after a write are not run (W2 to W4 in doc/design_review.rst).
-- The cell is not drawn, so its pitch and the wire loads of cell_quad are estimates.
+- One cell sinks about 128 uA at tt_27C_1v80 with the bitline at VDD, so every read bitline still swings fully before the word line falls (doc/notes/packed-slice-attempts.md). A cell weak enough to fix that slows the write, which already misses its budget at fs_n40C_1v62.
+- The write energy is printed by supply branch, but its column branch is not split into the assist, the bitline drivers and the array (W3 in doc/design_review.rst).
+- The cell tile is 35.1 um2 a bit with its footer finger and clamp, over the plan's 25 um2 (doc/layout.md).

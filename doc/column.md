@@ -42,8 +42,8 @@ Note that the schematic and a capacitance-only extraction give VDDC and VDDD no 
 | Devices | W/L (um) | Count |
 |---|---|---|
 | tail NMOS (SAE) | 1.5/0.15 | 1 |
-| input NMOS, per side | 1.25/0.5 | 4 fingers, placed ABBA ABBA |
-| latch NMOS | 2.0/0.3 | 2 |
+| input NMOS, per side | 1.25/0.5 | 4 fingers, in two rows D A B A B D and D B A B A D |
+| latch NMOS | 3.0/0.3 | 2 |
 | latch PMOS | 0.84/0.15 | 2 |
 | reset PMOS on OUT1, OUT2 | 0.42/0.15 | 2 |
 | reset PMOS on X1, X2 | 0.84/0.15 | 2 |
@@ -65,7 +65,7 @@ BL is on the gates of the X1 side. When BL is above BLB, OUT1 falls, SET rises a
 
 In the offset testbench the inputs sit about 50 mV below VDD, so the input pair runs at a high overdrive and gives little gain before the latch NMOS turn on. The latch NMOS turn on in weak inversion and carried most of the offset in the first cut (doc/notes/sa-latch-offset.md). We therefore use a long input pair and long latch NMOS. The reset devices on X1 and X2 are wider because the eight input drains load those nodes, and an incomplete reset within the 1 ns low phase of SAE left a hysteresis offset (same note, at ss_105C_1v62).
 
-The input pair is the narrowest that keeps the offset well under 8 mV. Its channel charge is drawn from VDD on every read, and at w=2.0 it was most of the column's read energy. The sweep from w=2.0 down to w=1.25 is in doc/notes/read-energy-over-limit.md, attempt 3.
+The input pair is the narrowest that keeps the offset well under 8 mV. Its channel charge is drawn from VDD on every read, and at w=2.0 it was most of the column's read energy. The sweep from w=2.0 down to w=1.25 is in doc/notes/read-energy-over-limit.md, attempt 3. On the drawn slice the latch NMOS were widened from 2.0 to 3.0 um, which took the offset sigma from 9.7 to 5.6 mV (doc/notes/packed-slice-attempts.md).
 
 The output latch is skewed because a symmetric latch starts at its metastable point in the operating point and resolved on the first write, which moved Q. XNQ2 and XPB2 are long so that their gates hold QB toward VSS and Q toward VDD on a slow supply ramp. The cause, the fix and the checks at ten corners are in doc/notes/outputs-move-in-first-write.md.
 

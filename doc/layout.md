@@ -18,7 +18,7 @@ The slice as drawn, write tile at the bottom, then the sense amplifier and the f
 | Tile | Script | Size | Content |
 |---|---|---|---|
 | cell | layout/cell_tile.tcl | 6.00 x 5.845 um | one Quatro-10T cell, its word's footer finger (2.0/0.2 in two fingers) and clamp (4.0/0.15 in four) |
-| sense amplifier | layout/sense_amp_tile.tcl | 6.00 x 22.755 um | input pair with dummies, tail, latch, reset, output inverters and the output latch |
+| sense amplifier | layout/sense_amp_tile.tcl | 6.00 x 23.755 um | input pair with dummies, tail, latch, reset, output inverters and the output latch |
 | write | layout/write_tile.tcl | 6.00 x 12.595 um | write assist, bitline drivers, data and enable inverters, precharge |
 
 layout/devices.tcl holds the few drawing procedures that the tiles share: a box in um, a
@@ -65,31 +65,31 @@ line, to match the coupling to BL that X1 picks up inside the pair.
 
 Figures from `signoff run signoff/column_slice.toml` and from the extracted netlist
 (build/extracted/column_slice.spice, from `signoff extract signoff/column_slice.toml
-column_slice`), on the tree of this commit:
+column_slice`), on commit 18fa416:
 
 | Figure | Value |
 |---|---|
-| size | 6.00 x 58.73 um |
-| area (column_slice.area_um2) | 352.4 um2, 88.1 um2 a bit of the slice |
+| size | 6.00 x 59.73 um |
+| area (column_slice.area_um2) | 358.4 um2, 89.6 um2 a bit of the slice |
 | cell tile, with the word's footer finger and clamp | 35.1 um2 a bit |
 | DRC (KLayout deck and Magic's full rules), LVS | clean, match (104 devices, 20 ports) |
-| wiring capacitance, whole slice | 148.4 fF |
-| BL, BLB in the slice | 15.2 fF, 15.4 fF |
-| BL, BLB of a whole 16-cell column, devices included (bench bitline_cap, tt_27C_1v80) | 42.7 fF, 42.8 fF |
+| wiring capacitance, whole slice | 150.0 fF |
+| BL, BLB in the slice | 15.4 fF, 15.5 fF |
+| BL, BLB of a whole 16-cell column, devices included (bench bitline_cap, tt_27C_1v80) | 42.9 fF, 42.9 fF |
 | each word line, each VG, in one column | 2.78 fF, 5.49 fF |
-| SAE, PRE_N, WEP, WAS, in one column | 6.2, 2.5, 2.9, 2.3 fF |
-| sense amplifier X1, X2 | 6.498, 6.507 fF |
-| sense amplifier OUT1, OUT2 | 3.994, 4.000 fF |
-| sense amplifier SET, CLR | 1.486, 1.485 fF |
+| SAE, PRE_N, WEP, WAS, in one column | 6.6, 2.5, 2.9, 2.3 fF |
+| sense amplifier X1, X2 | 6.885, 6.895 fF |
+| sense amplifier OUT1, OUT2 | 4.325, 4.331 fF |
+| sense amplifier SET, CLR | 1.485, 1.484 fF |
 
-The mirror nodes' totals agree within 0.2%. Their capacitance to VSS alone differs by 4.2% on
-X1 and X2 and 3.4% on SET and CLR. The channel-routed slice had 12 to 16 fF on each of these
+The mirror nodes' totals agree within 0.2% (mirror_caps, mirror_mismatch_pct 0.15%). Their
+capacitance to VSS alone differs by 3.7% on X1 and X2 and 3.4% on SET and CLR. The channel-routed slice had 12 to 16 fF on each of these
 nodes and a mean offset of 35 mV.
 
 Two budgets of the plan are missed. The cell tile is 35.1 um2 a bit against 25 um2, and the
-bitline of a whole column is 42.7 fF against 30 fF. In the cell tile each bitline runs beside a
+bitline of a whole column is 42.9 fF against 30 fF. In the cell tile each bitline runs beside a
 VDD track and over the cell's own wiring (1.36 fF a tile, 0.48 fF of it to VDD), so the 16 cell
-tiles alone give 21.8 fF of wire, and the sense-amplifier and write tiles add 9.8 fF, since BL
+tiles alone give 21.8 fF of wire, and the sense-amplifier and write tiles add 9.9 fF, since BL
 crosses the whole sense amplifier to reach the write driver below it.
 
 ## Undrawn quads and periphery wire
@@ -118,7 +118,7 @@ with 0.23 fF/um for a line along the array or the decoder, the bitline's metal2 
 | DUMMY_P | control | 42 fF | four NAND inputs (20 fF) and 94 um of wire |
 | WLEN | control | 36 fF | 94 um along the decoder (22 fF) and 14 fF that hold the word lines behind PRE_N |
 | replica bitline | replica | 22 fF | 16 cell tiles of bitline |
-| PRE_N, WEP, WAS, SAE | control, replica | 2 fF each | 10 um from the control block to the first column; each column's tiles carry their own 2.3 to 6.2 fF |
+| PRE_N, WEP, WAS, SAE | control, replica | 2 fF each | 10 um from the control block to the first column; each column's tiles carry their own 2.3 to 6.6 fF |
 | CLKD | achquad | 22 fF | 96 um along the 16 data registers |
 
 The channel-routed slice had a word line of 178 fF and counted 16 fF on PRE_N, WEP and SAE on

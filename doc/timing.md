@@ -11,12 +11,12 @@ Every figure below comes from the schematic. Unless another source is named, it 
 - The dummy address path is a dfxtp_1 toggle register on CLKI, the inv_2 that copies the top level's address inverter (its output feeds the register's D) and the decoder's own row_decoder_nor2. A second NOR2 on DUMMY_N stands for the other predecoder input on A_N. DUMMY_N carries 10 fF of address wire and DUMMY_P 31 fF (four row NAND inputs and 55 um of predecode wire).
 - A dlxtn_1 latch holds the path's output while CLKI is high. An xor2_2 of the two gives SETTLED, which rises once the new value is through the path and falls after CLKI falls.
 - DONE is a NOR latch of two nor2_1, set by SAE and cleared when SETTLED falls. It keeps WLEN low after SAE has returned low.
-- WLEN is SETTLED and CLKI and CE and not DONE (nand4_2 and inv_6), with 50 fF on it: 36 fF of wire (180 um) along the decoder and to the replica, and 14 fF that keep the word lines behind PRE_N.
-- The low predecoder (A1, A0) is four row_decoder_nor2 and is never gated. The high predecoder (A3, A2) is four row_decoder_nand3 with WLEN as the input next to the output, each followed by a row_decoder_inv. WLEN enters only here, so no word line can rise while WLEN is low, whatever the address registers do. Each predecode line carries 11 fF (55 um).
+- WLEN is SETTLED and CLKI and CE and not DONE (nand4_2 and inv_6), with 36 fF on it: 22 fF of wire (94 um) along the decoder, and 14 fF that keep the word lines behind PRE_N.
+- The low predecoder (A1, A0) is four row_decoder_nor2 and is never gated. The high predecoder (A3, A2) is four row_decoder_nand3 with WLEN as the input next to the output, each followed by a row_decoder_inv. WLEN enters only here, so no word line can rise while WLEN is low, whatever the address registers do. Each predecode line carries 22 fF (94 um).
 - Each row is a row_decoder_nand2, with the high predecode line as the late input next to the output, and a row_decoder_driver of two row_decoder_driver_finger.
 - RDEN is CE and not WE (nor2b_1), from the registered values.
 - The replica word line RWL runs through the decoder's own gate files, with RDEN in place of the address on the NAND3, so RWL never rises in a write. Its driver is one finger on half a word line's load, and the full-size stages before it carry the rest of their real loads, so RWL tracks the word line.
-- RWL opens two replica cells on a replica bitline that carries 16 off access devices and 55 um of wire. A skewed inverter detects the fall, and a NAND with RDEN drives the SAE driver.
+- RWL opens four replica cells on a replica bitline that carries 12 off access devices and 22 fF of wire. A skewed inverter detects the fall, and a NAND with RDEN drives the SAE driver.
 - The word-line copy WL_COPY in control is the same chain with WE in place of the address, so it fires in writes only and falls with the real word line at the end of a write.
 - PRE_N is CE and ((SETTLED and not DONE) or RWL or WL_COPY), from two a21oi_1 and a buf_8, with 16 fF of wire. It rises with SETTLED. In a read it falls once RWL has fallen after SAE, and in a write once WL_COPY has fallen after CLK.
 - WEP is PRE_N and WE (and2_4 into a buf_16, 16 fF), so the write drivers and the write assist are held until precharge returns. The buf_16 drives the WEP wire of the 16 drawn slices.
@@ -44,25 +44,25 @@ Widths in um, l = 0.15 um. A finger count is written as count x width.
 
 | Stage | NMOS | PMOS | Load |
 |---|---|---|---|
-| Low predecoder NOR2 | 0.84 each | 2.0 each, in series | four row NANDs, 11 fF |
+| Low predecoder NOR2 | 0.84 each | 2.0 each, in series | four row NANDs, 22 fF |
 | High predecoder NAND3 | 1.5 each, in series | 1.0 each | inverter |
-| Predecoder inverter | 1.5 | 3.0 | four row NANDs, 11 fF |
+| Predecoder inverter | 1.5 | 3.0 | four row NANDs, 22 fF |
 | Row NAND2 | 2.0 each, in series | 1.5 each | driver |
-| Word-line driver | 2 x 2.4 | 2 x 6.2 | word line, 178 fF |
-| Replica driver | 2.4 | 6.2 | RWL, 84 fF and the replica cells |
-| Word-line copy driver | 2.4 | 6.2 | WL_COPY, 89 fF |
-| Replica cell access, pull-down, footer finger | 0.6, 1.0, 3.0 | | mirror N5, N1 and one cell_quad finger |
-| Replica off cells | 16 x 0.6 | | gates at VSS, far side at VDD |
+| Word-line driver | 2 x 2.4 | 2 x 6.2 | word line, 123 fF |
+| Replica driver | 2.4 | 6.2 | RWL, 57 fF and the replica cells |
+| Word-line copy driver | 2.4 | 6.2 | WL_COPY, 62 fF |
+| Replica cell access, pull-down, footer finger | 4 x (0.42/0.2, 1.0/0.15, 2.0/0.2) | | mirror N5, N1 and one cell_quad finger |
+| Replica off cells | 12 x 0.42/0.2 | | gates at VSS, far side at VDD |
 | Replica precharge | | 1.0 | |
 | Detector inverter | 0.42 | 2.0 | |
 | SAE NAND | 2.0 each, in series | 1.0 each | SAE driver |
-| SAE driver | 2 x 1.0 | 4 x 2.0 | 16 sense amplifiers, 16 fF |
+| SAE driver | 2 x 1.0 | 4 x 2.0 | 16 sense amplifiers with 6.6 fF of wire each, and 2 fF |
 
-The replica's predecode node and the copy's carry 26 fF for the rest of a predecode line (three NAND inputs and the wire), and each single-finger driver input carries 12.1 fF for the missing finger. WLEN carries 50 fF, 36 fF of wire and 14 fF that delay the word lines behind PRE_N. The replica's pull-down has its gate at VDD, so both replica cells conduct whenever RWL is high.
+The replica's predecode node and the copy's carry 37 fF for the rest of a predecode line (three NAND inputs and the wire), and each single-finger driver input carries 12.1 fF for the missing finger. WLEN carries 36 fF, 22 fF of wire and 14 fF that delay the word lines behind PRE_N. The replica's pull-downs have their gates at VDD, so the four replica cells conduct whenever RWL is high, and the replica bitline carries 22 fF, 16 cell tiles of bitline.
 
 Control uses kit cells for its logic: clkbuf_8 (CLKI), dfxtp_1 and inv_2 (dummy path), dlxtn_1, xor2_2, three inv_1, two nor2_1 (done latch), nand4_2 with inv_6 (WLEN), nor2b_1 (RDEN), two a21oi_1 with buf_8 (PRE_N) and and2_4 with buf_16 (WEP). The top level adds 22 dfxtp_1, the dlclkp_2, four inv_2 and 16 buf_2 on Q.
 
-The word-line load was 94 fF on the schematic (scratch charge deck, tt_27C_1v80, doc/notes/read-energy-over-limit.md, attempt 2). With the drawn slice it is about 178 fF: 16 columns of 6.2 fF of wire (extracted slice, cells/quad_wires.spice) and 4.9 fF of gates. The driver fingers were doubled with it, and the replica and the copy take half of the new load. The predecode lines, the replica bitline and the wire on PRE_N, WEP and SAE in control and replica are still the estimates of a 5 um column pitch (doc/layout.md). A change of the cell's access devices or footer moves this load, and the driver, the replica cells and the half loads must follow it (doc/notes/word-line-load-grew.md).
+The word-line load is about 123 fF: 16 columns of 2.78 fF of wire (cell tile, cells/quad_wires.spice) and 4.9 fF of gates. The driver fingers were doubled for the 178 fF of the channel-routed slice and kept, and the replica and the copy take half of the present load. The periphery's wire loads and their derivation are in doc/layout.md. A change of the cell's access devices or footer moves this load, and the driver, the replica cells and the half loads must follow it (doc/notes/word-line-load-grew.md).
 
 ## Timing
 

@@ -108,3 +108,10 @@ diffusion and carries the bitlines, VDDC and VDDD straight over the cells, and a
 sense amplifier whose internal nodes stay within its own rows and whose SET and CLR see equal
 loads. With the bitline back near the schematic's 13 fF the column branch returns to about its
 schematic figure. Until then the three rows stand in signoff/pending with their figures.
+
+## Outcome
+
+The slice was redrawn as abutted tiles (doc/layout.md). The sense amplifier's mirror nodes now
+carry equal wiring and its offset sigma meets the limit, but the bitline of a column is still
+42.9 fF, not 13 fF, and read energy and write time stay missed. The figures and attempts of the
+packed slice are in doc/notes/packed-slice-attempts.md.
