@@ -366,7 +366,7 @@ def seu():
     # A write of the complement of word COMPLEMENT into word WRITTEN collapses the inner supply of
     # every column where COMPLEMENT holds 1. Mid-write, A of COMPLEMENT and C of SAGGED are struck
     # there, and COMPLEMENT is read in the next cycle.
-    written, complement, sagged = 12, 3, 14
+    written, complement, sagged = 12, 7, 14
     data = ~pattern(complement) & 0xFFFF
     write = Cycle("write", written, data)
     after_write = Cycle("read", complement)
@@ -377,6 +377,8 @@ def seu():
     collapsed = [bit for bit in range(BITS) if not data >> bit & 1 and pattern(sagged) >> bit & 1]
     write_strikes = [(complement, collapsed[0], "a"), (sagged, collapsed[1], "c")]
     unwritten = held + [complement, sagged]
+    # the drawn slice's cells (words 0 to 3) lose their hierarchical names once extracted
+    assert min(unwritten) >= 4
 
     # the read strikes take four columns of their word, and the hold strikes four more columns
     used = {word: set() for word in held}
