@@ -301,9 +301,11 @@ macro. Its findings D1 to D10 and where each is covered now:
    * - D2
      - The sense amplifier's wiring was lopsided, with a mean offset of 35 mV.
      - The amplifier is a half mirrored about the column's axis, the input pair in a
-       two-dimensional common centroid with dummies at both ends of both rows. sa_offset on both
-       configurations, and the own row sa_mean_offset (mean within 5 mV at tt_27C_1v80) on both.
-       Built.
+       two-dimensional common centroid with dummies at both ends of both rows, and the latch NMOS
+       widened to 3.0/0.3. sa_offset on both configurations, the own row sa_mean_offset (mean
+       within 5 mV at tt_27C_1v80) on both, and the own row mirror_caps (the two nodes of each
+       mirror pair within 5% in the extraction) on the slice. Built. The mean offset misses its
+       row and is listed in ``signoff/pending`` (doc/notes/packed-slice-attempts.md).
    * - D3
      - The footer fingers were 3.0/0.15, the minimum length.
      - Footer fingers 2.0/0.2, and the access devices at 0.2 so that F2 still holds. ``leakage``
@@ -332,7 +334,8 @@ macro. Its findings D1 to D10 and where each is covered now:
      - The tiles are drawn by explicit coordinates and abutted by layout/column_slice.tcl, with
        no search, track assignment or constraint graph (doc/layout.md). DRC and LVS in
        ``signoff run signoff/column_slice.toml``, and the planted layout fault
-       input_finger_on_blb caught by LVS. Built.
+       input_finger_on_blb caught by LVS. Built. The tile scripts are longer in all than the
+       generator they replace, which ``signoff/pending`` lists.
    * - D9
      - The seu bench's read strikes deliver about 8 fC.
      - Pending, with the seu bench's forced time points.

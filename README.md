@@ -64,24 +64,34 @@ columns of the macro.
 ## Results
 
 The column slice is drawn as abutted tiles of the column's 6.00 um pitch (doc/layout.md), and
-every bench that holds it simulates the extracted slice in all 16 columns. Each figure below
-names its run: `signoff sim signoff/achquad.toml BENCH --corner CORNER` (extracted unless marked
-schematic, which adds `--schematic`) or `signoff run signoff/column_slice.toml`, on the commit
-given. Rows not rerun since the slice was redrawn are marked so and carry no figure here. The
-verdict is SIGNOFF OPEN while the items in `signoff/pending` are unmet or not built.
+every bench that holds it simulates the extracted slice in all 16 columns. Unless a row says
+otherwise, the figure comes from the clean-clone run of `bash .ci/run` on commit 376d8cc
+(2026-12-25, empty HOME), and the worst corner is given. The cell, the array leakage and the
+read SNM are simulated from the schematic, as the rows say; every macro bench holds the
+extracted slice. The verdict is SIGNOFF OPEN while the items in `signoff/pending` are unmet or
+not built.
 
-| Row | Limit | Figure | Where | Run | Status |
-|---|---|---|---|---|---|
-| function_typical, retention | 0 bit errors | not rerun | every corner | | |
-| read_access, clock edge to last Q at 50% | 6 ns | 2.36 ns | tt_27C_1v80 | read, 18fa416 | met at tt; ss not rerun |
-| read_energy | 8 pJ at tt | 11.11 pJ | tt_27C_1v80 | read, 18fa416 | missed, pending |
-| seu, 12 fC on each node holding 1, hold, read and during a write | 0 flips | 0 | tt, ss_n40C_1v62, ff_105C_1v98 | seu, schematic, feca15c | met on the schematic |
-| sa_offset sigma, 30 samples | 8 mV (stretch 5 mV) | 5.57 mV | tt_27C_1v80 | column_slice, 18fa416 | met, stretch missed |
-| slice_area | reported | 358.4 um2 (6.00 x 59.73 um) | drawn slice | column_slice, 18fa416 | reported |
-| read_snm, standby_leakage, qcrit, model_agreement | | not rerun | | | |
-| bist_bench, bist_reset, bist_route, bist setup and hold | | not rerun, the logic is unchanged | | | |
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| function_typical: writes, 10 us standby, reads | 0 bit errors at tt | 0 | tt_27C_1v80 | met |
+| retention | 0 bit errors | 0 | every corner | met |
+| read_access, clock edge to last Q at 50% | 6 ns | 3.63 ns | ss_n40C_1v62 | met |
+| read_access_stretch | 4 ns at ss | 3.63 ns | ss_n40C_1v62 | stretch met |
+| read_energy | 8 pJ at tt | 11.11 pJ | tt_27C_1v80 | missed, pending |
+| seu, 12 fC on each node holding 1, hold, read and during a write | 0 flips | 0 | every corner | met |
+| qcrit, weakest node, both polarities, hold and read (schematic cell) | reported | 25.9 fC | ss_n40C_1v62 | reported |
+| read_snm, mean - 3 sigma of 30 samples (schematic cell) | 100 mV | 367 mV | fs_n40C_1v62 | met |
+| sa_offset sigma, 30 samples | 8 mV (stretch 5 mV) | 5.50 mV (5.57 mV in signoff/column_slice.toml) | tt_27C_1v80 | met, stretch missed |
+| standby_leakage, footered (schematic array) | 2 uA | 0.116 uA | ff_105C_1v98 | met |
+| standby_leakage_unfootered | printed | 0.155 uA | ff_105C_1v98 | printed |
+| slice_area | reported | 358.4 um2 (6.00 x 59.73 um) | drawn slice | reported |
+| model_agreement, model access against the transistors with the extracted slice | 15% at tt | 0.58% | tt_27C_1v80 | met |
+| bist_bench, March C- controller against the model: failed checks | 0 | 0 | one run | met |
+| bist_reset, unknown outputs after reset in Icarus | 0 | 0 | one run | met |
+| bist_route, route violations in the stock flow | 0 | 0 | routed | met |
+| bist setup and hold slack, 5% derate | 0 ns or more | setup 6.50 and 11.35 ns, hold 0.95 and 0.23 ns | ss_100C_1v60 and ff_n40C_1v95 Liberty | met |
 
-The slice's own rows (signoff/column_slice.toml, commit 18fa416, extracted, tt_27C_1v80):
+The slice's own rows (signoff/column_slice.toml, same run, extracted, tt_27C_1v80):
 
 | Row | Bound | Figure | Status |
 |---|---|---|---|
@@ -91,33 +101,39 @@ The slice's own rows (signoff/column_slice.toml, commit 18fa416, extracted, tt_2
 
 The drawn slice passes DRC and LVS, and its planted layout fault (an input finger's gate on BLB)
 is caught by LVS. The planted circuit faults are a footer length slip, caught on vg_read, a
-standby clamp with its gate on the word line, caught on vg_standby (343 mV at tt_27C_1v80 in a
-copy with the patch), and a cell pull-down pair at the pull-up width, which read_snm no longer
-catches (doc/notes/pull-down-fault-not-caught.md). The planted logic fault, a March element that
-skips its read, is caught by bist_bench. The datasheet (doc/datasheet.md) still gives the
-figures of the channel-routed slice, each with its run.
+standby clamp with its gate on the word line, caught on vg_standby, and a cell pull-down pair at
+the pull-up width, which read_snm no longer catches (doc/notes/pull-down-fault-not-caught.md).
+The planted logic fault, a March element that skips its read, is caught by bist_bench. The
+datasheet (doc/datasheet.md) still gives the figures of the channel-routed slice, each with its
+run.
 
 ![Column slice](doc/column_slice_layout.png)
 
 The project's own rows of the macro, which hold the tests of the design review
-(doc/design_review.rst):
+(doc/design_review.rst), from the same run:
 
-| Row | Bound | Figure | Where | Run | Status |
-|---|---|---|---|---|---|
-| write_trip, D - C after a write of 0 over 1, 30 samples | 1000 mV or more | 1674 mV | fs_n40C_1v62 | write_trip, b32d495 | met |
-| write_time, all four nodes written after the word line's 50% point, 30 samples | 1.5 ns | 2.50 ns (schematic 2.12 ns) | fs_n40C_1v62 | write_trip, b32d495 | missed, pending |
-| split_at_sae | 100 mV or more | 909 mV | tt_27C_1v80 | read, 18fa416 | met at tt |
-| precharge_overlap_read | 0 ns | 0 ns | tt_27C_1v80 | read, 18fa416 | met at tt |
-| vg_read, VG of the word under read | 100 mV | 62 mV | tt_27C_1v80 | read, 18fa416 | met at tt |
-| read_after_write, the complement read in the next cycle and two reads after | 0 bits | 0 | tt, ss_n40C_1v62, ff_105C_1v98 | seu, schematic, feca15c | met on the schematic |
-| assist_recovery, VDDC back at 90% before WEP falls | 0 ns or more | 1.14 ns | ss_n40C_1v62 | seu, schematic, feca15c | met on the schematic |
-| unselected_word_line, q_held_in_writes, precharge_overlap_retention, idle_precharge, vg_standby, word_read_flips | | not rerun | | | |
+| Row | Bound | Figure | Where | Status |
+|---|---|---|---|---|
+| write_trip, D - C after a write of 0 over 1, 30 samples | 1000 mV or more | 1673 mV | fs_n40C_1v62 | met |
+| write_time, all four nodes written after the word line's 50% point, 30 samples | 1.5 ns | 2.49 ns | fs_n40C_1v62 | missed, pending |
+| unselected_word_line | 200 mV | 6.1 mV | ff_105C_1v98 | met |
+| split_at_sae | 100 mV or more | 792 mV | fs_n40C_1v62 | met |
+| q_held_in_writes | 0 bits | 0 | every corner | met |
+| precharge_overlap_read, precharge_overlap_retention | 0 ns | 0 ns | every corner | met |
+| idle_precharge, PRE_N in clocked CE-low cycles | 200 mV | 5.3 mV | ss_n40C_1v62 | met |
+| vg_standby, settled | 250 mV | 246 mV | fs_n40C_1v62 | met |
+| vg_read, VG of the word under read | 100 mV | 84 mV | ff_105C_1v98 | met |
+| word_read_flips, one word read from settled standby VG, 30 samples | 0 bits | 0 | fs_n40C_1v62 | met |
+| read_after_write, the complement read in the next cycle and two reads after | 0 bits | 0 | every corner | met |
+| assist_recovery, VDDC back at 90% before WEP falls | 0 ns or more | 0.63 ns | fs_n40C_1v62 | met |
+| sa_mean_offset in the macro's configuration | within 5 mV | 7.27 mV | tt_27C_1v80 | missed, pending |
 
-In the seu runs the words not written during a write kept C at 959 mV or more and VG at 580 mV
-or less (ff_105C_1v98), and the assist strobe WAS was 1.96 to 2.67 ns wide. In the read at
-tt_27C_1v80 the read bitline still swings 1774 mV before the word line falls, because the cell
-sinks about 128 uA into 42.9 fF (doc/notes/packed-slice-attempts.md). The crossings outside
-the five corners are in doc/corners.md.
+In the seu runs the words not written during a write kept C at 962 mV or more (tt_27C_1v80) and
+VG at 569 mV or less (ff_105C_1v98), the assist strobe WAS was 1.94 to 3.14 ns wide, and VDDC was
+back at 90% 0.56 to 0.77 ns after WAS fell. In the read the bitline of the cell holding 0 swings
+1604 to 1932 mV before the word line falls, because the cell sinks about 128 uA into 42.9 fF
+(doc/notes/packed-slice-attempts.md). The crossings outside the five corners are in
+doc/corners.md.
 
 ## Running
 

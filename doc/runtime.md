@@ -244,3 +244,38 @@ A second clean-clone run on commit 1d63f4a, whose retention deck is again that o
 whose other changes are documents, took 51 min 59 s and 178.4 CPU-minutes (10425.6 s user and
 280.3 s system), with seu at 20.1 minutes against 13.1 above. Every row's figure came out the same,
 apart from three retention figures in their sixth digit.
+
+## With the packed slice
+
+The clean-clone run of `bash .ci/run` on commit 376d8cc (empty HOME, four jobs, 8 cores, 24 GB)
+holds the slice drawn as abutted tiles, the seu bench with its strikes during a write and its
+read after the write, the bitline and mirror-capacitance benches of the slice, and a third
+circuit fault. It ended SIGNOFF OPEN for both configurations after 1 h 9 min 25 s of wall time
+and 257.1 min of CPU time (`/usr/bin/time -v`, 15091.2 s user and 336.9 s system). Its minutes by bench, from
+the run folders' file times (wall minutes of single-thread runs, four at a time):
+
+| Configuration | Bench | Runs | Minutes |
+|---|---|---|---|
+| achquad | retention | 5 | 53.8 |
+| achquad | seu | 5 | 53.8 |
+| achquad | word_read | 30 | 17.8 |
+| achquad | read | 5 | 17.5 |
+| achquad | snm | 150 | 13.6 |
+| achquad | sa_offset | 30 | 10.8 |
+| achquad | leakage | 5 | 8.6 |
+| achquad | qcrit | 5 | 8.3 |
+| achquad | write_trip | 30 | 4.2 |
+| achquad | model | 1 | 3.4 |
+| achquad | bist_flow | 1 | 1.5 |
+| achquad | bist_bench, bist_reset | 2 | under 0.1 |
+| column_slice | sa_offset | 30 | 14.8 |
+| column_slice | bitline_cap, mirror_caps | 2 | 0.1 |
+
+The faults of achquad took 995 s of wall time at four jobs: the footer fault reruns read at
+five corners, the clamp fault leakage at five, and the pull-down fault the snm bench's 150 runs.
+
+The seu bench grew from 13 to 23 minutes to 54. It now runs in two passes: the first runs the
+write cycle to the fall of WAS to find the time of the strikes during the write, and the second
+runs the whole bench again from the start with those strikes in place, with the write and the
+read after it as two more cycles. The budget of 150 CPU-minutes
+is missed by more than before, and ci_time stays listed.
