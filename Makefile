@@ -53,5 +53,33 @@ crossings: layout
 		signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 -j 1 --out build/crossings/$$corner/$$bench || status=1; \
 	done; done; exit $$status
 
+# model bench at one corner on the working tree and on a copy with a planted fault, outside CI
+MODEL_FAULT ?= footer_length_slip
+MODEL_FAULT_OUT ?= build/model_fault
+MODEL_LOG = spec/model/$(CORNER)/command.log
+
+.PHONY: model-fault
+model-fault: layout
+	rm -rf $(MODEL_FAULT_OUT)
+	mkdir -p $(MODEL_FAULT_OUT)/tree
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(MODEL_FAULT_OUT)/tree
+	patch -p1 --no-backup-if-mismatch -d $(MODEL_FAULT_OUT)/tree < tests/faults/$(MODEL_FAULT).patch
+	$(MAKE) -C $(MODEL_FAULT_OUT)/tree layout
+	signoff sim signoff/achquad.toml model --corner $(CORNER) -j 1 --out $(MODEL_FAULT_OUT)/clean
+	cd $(MODEL_FAULT_OUT)/tree && signoff sim signoff/achquad.toml model --corner $(CORNER) -j 1 --out build/model
+	@printf '%-32s %12s %12s\n' $(CORNER) clean $(MODEL_FAULT)
+	@awk -F' = ' 'FNR == NR { fault[$$1] = $$2; next } NF == 2 { printf "%-32s %12s %12s\n", $$1, $$2, ($$1 in fault) ? fault[$$1] : "-" }' \
+		$(MODEL_FAULT_OUT)/tree/build/model/$(MODEL_LOG) $(MODEL_FAULT_OUT)/clean/$(MODEL_LOG)
+
+# input setup and hold, and the shortest clock period and high phase, at the slow and fast corners, outside CI
+TIMING_CORNERS ?= ss_n40C_1v62,ff_105C_1v98
+TIMING_OUT ?= build/timing
+TIMING_JOBS ?= 2
+
+.PHONY: timing
+timing: layout
+	signoff sim benches/timing.toml input_timing clock_period --corner $(TIMING_CORNERS) -j $(TIMING_JOBS) --out $(TIMING_OUT)
+	python3 scripts/timing_table.py $(TIMING_OUT)
+
 clean:
 	rm -rf build

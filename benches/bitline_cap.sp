@@ -27,9 +27,10 @@ XW3 bl blb vddc vddd low low low low vg12 vg13 vg14 vg15 vss quad_wires
 CQ q vss 10f
 
 * DISCHARGE
-* 20 uA out of each bitline from 3 ns. C = I dt / dV between 0.1 V and 0.3 V below VDD.
-IBL bl 0 pwl(0 0 3n 0 3.01n 20u)
-IBLB blb 0 pwl(0 0 3n 0 3.01n 20u)
+* A constant current out of each bitline from 3 ns. C = I dt / dV between 0.1 V and 0.3 V below VDD.
+.param idis = 20u
+IBL bl 0 pwl(0 0 3n 0 3.01n {idis})
+IBLB blb 0 pwl(0 0 3n 0 3.01n {idis})
 
 .save v(bl) v(blb)
 .tran 5p 6n
@@ -39,6 +40,6 @@ IBLB blb 0 pwl(0 0 3n 0 3.01n 20u)
 .meas tran bl_lo when v(bl)={vdd-0.3} fall=1
 .meas tran blb_hi when v(blb)={vdd-0.1} fall=1
 .meas tran blb_lo when v(blb)={vdd-0.3} fall=1
-.meas tran bl_ff param='20e-6*(bl_lo - bl_hi)/0.2*1e15'
-.meas tran blb_ff param='20e-6*(blb_lo - blb_hi)/0.2*1e15'
+.meas tran bl_ff param='idis*(bl_lo - bl_hi)/0.2*1e15'
+.meas tran blb_ff param='idis*(blb_lo - blb_hi)/0.2*1e15'
 .end

@@ -5,6 +5,7 @@ import re
 import resource
 import subprocess
 import sys
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
@@ -26,6 +27,14 @@ CELL_WINDOW = (1.5e-9, 2.5e-9)    # word line settled, bitlines held at VDD
 # LEAKAGE
 LEAK_END = 1000e-9
 LEAK_WINDOW = (500e-9, 990e-9)
+
+# SENSE-AMPLIFIER OFFSET
+OFFSET_RANGE = 100e-3             # BL - BLB ramps from -100 mV to +100 mV
+OFFSET_CYCLES = 100               # so 2 mV a cycle
+OFFSET_RESET = 2e-9               # least time SAE is low between decisions
+SAE_FIRST = 1e-9
+OFFSET_SIGMAS = 6                 # as the model takes them
+WEAK_CELL = 0.9                   # weak cell's current over the least that keeps the margin
 
 SPICE_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -64,7 +73,9 @@ def net_capacitance(lines, net):
 
 # RUNS
 
-class Bench:
+class Signoff:
+    """The run folder, header, netlist and supply that signoff hands a command bench."""
+
     def __init__(self):
         unset = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
                  if name not in os.environ]
@@ -75,10 +86,15 @@ class Bench:
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.half = self.vdd / 2
+
+
+class Bench(Signoff):
+    def __init__(self):
+        super().__init__()
         self.running = []
 
         cells = pathlib.Path(self.netlist).read_text()
-        _, self.slice = body(cells, "column_slice")
+        self.slice_ports, self.slice = body(cells, "column_slice")
         if any(line.split()[-1].lower() == "cell_quad" for line in self.slice) or \
                 not any(line[0] in "cC" for line in self.slice):
             raise Failure("the netlist holds the schematic column_slice, not the extracted one")
@@ -145,9 +161,12 @@ class Bench:
 # on SAE, PRE_N and WEP. WEP and the other word lines do not move in a read and carry wire alone.
 
 def periphery(bench):
-    cycles = [Cycle("write", WORD, 0xFFFF), Cycle("read", WORD)]
+    # The read bench's first four cycles. The data registers power up high at ss_n40C_1v62, so the
+    # write of 1 follows a write of 0 to give D an edge, and the dummy address register, which
+    # toggles every cycle, is in the state of the read bench's timed reads.
+    cycles = [Cycle("write", WORD, 0x0000), Cycle("read", WORD), Cycle("write", WORD, 0xFFFF), Cycle("read", WORD)]
     end = schedule(cycles)
-    write, read = cycles
+    write, read = cycles[2:]
     pins = {name: f"{name}_PIN" for name in bench.core_ports if name[0] in "CWAD" and not name.startswith("VDD")}
     lines = ["VDD VDD 0 {vdd}", "VSS VSS 0 0", "VARRAY VDDA 0 {vdd}", "VBLL BLL 0 {vdd}", "VBLBL BLBL 0 {vdd}"]
     lines += [f"V{supply} {supply} 0 {{vdd}}" for supply in SUPPLIES]
@@ -370,6 +389,53 @@ def leakage(bench):
     return footered, unfootered, values["vg_settled"]
 
 
+# SENSE-AMPLIFIER OFFSET
+# The extracted slice with its bitlines driven through 5k from a ramp about VDD - 50 mV, as in the
+# sa_offset bench, but with SAE high for as long as in the periphery run's read. SAE is low for as
+# long again and at least 2 ns: after the sa_offset bench's 1.05 ns the sense amplifier still leans
+# to its last decision, which a rising ramp reads as a positive offset. The corner's nominal models
+# carry no mismatch, so this is the slice's systematic offset alone.
+
+def offset(bench, width):
+    period = width + max(width, OFFSET_RESET)
+    span = OFFSET_CYCLES * period
+    half = OFFSET_RANGE / 2
+    nets = {"BL": "BL", "BLB": "BLB", "VDDC": "VDDC", "VDDD": "VDDD", "PRE_N": "PRE_N", "WEP": "LOW",
+            "WAS": "LOW", "D": "LOW", "SAE": "SAE", "Q": "Q", "VDD": "VDD", "VSS": "VSS"}
+    nets.update({f"WL{k}": "LOW" for k in range(4)})
+    nets.update({f"VG{k}": f"VG{k}" for k in range(4)})
+    lines = ["VDD VDD 0 {vdd}", "VSS VSS 0 0", "VHI HI 0 {vdd}", "VLO LO 0 0",
+             f"VBL BLS 0 PWL(0 {{vdd-0.05-{half}}} {ns(span)} {{vdd-0.05+{half}}})",
+             f"VBLB BLBS 0 PWL(0 {{vdd-0.05+{half}}} {ns(span)} {{vdd-0.05-{half}}})",
+             "RBL BLS BL 5k", "RBLB BLBS BLB 5k",
+             f"VSAE SAES 0 PULSE(0 {{vdd}} {ns(SAE_FIRST)} 50p 50p {ns(width - 50e-12)} {ns(period)})",
+             f"XBSAE SAES VSS VSS VDD VDD SAE {HD}buf_8",
+             f"CSAE SAE VSS {(COLUMNS - 1) * net_capacitance(bench.slice, 'SAE'):.4e}",
+             f"XBPRE HI VSS VSS VDD VDD PRE_N {HD}buf_2", f"XBLO LO VSS VSS VDD VDD LOW {HD}buf_2",
+             "* SLICE", f"XSLICE {connect(bench.slice_ports, nets, 'column_slice')} column_slice",
+             "* OUTPUT LOAD", f"XREG LOW Q VSS VSS VDD VDD QR {HD}dfxtp_1", "CQ Q VSS 10f",
+             ".save v(q)", f".tran 10p {ns(span + period)}", ".control", "run",
+             f"meas tran q_first find v(q) at={ns(SAE_FIRST + period - 0.1e-9)}",
+             f"meas tran q_set when v(q)={bench.half} rise=1 from={ns(SAE_FIRST + period)}", ".endc"]
+    deck = bench.deck("model offset: the extracted slice's sense amplifier on a bitline ramp", lines)
+    values = bench.simulate("offset", deck, ["q_first", "q_set"])
+    if values["q_first"] > bench.half:
+        raise Failure(f"Q is high at {-OFFSET_RANGE * 1000:.0f} mV, below the ramp; see offset.log")
+
+    # the difference at the SAE edge that set Q
+    edge = SAE_FIRST + period * ((values["q_set"] - SAE_FIRST) // period)
+    return -OFFSET_RANGE + 2 * OFFSET_RANGE * edge / span
+
+
+def offset_sigma_limit():
+    """The specification's bound on the offset sigma, row sa_offset of the locked limits."""
+    path = ROOT / "signoff/achquad.limits.toml"
+    rows = [row for row in tomllib.loads(path.read_text()).get("spec", []) if row.get("name") == "sa_offset"]
+    if len(rows) != 1 or rows[0].get("statistic") != "sigma" or rows[0].get("unit") != "mV" or "max" not in rows[0]:
+        raise Failure(f"{path.name} has no single row sa_offset bounding a sigma in mV")
+    return rows[0]["max"] * 1e-3
+
+
 # TRANSISTOR READ
 # The read bench's own deck on the extracted slice, which the netlist carries in place of its schematic
 
@@ -391,10 +457,7 @@ MACRO_FIGURES = ["access_ns", "wl_ns", "rwl_ns", "sae_ns", "wl_width_ns", "split
 
 # MODEL
 
-def model(bench, parameters):
-    path = bench.folder / "model.params"
-    path.write_text(f"# {os.environ.get('SIGNOFF_CORNER', '')}, block runs of benches/model.py\n" +
-                    "".join(f"{name} {value:.6e}\n" for name, value in parameters.items()))
+def compile_model(bench):
     source = ROOT / "model/achquad.sv"
     if not source.exists():
         raise Failure("model/achquad.sv is missing")
@@ -403,19 +466,24 @@ def model(bench, parameters):
     (bench.folder / "model_read.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode:
         raise Failure(f"iverilog failed; see model_read.log\n{compiled.stderr.strip()}")
-    run = subprocess.run(["vvp", "-n", "model_read.vvp", f"+achquad_params={path.name}"], cwd=bench.folder,
-                         capture_output=True, text=True)
+
+
+def model(bench, name, parameters, wanted, *options):
+    path = bench.folder / f"{name}.params"
+    notes = {"sa_offset_sigma": "  # the bound of the row sa_offset: the corner's models carry no mismatch"}
+    path.write_text(f"# {os.environ.get('SIGNOFF_CORNER', '')}, block runs of benches/model.py\n" +
+                    "".join(f"{key} {value:.6e}{notes.get(key, '')}\n" for key, value in parameters.items()))
+    run = subprocess.run(["vvp", "-n", "model_read.vvp", f"+achquad_params={path.name}", *options],
+                         cwd=bench.folder, capture_output=True, text=True)
     text = run.stdout + run.stderr
     with open(bench.folder / "model_read.log", "a") as log:
-        log.write(text)
+        log.write(f"# {name}.params {' '.join(options)}\n{text}")
     if run.returncode or re.search(r"(?mi)^(error|fatal)|\$fatal", text):
-        raise Failure(f"the model's read failed; see model_read.log\n{text.strip()}")
-    values = {name.lower(): float(value) for name, value in VALUE.findall(text)}
-    wanted = ["model_access_ns", "model_read_energy_pj", "model_leakage_ua", "model_leakage_unfootered_ua",
-              "model_split_mv", "model_bl_swing_mv", "model_column_energy_pj"]
-    missing = [name for name in wanted if name not in values]
+        raise Failure(f"the model's read of {path.name} failed; see model_read.log\n{text.strip()}")
+    values = {key.lower(): float(value) for key, value in VALUE.findall(text)}
+    missing = [key for key in wanted if key not in values]
     if missing:
-        raise Failure(f"the model's read printed no {' '.join(missing)}; see model_read.log")
+        raise Failure(f"the model's read of {path.name} printed no {' '.join(missing)}; see model_read.log")
     return values
 
 
@@ -427,9 +495,10 @@ def main():
         job, wanted, cycles = periphery(bench)
         edges = bench.finish(job, wanted)
         capacitance, current = bitline(bench)
-        edges["write_start"], edges["read_start"] = cycles[0].rise, cycles[1].rise
+        edges["write_start"], edges["read_start"] = cycles[2].rise, cycles[3].rise
         reads = column(bench, edges, capacitance)
         footered, unfootered, vg_settled = leakage(bench)
+        mean_offset = offset(bench, edges["sae_off_r"] - edges["sae_on_r"])
         macro_values = bench.finish(transistors, MACRO_FIGURES)
 
         slowest = max(reads, key=lambda read: read["sense"] + read["output"])
@@ -451,11 +520,22 @@ def main():
             "e_out": COLUMNS * sum(read["out_energy"] for read in reads) / len(reads),
             "i_leak_word_footered": footered,
             "i_leak_word_unfootered": unfootered,
+            "sa_offset_sigma": offset_sigma_limit(),
+            "sa_offset_mean": mean_offset,
         }
-        bad = [name for name, value in parameters.items() if not value > 0 and name != "vdd"]
+        bad = [name for name, value in parameters.items() if not value > 0 and name not in ("vdd", "sa_offset_mean")]
         if bad:
             raise Failure(f"parameters not above zero: {' '.join(bad)}")
-        figures = model(bench, parameters)
+        compile_model(bench)
+        figures = model(bench, "model", parameters,
+                        ["model_access_ns", "model_read_energy_pj", "model_leakage_ua", "model_leakage_unfootered_ua",
+                         "model_split_mv", "model_bl_swing_mv", "model_column_energy_pj", "model_read_margin_mv"])
+
+        # A cell too weak for the replica's timing: the model must leave Q unknown
+        offset_total = OFFSET_SIGMAS * parameters["sa_offset_sigma"] + abs(mean_offset)
+        least = offset_total * parameters["c_bitline"] / parameters["t_split"]
+        weak = model(bench, "weak", {**parameters, "i_cell": WEAK_CELL * least},
+                     ["model_read_margin_mv", "model_q_unknown"], "+expect_unknown")
     except (Failure, OSError) as error:
         # the transistor read runs beside the block runs and must not outlive a failed bench
         if bench:
@@ -473,6 +553,13 @@ def main():
     print(f"model_split_mv = {figures['model_split_mv']:.1f}")
     print(f"model_bl_swing_mv = {figures['model_bl_swing_mv']:.1f}")
     print(f"model_column_energy_pj = {figures['model_column_energy_pj']:.4f}")
+    print(f"read_margin_mv = {figures['model_read_margin_mv']:.1f}")
+    print(f"sa_offset_mean_mv = {mean_offset * 1000:.1f}")
+    print(f"sa_offset_sigma_mv = {parameters['sa_offset_sigma'] * 1000:.1f}")
+    print(f"i_cell_least_ua = {least * 1e6:.2f}")
+    print(f"weak_cell_i_ua = {WEAK_CELL * least * 1e6:.2f}")
+    print(f"weak_cell_margin_mv = {weak['model_read_margin_mv']:.1f}")
+    print(f"weak_cell_q_unknown = {weak['model_q_unknown']:.0f}")
 
     for name in ("t_clock", "t_decode", "t_wordline", "t_split", "t_sense", "t_output", "t_wordline_on"):
         print(f"{name}_ns = {parameters[name] * 1e9:.4f}")
@@ -500,6 +587,9 @@ def main():
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"model_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+
+    if weak["model_q_unknown"] != 1:
+        sys.exit("model: a read with a negative margin gave a word; see model_read.log")
 
 
 if __name__ == "__main__":

@@ -35,12 +35,22 @@ module model_read;
   endfunction
 
   real last_change = 0.0;
-  always @(q) last_change = $realtime;
+  int known_values = 0;
+  always @(q) begin
+    last_change = $realtime;
+    if (!$isunknown(q))
+      known_values++;
+  end
 
   real access = 0.0;
   int checked = 0;
+  int unknown_reads = 0;
+  bit expect_unknown;
 
   initial begin
+    // With +expect_unknown the parameters leave the read without margin, and Q must stay unknown
+    expect_unknown = $test$plusargs("expect_unknown");
+
     for (int cycle = 0; cycle < CYCLES; cycle++) begin
       #(START + cycle * PERIOD - SETUP - $realtime);
       enable = 1;
@@ -54,17 +64,29 @@ module model_read;
       #(HIGH);
       clock = 0;
 
-      // The read bench takes its access from the reads of 1 and 0 that follow a write of the other value
       if (!is_write(cycle)) begin
         #(PERIOD - HIGH - SETUP - 0.1);
-        if (q !== word_of(cycle - 1))
-          $fatal(1, "model_read: read in cycle %0d gave %h against %h", cycle, q, word_of(cycle - 1));
-        if (cycle >= 3) begin
-          if (last_change - (START + cycle * PERIOD) > access)
-            access = last_change - (START + cycle * PERIOD);
-          checked++;
+        if (expect_unknown) begin
+          if (q === 'x)
+            unknown_reads++;
+        end else begin
+          if (q !== word_of(cycle - 1))
+            $fatal(1, "model_read: read in cycle %0d gave %h against %h", cycle, q, word_of(cycle - 1));
+
+          // The read bench takes its access from the reads of 1 and 0 that follow a write of the other value
+          if (cycle >= 3) begin
+            if (last_change - (START + cycle * PERIOD) > access)
+              access = last_change - (START + cycle * PERIOD);
+            checked++;
+          end
         end
       end
+    end
+
+    $display("model_read_margin_mv = %.1f", dut.read_margin * 1.0e3);
+    if (expect_unknown) begin
+      $display("model_q_unknown = %0d", unknown_reads == CYCLES / 2 && known_values == 0);
+      $finish;
     end
 
     if (checked != 2)

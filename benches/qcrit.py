@@ -183,19 +183,17 @@ class Case:
 
 # SESSIONS
 
-class Session:
-    """One ngspice process in pipe mode, so the kit's models are expanded once for a whole search."""
+class Pipe:
+    """One ngspice process in pipe mode, so the kit's models are expanded once for many runs."""
 
-    def __init__(self, bench, label, deck):
-        self.bench, self.label = bench, label
-        path = bench.folder / f"qcrit_{label}.sp"
+    def __init__(self, folder, label, path, deck, commands=()):
+        self.label = label
         path.write_text(deck)
         self.log = open(path.with_suffix(".log"), "w")
-        self.before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", path.name], cwd=bench.folder, text=True,
+        self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", path.name], cwd=folder, text=True,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         self.count = 0
-        self.ask([])
+        self.ask(list(commands))
 
     def ask(self, commands):
         self.count += 1
@@ -212,9 +210,23 @@ class Session:
             raise Failure(f"ngspice ended in session {self.label}; see {self.log.name}")
         text = "".join(text)
         self.log.write(text)
+        self.log.flush()
         if ERRORS.search(text):
             raise Failure(f"ngspice failed in session {self.label}: {ERRORS.search(text)[0].strip()}; see {self.log.name}")
         return text
+
+    def close(self):
+        self.process.stdin.write("quit\n")
+        self.process.stdin.close()
+        self.process.wait()
+        self.log.close()
+
+
+class Session(Pipe):
+    def __init__(self, bench, label, deck):
+        self.bench = bench
+        self.before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        super().__init__(bench.folder, label, bench.folder / f"qcrit_{label}.sp", deck)
 
     def strike(self, everyone, charges, start, end, probes, measures=()):
         """Every case is struck at its charge in charges, or not at all, and must get that charge."""
@@ -245,10 +257,7 @@ class Session:
         return values
 
     def close(self):
-        self.process.stdin.write("quit\n")
-        self.process.stdin.close()
-        self.process.wait()
-        self.log.close()
+        super().close()
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.bench.cpu += after.ru_utime - self.before.ru_utime + after.ru_stime - self.before.ru_stime
 

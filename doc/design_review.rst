@@ -178,8 +178,10 @@ not written are the complement of the 0 written into word 0. It strikes A of one
        that of A, CE and WE at every corner. D_Q settles 1.5 ns before WEP at ss (gate deck), so
        the setup can afford it. Move the register clock wire from CLKI to CLKD, and give every
        pin a setup and hold in the datasheet.
-     - Open. Needs a hold case in ``read``: writes of 0x0000 and 0xFFFF in consecutive cycles
-       with D changing at the datasheet hold after CLK, at every corner.
+     - Measured, not fixed. ``make timing`` (bench input_timing) gives D a hold of 0.685 ns
+       (ss_n40C_1v62) and 0.322 ns (ff_105C_1v98), against 0.123 ns and 0.071 ns for CE, and
+       longer than the 0.319 ns and 0.166 ns clock-to-Q of a register on CLKI (doc/timing.md).
+       The delay cells are not built, and ``signoff/pending`` lists the item.
    * - W6
      - A read in which SAE has not fired when CLK falls, because the CLK high phase is shorter
        than CLK to SAE or the replica is slow under mismatch. WLEN ends with CLKI and SETTLED
@@ -191,10 +193,11 @@ not written are the complement of the 0 written into word 0. It strikes A of one
      - Hold PRE_N on RWL outside the SETTLED term, PRE_N = CE and ((SETTLED and not DONE) or
        RWL or WL_COPY), which is an a21oi in place of the o21ai. Every read then releases
        precharge only after the replica word line has fallen, whether SAE fired or not.
-     - Fix built (the a21oi in control). The test is open: a read in ``read`` with a CLK high
-       phase below CLK to SAE at ss_n40C_1v62, printing wl_precharge_overlap_ns and the data of
-       the word read. The overlap rows of ``read`` and ``retention`` see only reads in which SAE
-       fires.
+     - Fix built (the a21oi in control). ``make timing`` (bench clock_period, outside CI) reads
+       with a CLK high phase 0.43 ns (ss_n40C_1v62) and 0.49 ns (ff_105C_1v98) below CLK to SAE
+       on the whole macro with the extracted slice. Q was right in both reads, SAE rose, and no
+       word line was above 0.4 V under precharge. At ff_105C_1v98 the word line fell 0.08 ns
+       after SAE, and no shorter high phase was run (doc/timing.md).
 
 The words not written kept their data through the write in the scratch runs, and ``write_trip``
 prints the split of all 15 of them (others_kept_mv) 2 ns after WEP falls. VDDC came to within
@@ -267,8 +270,9 @@ eight findings and where each is covered now:
        replica and the word-line copy. ``read`` prints wl_ns, rwl_ns and sae_ns.
    * - F6
      - Read strikes at fixed offsets from the first cut's timing.
-     - ``seu`` stops at its own word line's and SAE's crossings, strikes there and prints each
-       strike's time against the word line (strike_wl*_ns, strike_sae*_ns).
+     - ``seu`` finds its own word line's and SAE's crossings in a first pass, strikes there in the
+       second and prints each strike's time against the word line (strike_wl*_ns,
+       strike_sae*_ns).
    * - F7
      - CI took about 185 CPU-minutes.
      - Cheaper retention, seu, qcrit and snm; CPU time in doc/runtime.md from the clean-clone
@@ -321,10 +325,19 @@ macro. Its findings D1 to D10 and where each is covered now:
        Partly built.
    * - D5
      - The model does not check the read margin.
-     - Pending, with the model.
+     - The model prints its read margin, the split at SAE less six offset sigmas and the mean
+       offset, and leaves Q unknown in a read without margin. The bench ``model`` measures the
+       mean offset on the extracted slice's sense amplifier and takes the sigma from the row
+       sa_offset's bound, since its runs carry no mismatch. It prints read_margin_mv at every
+       corner, with the own row model_read_margin, and reads once more with a cell current too
+       low for the replica's timing, with the own row model_weak_cell_unknown. The footer fault's
+       effect on the model comes from ``make model-fault`` (doc/model.md). Built.
    * - D6
      - The self-test bench never exercises the final r0 element.
-     - Pending, with the self-test.
+     - ``bist_bench`` has a seventh case, a coupling fault set by a falling aggressor below its
+       victim, which only the final down r0 detects (doc/bist.md). The planted fault
+       march_skips_final_compare, a controller that never compares that element's reads, is
+       caught by it. Both testbenches end in $fatal on a failed check, so vvp exits 1. Built.
    * - D7
      - The datasheet lacks standby current, setup, hold and minimum cycle, and its plots do not
        name their run.
@@ -338,7 +351,11 @@ macro. Its findings D1 to D10 and where each is covered now:
        generator they replace, which ``signoff/pending`` lists.
    * - D9
      - The seu bench's read strikes deliver about 8 fC.
-     - Pending, with the seu bench's forced time points.
+     - ``seu`` finds the strike times in a first pass and strikes in a second, with a PWL marker
+       for each group whose corners force time points through its strikes
+       (doc/notes/read-strikes-short-of-charge.md). Each strike runs through a 0 V source, and
+       the bench prints the charge each delivered and the least, with the own row
+       strike_charge (12 fC or more) at every corner. Built.
    * - D10
      - A write held its column's inner supply at VSS for the whole WEP.
      - The assist runs on its own strobe WAS, which control ends seven delay gates after WEP

@@ -12,11 +12,22 @@ proc box_um {layer x1 y1 x2 y2} {
     paint_box $layer [units $x1] [units $y1] [units $x2] [units $y2]
 }
 
-# local interconnect to metal1, in um
-proc mcon_um {x y} {
-    box_um locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    box_um viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    box_um metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+# local interconnect to metal1 with its metal1 pad
+proc mcon {x y} {
+    paint_box locali [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
+    paint_box viali [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
+    paint_box metal1 [expr {$x - 29}] [expr {$y - 23}] [expr {$x + 29}] [expr {$y + 23}]
+}
+
+proc mcon_um {x y} { mcon [units $x] [units $y] }
+
+# poly contact, its local interconnect long across (h) or along (v), in um
+proc poly_contact_um {x y {along h}} {
+    box_um poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    box_um polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    set a [expr {$along eq "h" ? 0.165 : 0.085}]
+    set b [expr {$along eq "h" ? 0.085 : 0.165}]
+    box_um locali [expr {$x - $a}] [expr {$y - $b}] [expr {$x + $a}] [expr {$y + $b}]
 }
 
 # Generated device without gate contacts, centred on its channel at (x, y) in um. A turned
@@ -37,6 +48,15 @@ proc fet {name model w l nf x y {turn 0}} {
 proc via {x y} {
     paint_box via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
 }
+
+# via1 with metal1 grown sideways and metal2 along the track
+proc landed_via {x y} {
+    paint_box metal1 [expr {$x - 32}] [expr {$y - 26}] [expr {$x + 32}] [expr {$y + 26}]
+    paint_box metal2 [expr {$x - 26}] [expr {$y - 32}] [expr {$x + 26}] [expr {$y + 32}]
+    via $x $y
+}
+
+proc landed_via_um {x y} { landed_via [units $x] [units $y] }
 
 # via2 at the 0.28 that Magic checks (cut and enclosure), which brings its own metal2 and metal3
 proc via2 {x y} {

@@ -32,25 +32,11 @@ proc sense_amp_device {kind name w l x edge up} {
     magic::gencell sky130::sky130_fd_pr__${kind}fet_01v8 $name w $w l $l nf 1 guard 0 topc $up botc [expr {1 - $up}] full_metal 1
 }
 
-# li to metal1 contact with its metal1 pad
-proc sense_amp_mcon {x y} {
-    paint_box locali [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
-    paint_box viali [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
-    paint_box metal1 [expr {$x - 29}] [expr {$y - 23}] [expr {$x + 29}] [expr {$y + 23}]
-}
-
-# via1 with metal1 grown sideways and metal2 along the stub
-proc sense_amp_via {x y} {
-    paint_box metal1 [expr {$x - 32}] [expr {$y - 26}] [expr {$x + 32}] [expr {$y + 26}]
-    paint_box metal2 [expr {$x - 26}] [expr {$y - 32}] [expr {$x + 26}] [expr {$y + 32}]
-    via $x $y
-}
-
 # li up to metal2
 proc sense_amp_stack {x y} {
-    sense_amp_mcon $x $y
+    mcon $x $y
     paint_box metal1 [expr {$x - 32}] [expr {$y - 29}] [expr {$x + 32}] [expr {$y + 29}]
-    sense_amp_via $x $y
+    landed_via $x $y
 }
 
 proc sense_amp_draw_pair {base} {
@@ -97,17 +83,17 @@ proc sense_amp_draw_pair {base} {
     set jog [expr {$row2_top + 40}]
     foreach x {442 870} {
         paint_box locali [expr {$x - 17}] $x2_line [expr {$x + 17}] $row1_bottom
-        sense_amp_mcon $x $x2_line
+        mcon $x $x2_line
         set side [expr {$x - 68}]
         paint_box locali [expr {$x - 17}] $row2_top [expr {$x + 17}] [expr {$jog + 34}]
         paint_box locali [expr {$side - 17}] $jog [expr {$x + 17}] [expr {$jog + 34}]
         paint_box locali [expr {$side - 17}] $jog [expr {$side + 17}] $x1_line
     }
-    sense_amp_mcon 374 $x1_line
-    sense_amp_mcon 802 $x1_line
-    sense_amp_via 297 $x1_line
+    mcon 374 $x1_line
+    mcon 802 $x1_line
+    landed_via 297 $x1_line
     paint_box metal1 297 [expr {$x1_line - 26}] 344 [expr {$x1_line + 26}]
-    sense_amp_via 903 $x2_line
+    landed_via 903 $x2_line
 
     # tail pickup, the outer fingers by metal1 over the row 1 drains
     paint_box locali 499 [expr {$tail_line - 17}] 701 [expr {$tail_line + 17}]
@@ -116,7 +102,7 @@ proc sense_amp_draw_pair {base} {
     }
     foreach outer {78 1122} inner {172 1028} stack {516 684} {
         paint_box locali [expr {min($outer, $inner) - 17}] [expr {$tail_line - 17}] [expr {max($outer, $inner) + 17}] [expr {$tail_line + 17}]
-        sense_amp_mcon $inner $tail_line
+        mcon $inner $tail_line
         paint_box metal1 [expr {min($inner, $stack)}] [expr {$tail_line - 23}] [expr {max($inner, $stack)}] [expr {$tail_line + 23}]
     }
 
@@ -130,7 +116,7 @@ proc sense_amp_draw_pair {base} {
     sense_amp_stack 186 [expr {$near_low - 16}]
     foreach x {280 679} {
         paint_box metal1 [expr {$x - 14}] $far_low [expr {$x + 14}] $pad
-        sense_amp_mcon $x $far_low
+        mcon $x $far_low
     }
     paint_box locali 263 [expr {$far_low - 17}] 1031 [expr {$far_low + 17}]
     sense_amp_stack 1014 $far_low
@@ -138,7 +124,7 @@ proc sense_amp_draw_pair {base} {
         paint_box metal1 [expr {$x - 14}] $vss_low [expr {$x + 14}] $pad
     }
     paint_box metal1 96 [expr {$vss_low - 32}] 1104 [expr {$vss_low + 32}]
-    sense_amp_via 600 $vss_low
+    landed_via 600 $vss_low
     tap n 600 $vss_low
 
     # row 1 gates
@@ -151,31 +137,18 @@ proc sense_amp_draw_pair {base} {
     sense_amp_stack 186 [expr {$near_high + 16}]
     foreach x {521 949} {
         paint_box metal1 [expr {$x - 14}] $pad [expr {$x + 14}] $far_high
-        sense_amp_mcon $x $far_high
+        mcon $x $far_high
     }
     paint_box locali 504 [expr {$far_high - 17}] 966 [expr {$far_high + 17}]
     paint_box metal1 949 [expr {$far_high - 32}] 1040 [expr {$far_high + 32}]
-    sense_amp_via 1014 $far_high
+    landed_via 1014 $far_high
     foreach x {110 1090} {
         paint_box metal1 [expr {$x - 14}] $pad [expr {$x + 14}] $vss_high
     }
     paint_box metal1 96 [expr {$vss_high - 32}] 1104 [expr {$vss_high + 32}]
-    sense_amp_via 600 $vss_high
+    landed_via 600 $vss_high
     tap n 600 $vss_high
     return [list $x1_line $x2_line $tail_line [expr {$vss_high + 32}]]
-}
-
-# poly contact, its local interconnect long across (h) or along (v)
-proc sense_amp_contact {x y {along h}} {
-    box_um poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
-    box_um polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    set a [expr {$along eq "h" ? 0.165 : 0.085}]
-    set b [expr {$along eq "h" ? 0.085 : 0.165}]
-    box_um locali [expr {$x - $a}] [expr {$y - $b}] [expr {$x + $a}] [expr {$y + $b}]
-}
-
-proc sense_amp_via_um {x y} {
-    sense_amp_via [units $x] [units $y]
 }
 
 # metal1 line through mcons at the given x
@@ -197,7 +170,7 @@ proc sense_amp_poly {x y1 y2 {width 0.15}} {
 
 # via1 and via2 up to a metal3 line
 proc sense_amp_up {x y} {
-    sense_amp_via_um $x $y
+    landed_via_um $x $y
     box_um metal2 [expr {$x - 0.14}] [expr {$y - 0.2}] [expr {$x + 0.14}] [expr {$y + 0.2}]
     box_um via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     box_um metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
@@ -211,7 +184,7 @@ proc draw_sense_amp_tile {} {
     load sense_amp_tile -quiet
     set width 6.0
     set axis 3.0
-    set mirror [list apply {{x} {expr {6.0 - $x}}}]
+    set mirror [list apply {{width x} {expr {$width - $x}}} $width]
 
     # ROWS
     # From the bottom: the long output-latch nmos alone, the output nmos, the output pmos, the
@@ -279,7 +252,7 @@ proc draw_sense_amp_tile {} {
     # VSS, QB to the long device's gate, and Q to its track. Q rises to the next channel at the
     # right edge, so that the track stops here, clear of SET.
     sense_amp_poly 3.3 $long_top $q_low 0.27
-    sense_amp_contact 3.3 $q_low
+    poly_contact_um 3.3 $q_low
     sense_amp_riser 3.3 $q_low $qb_low
     sense_amp_riser 2.155 $long_top [expr {$vss_line + 0.085}]
     box_um locali 4.355 $long_top 4.53 $out_n_bottom
@@ -288,11 +261,11 @@ proc draw_sense_amp_tile {} {
     sense_amp_riser 3.0 $vss_line [expr {$out_n_top - 0.42}]
     sense_amp_line $q_low 4.44 5.0
     box_um metal1 1.5 [expr {$q_low - 0.115}] 4.44 [expr {$q_low + 0.115}]
-    sense_amp_via_um 1.5 $q_low
+    landed_via_um 1.5 $q_low
     sense_amp_riser 5.0 $q_low $q_line
     sense_amp_line $qb_low 1.56 3.3
     sense_amp_line $vss_line 0.6 1.12 2.0 3.0 4.0
-    sense_amp_via_um 3.0 $vss_line
+    landed_via_um 3.0 $vss_line
     box_um psubdiff 0.395 [expr {$qb_low - 0.205}] 0.805 [expr {$qb_low + 0.205}]
     box_um psubdiffcont 0.515 [expr {$qb_low - 0.085}] 0.685 [expr {$qb_low + 0.085}]
     sense_amp_riser 0.6 [expr {$qb_low - 0.165}] $vss_line
@@ -308,12 +281,12 @@ proc draw_sense_amp_tile {} {
     sense_amp_poly 1.0 $q_line $set_p_bottom
     sense_amp_poly 4.66 $qb_line $out_p_bottom
     foreach x {2.56 3.44} { sense_amp_riser $x [expr {$out_n_top - 0.1}] [expr {$out_p_top - 0.74}] }
-    sense_amp_contact 1.78 $set_line
-    sense_amp_contact 4.22 $set_line
+    poly_contact_um 1.78 $set_line
+    poly_contact_um 4.22 $set_line
     box_um locali 1.78 [expr {$set_line - 0.085}] 2.56 [expr {$set_line + 0.085}]
     box_um locali 3.44 [expr {$set_line - 0.085}] 4.22 [expr {$set_line + 0.085}]
-    sense_amp_contact 1.3 $q_line
-    sense_amp_contact 4.66 $qb_line v
+    poly_contact_um 1.3 $q_line
+    poly_contact_um 4.66 $qb_line v
     sense_amp_riser 1.56 $out_n_top $qb_line
     sense_amp_riser 0.77 $qb_line [expr {$set_p_bottom + 0.1}]
     sense_amp_riser 4.88 $q_line [expr {$out_p_bottom + 0.1}]
@@ -331,7 +304,7 @@ proc draw_sense_amp_tile {} {
     box_um metal1 2.885 [expr {$out_p_top - 0.5}] 3.115 [expr {$latch_p_top - 0.3}]
     foreach x {2.78 3.22} jog {2.62 3.38} {
         sense_amp_poly $x $out_p_top $out_line
-        sense_amp_contact $jog $out_line
+        poly_contact_um $jog $out_line
     }
     sense_amp_line $vdd_line 0.39 0.56 1.56 2.0 4.0 4.44 5.44 5.61
     tap p [units 0.39] [units $vdd_line]
@@ -341,7 +314,7 @@ proc draw_sense_amp_tile {} {
     foreach x {1.0 5.0} track {1.485 4.515} {
         sense_amp_line $out_line $x
         box_um metal1 [expr {min($x, $track)}] [expr {$out_line - 0.115}] [expr {max($x, $track)}] [expr {$out_line + 0.115}]
-        sense_amp_via_um $track $out_line
+        landed_via_um $track $out_line
     }
     sense_amp_line $out_line 2.0 2.56
     sense_amp_line $out_line 3.44 4.0
@@ -353,7 +326,7 @@ proc draw_sense_amp_tile {} {
     box_um poly 2.705 [expr {$latch_p_top + 0.1}] 3.295 $sae_low
     sense_amp_line $sae_low 0.78 3.0 5.22
     box_um metal1 0.78 [expr {$sae_high - 0.115}] 5.22 [expr {$sae_high + 0.115}]
-    foreach x {0.78 3.0 5.22} { sense_amp_contact $x $sae_low }
+    foreach x {0.78 3.0 5.22} { poly_contact_um $x $sae_low }
     foreach x {1.78 4.22} {
         sense_amp_poly $x $latch_p_top $latch_n_bottom
         sense_amp_poly $x [expr {$latch_p_top + 0.1}] $latch_n_bottom 0.3
@@ -362,8 +335,8 @@ proc draw_sense_amp_tile {} {
     box_um locali 3.84 $latch_p_top 4.085 $latch_n_bottom
     box_um poly 1.48 [expr {$out2_line - 0.165}] 1.78 [expr {$out2_line + 0.165}]
     box_um poly 4.22 [expr {$out1_line - 0.165}] 4.52 [expr {$out1_line + 0.165}]
-    sense_amp_contact 1.48 $out2_line
-    sense_amp_contact 4.52 $out1_line
+    poly_contact_um 1.48 $out2_line
+    poly_contact_um 4.52 $out1_line
     sense_amp_line $out2_line 1.48 3.96
     sense_amp_line $out1_line 2.04 4.52
 
@@ -372,21 +345,21 @@ proc draw_sense_amp_tile {} {
     # metal3 line beside the VSS track and drops on metal2 to the resets.
     foreach x {1.95 4.05} end {2.2 3.8} {
         box_um poly [expr {min($x, $end)}] [expr {$tail_y - 0.075}] [expr {max($x, $end)}] [expr {$tail_y + 0.075}]
-        sense_amp_contact $x $tail_y v
+        poly_contact_um $x $tail_y v
         sense_amp_riser $x $sae_line $tail_y
     }
     sense_amp_line $sae_line 1.95 4.05
     foreach x {2.5 3.5} {
         sense_amp_up $x $sae_line
-        sense_amp_via_um $x $sae_low
-        sense_amp_via_um $x $sae_high
+        landed_via_um $x $sae_low
+        landed_via_um $x $sae_high
         box_um metal2 [expr {$x - 0.07}] $sae_low [expr {$x + 0.07}] $sae_line
     }
     box_um metal3 0 [expr {$sae_line - 0.15}] $width [expr {$sae_line + 0.15}]
 
     # TAIL
-    sense_amp_via_um 3.0 [expr {$tail_y - 0.22}]
-    foreach x {2.58 3.42} { sense_amp_via_um $x [expr {$tail_y + 0.22}] }
+    landed_via_um 3.0 [expr {$tail_y - 0.22}]
+    foreach x {2.58 3.42} { landed_via_um $x [expr {$tail_y + 0.22}] }
 
     # INPUT PAIR
     lassign [sense_amp_draw_pair [units $pair_base]] x1_line x2_line tail_line pair_top
@@ -395,7 +368,7 @@ proc draw_sense_amp_tile {} {
     # coupling that X1 has to BL in the channel, so that X1 and X2 carry equal load.
     foreach x {297 903} extra {0 100} {
         paint_box metal2 [expr {$x - 14}] [units $out_line] [expr {$x + 14}] [expr {$x1_line + $extra}]
-        sense_amp_via $x [units $latch_n_y]
+        landed_via $x [units $latch_n_y]
     }
     foreach x {516 684} {
         paint_box metal2 [expr {$x - 14}] [units [expr {$tail_y + 0.22}]] [expr {$x + 14}] $tail_line

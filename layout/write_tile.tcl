@@ -16,13 +16,8 @@ proc write_tile_fet {kind name w x y} {
 }
 
 proc write_tile_contact {x y} {
-    set x [units $x]
-    set y [units $y]
-    paint_box poly [expr {$x - 27}] [expr {$y - 33}] [expr {$x + 27}] [expr {$y + 33}]
-    paint_box polycont [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
-    paint_box locali [expr {$x - 33}] [expr {$y - 17}] [expr {$x + 33}] [expr {$y + 17}]
-    paint_box viali [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
-    paint_box metal1 [expr {$x - 23}] [expr {$y - 29}] [expr {$x + 23}] [expr {$y + 29}]
+    poly_contact_um $x $y
+    write_tile_mcon $x $y
 }
 
 # local interconnect to metal1
@@ -31,15 +26,6 @@ proc write_tile_mcon {x y} {
     set y [units $y]
     paint_box viali [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
     paint_box metal1 [expr {$x - 23}] [expr {$y - 29}] [expr {$x + 23}] [expr {$y + 29}]
-}
-
-# via1 with metal1 grown sideways and metal2 along the track
-proc write_tile_via {x y} {
-    set x [units $x]
-    set y [units $y]
-    paint_box metal1 [expr {$x - 32}] [expr {$y - 26}] [expr {$x + 32}] [expr {$y + 26}]
-    paint_box metal2 [expr {$x - 26}] [expr {$y - 32}] [expr {$x + 26}] [expr {$y + 32}]
-    via $x $y
 }
 
 # Metal1 at (x, low) up to a metal3 line at (x, high). The via2 is the kit's 0.28 square, so
@@ -109,26 +95,26 @@ proc draw_write_tile {} {
 
     # VDD rail under the pmos
     box_um metal1 0 0.15 $width 0.45
-    foreach x {0.2 5.8} { write_tile_via $x 0.3 }
+    foreach x {0.2 5.8} { landed_via_um $x 0.3 }
     foreach x {2.12 3.00 3.88} {
         box_um metal1 [expr {$x - 0.115}] 0.3 [expr {$x + 0.115}] [lindex $assist_p 0]
     }
 
     # inner supplies: the nmos drains sit on their tracks, the pmos drains step over
     set y [expr {[lindex $assist_p 0] + 0.5}]
-    write_tile_via 2.56 $y
-    write_tile_via 3.44 $y
+    landed_via_um 2.56 $y
+    landed_via_um 3.44 $y
     box_um metal2 2.0 [expr {$y - 0.13}] 2.69 [expr {$y + 0.13}]
     box_um metal2 3.31 [expr {$y - 0.13}] 4.0 [expr {$y + 0.13}]
     set y [expr {[lindex $assist_n 0] + 0.5}]
-    foreach x {2.10 3.00 3.90} { write_tile_via $x $y }
+    foreach x {2.10 3.00 3.90} { landed_via_um $x $y }
 
     # DB from channel A and D from its track
     write_tile_contact 2.78 $db_low
-    write_tile_via 2.525 $db_low
+    landed_via_um 2.525 $db_low
     box_um metal1 2.395 [expr {$db_low - 0.115}] 2.895 [expr {$db_low + 0.115}]
     write_tile_contact 3.22 $d_low
-    write_tile_via 4.5 $d_low
+    landed_via_um 4.5 $d_low
     box_um metal1 3.105 [expr {$d_low - 0.115}] 4.63 [expr {$d_low + 0.115}]
 
     # WAS over the nmos
@@ -167,8 +153,8 @@ proc draw_write_tile {} {
 
     # bitlines drop onto their tracks
     foreach x {0.90 5.10} {
-        write_tile_via $x [expr {$driver_n_top - 0.75}]
-        write_tile_via $x [expr {$driver_p_bottom + 0.5}]
+        landed_via_um $x [expr {$driver_n_top - 0.75}]
+        landed_via_um $x [expr {$driver_p_bottom + 0.5}]
     }
 
     # CHANNEL A
@@ -194,7 +180,7 @@ proc draw_write_tile {} {
     write_tile_contact 1.56 $db_line
     write_tile_mcon 2.72 $db_line
     box_um metal1 1.56 [expr {$db_line - 0.115}] 2.72 [expr {$db_line + 0.115}]
-    write_tile_via 2.525 $db_line
+    landed_via_um 2.525 $db_line
     box_um metal2 2.455 $db_low 2.595 $db_line
 
     # D: the track ends here, on the data inverter and the BLB stack
@@ -202,7 +188,7 @@ proc draw_write_tile {} {
     write_tile_contact 2.30 $d_line
     write_tile_contact 4.44 $d_line
     box_um metal1 2.30 [expr {$d_line - 0.115}] 4.5 [expr {$d_line + 0.115}]
-    write_tile_via 4.5 $d_line
+    landed_via_um 4.5 $d_line
 
     # WEPB: enable inverter output to the pmos stacks
     foreach x {1.12 4.88} {
@@ -236,8 +222,8 @@ proc draw_write_tile {} {
     }
     box_um metal1 0.90 [expr {$bitline_bar - 0.115}] 2.78 [expr {$bitline_bar + 0.115}]
     box_um metal1 3.22 [expr {$bitline_bar - 0.115}] 5.10 [expr {$bitline_bar + 0.115}]
-    write_tile_via 0.90 $bitline_bar
-    write_tile_via 5.10 $bitline_bar
+    landed_via_um 0.90 $bitline_bar
+    landed_via_um 5.10 $bitline_bar
     foreach x {0.68 3.00 5.32} {
         box_um poly [expr {$x - 0.075}] [lindex $precharge 1] [expr {$x + 0.075}] $pre_n_line
         write_tile_contact $x $pre_n_line

@@ -11,19 +11,21 @@ module achquad (
 
   localparam int WORDS = 16;
   localparam int BITS = 16;
-  localparam int NAMES = 18;
+  localparam int NAMES = 20;
 
   // PARAMETERS, SI UNITS
   real vdd;
   real t_clock, t_decode, t_wordline, t_split, t_sense, t_output;
   real t_wordline_on;
   real i_cell, c_bitline;
+  real sa_offset_sigma, sa_offset_mean;
   real e_reg, e_ctrl, e_replica, e_row, e_sense, e_out;
   real i_leak_word_footered, i_leak_word_unfootered;
 
   // DERIVED FIGURES
   real access_time;           // s, clock edge to Q
   real split_at_sae;          // V
+  real read_margin;           // V, split at SAE less the offset
   real bitline_swing;         // V
   real column_energy;         // J, all 16 columns
   real read_energy;           // J
@@ -154,7 +156,8 @@ module achquad (
   initial begin
     names = '{"vdd", "t_clock", "t_decode", "t_wordline", "t_split", "t_sense", "t_output",
               "t_wordline_on", "i_cell", "c_bitline", "e_reg", "e_ctrl", "e_replica", "e_row",
-              "e_sense", "e_out", "i_leak_word_footered", "i_leak_word_unfootered"};
+              "e_sense", "e_out", "i_leak_word_footered", "i_leak_word_unfootered",
+              "sa_offset_sigma", "sa_offset_mean"};
     read_params();
 
     vdd = positive("vdd");
@@ -175,10 +178,14 @@ module achquad (
     e_out = param("e_out");
     i_leak_word_footered = param("i_leak_word_footered");
     i_leak_word_unfootered = param("i_leak_word_unfootered");
+    sa_offset_sigma = positive("sa_offset_sigma");
+    sa_offset_mean = param("sa_offset_mean");
 
     // EQUATIONS
     access_time = t_clock + t_decode + t_wordline + t_split + t_sense + t_output;
     split_at_sae = i_cell * t_split / c_bitline;
+    read_margin = split_at_sae - 6.0 * sa_offset_sigma;
+    read_margin -= sa_offset_mean < 0.0 ? -sa_offset_mean : sa_offset_mean;
     bitline_swing = i_cell * t_wordline_on / c_bitline;
     if (bitline_swing > vdd)
       bitline_swing = vdd;
@@ -186,14 +193,18 @@ module achquad (
     read_energy = e_reg + e_ctrl + e_replica + e_row + column_energy + e_out;
     leakage_footered = WORDS * i_leak_word_footered;
     leakage_unfootered = WORDS * i_leak_word_unfootered;
+    if (read_margin < 0.0)
+      $warning("achquad: %s: read margin %.1f mV, every read gives x", params_file,
+               read_margin * 1.0e3);
   end
 
   // ACCESS
   // Q moves by nonblocking assignment, so logic clocked on the same edge still samples the old
-  // word. A read that is overtaken by a later one never drives Q.
+  // word. A read that is overtaken by a later one never drives Q, and a read without margin
+  // leaves it unknown.
   task automatic deliver(int serial, logic [BITS-1:0] word);
     #(access_time * 1.0e9);
-    if (serial == read_serial)
+    if (serial == read_serial && read_margin >= 0.0)
       q <= word;
   endtask
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Type out the whole-macro benches (retention, read, seu), whose stimulus and checks are regular."""
+"""Type out the regular benches: retention, read, seu and standby on the whole macro, leakage and word_read on the array."""
 
 import dataclasses
 import pathlib
@@ -222,12 +222,7 @@ def retention():
         lines.append(f"let q_write_changes = q_write_changes + (qpp{bit} gt vhalf)")
     lines.append('echo "q_write_changes = $&q_write_changes"')
     # standby virtual ground, settled at the end of the parked clock
-    lines.append("let vg_standby = -1")
-    for k in range(WORDS):
-        lines.append(f"meas tran vgs{k} find v(xdut.{core}vg{k}) at={ns(standby_end)}")
-        lines.append(keep_max("vg_standby", f"vgs{k}"))
-    lines.append("let vg_standby_mv = vg_standby * 1000")
-    lines.append('echo "vg_standby_mv = $&vg_standby_mv"')
+    lines += list(highest_vg(core, standby_end))
     # clocked cycles with CE low must keep the bitlines precharged
     lines.append("let idle_pre_n = 0")
     for number, cycle in enumerate(idle_before + idle_after):
@@ -240,6 +235,16 @@ def retention():
     lines += list(cost())
     lines += [".endc", ".end"]
     return lines
+
+
+def highest_vg(core, at):
+    """The highest VG of the 16 words at one instant, as vg_standby_mv."""
+    yield "let vg_standby = -1"
+    for k in range(WORDS):
+        yield f"meas tran vgs{k} find v(xdut.{core}vg{k}) at={ns(at)}"
+        yield keep_max("vg_standby", f"vgs{k}")
+    yield "let vg_standby_mv = vg_standby * 1000"
+    yield 'echo "vg_standby_mv = $&vg_standby_mv"'
 
 
 def cost():
@@ -360,8 +365,10 @@ def initial_states(core, words):
 
 def seu():
     core = "xcore."
-    at_rise, at_sae = 5, 6
-    held = [9, 10, at_rise, at_sae]
+    # Both read groups strike the word under read, four columns at its word line's rise and four
+    # more at SAE, so one read cycle holds them.
+    read_word = 5
+    held = [9, 10, read_word, 6]
 
     # A write of the complement of word COMPLEMENT into word WRITTEN collapses the inner supply of
     # every column where COMPLEMENT holds 1. Mid-write, A of COMPLEMENT and C of SAGGED are struck
@@ -370,8 +377,8 @@ def seu():
     data = ~pattern(complement) & 0xFFFF
     write = Cycle("write", written, data)
     after_write = Cycle("read", complement)
-    reads = [Cycle("read", at_rise), Cycle("read", at_sae)]
-    cycles = [write, after_write] + reads
+    read = Cycle("read", read_word)
+    cycles = [write, after_write, read]
     end = schedule(cycles)
     assert HOLD_STRIKE < START - SETUP_AT_FALL
     collapsed = [bit for bit in range(BITS) if not data >> bit & 1 and pattern(sagged) >> bit & 1]
@@ -380,21 +387,21 @@ def seu():
     # the drawn slice's cells (words 0 to 3) lose their hierarchical names once extracted
     assert min(unwritten) >= 4
 
-    # the read strikes take four columns of their word, and the hold strikes four more columns
+    # the read strikes take eight columns of the word under read, and the hold strikes four more
     used = {word: set() for word in held}
     read_strikes = []
-    for word in (at_rise, at_sae):
+    for _ in ("rise", "sae"):
         for name, value in TARGETS:
-            bit = first_bit(pattern(word), value, used[word])
-            used[word].add(bit)
-            read_strikes.append((word, bit, name))
+            bit = first_bit(pattern(read_word), value, used[read_word])
+            used[read_word].add(bit)
+            read_strikes.append((read_word, bit, name))
     hold_strikes, hold_columns = [], set()
     for word, (name, value) in zip(held, TARGETS):
         bit = first_bit(pattern(word), value, used[word] | hold_columns)
         hold_columns.add(bit)
         hold_strikes.append((word, bit, name))
     strikes = [(word, bit, name, number) for number, (word, bit, name) in enumerate(hold_strikes + read_strikes + write_strikes)]
-    hold, rise, sae, in_write = strikes[:4], strikes[4:8], strikes[8:12], strikes[12:]
+    groups = {"hold": strikes[:4], "rise": strikes[4:8], "sae": strikes[8:12], "write": strikes[12:]}
     amplitude = STRIKE_CHARGE / (STRIKE_FALL - STRIKE_RISE)
 
     def exp(scale, at):
@@ -409,80 +416,94 @@ def seu():
     lines.append("* STRUCK WORDS: set on their high nodes only, so VG settles in the operating point")
     lines += list(initial_states(core, unwritten))
     lines.append("")
-    lines.append("* STRIKES: double exponential, 5 ps rise and 50 ps fall, from the struck node to VSS")
-    lines.append("* The read strikes start at zero amplitude. The control section stops the run at the first time")
-    lines.append("* point past the 50% rise of the struck word line, or of SAE, and switches them on there.")
-    for word, bit, name, number in strikes:
-        at = ns(HOLD_STRIKE if number < 4 else end)
-        lines.append(f"ISTRIKE{number} {node(word, bit, name)} 0 EXP({exp(number < 4, at)})")
+    lines.append("* STRIKES: double exponential, 5 ps rise and 50 ps fall, from the struck node to VSS, each")
+    lines.append("* through a 0 V source that gives its delivered charge. The strikes in a write and in the read")
+    lines.append("* start at zero amplitude, and the control section places them for the second pass.")
+    for group, members in groups.items():
+        for word, bit, name, number in members:
+            at = ns(HOLD_STRIKE if group == "hold" else end)
+            lines.append(f"ISTRIKE{number} {node(word, bit, name)} STRUCK{number} EXP({exp(group == 'hold', at)})")
+            lines.append(f"VSTRIKE{number} STRUCK{number} 0 0")
     lines.append("* ngspice sets no breakpoint at the delay of an EXP source, so a long step can pass over a whole")
-    lines.append("* strike. The corners of VMARK force time points through the hold strikes, and through the write")
-    lines.append("* strikes once the control section has found their time.")
-    corners = " ".join(f"{ns(HOLD_STRIKE + offset)} 0" for offset in MARKS)
-    lines.append(f"VMARK MARK 0 PWL(0 0 {corners})")
-    lines.append("RMARK MARK 0 1k")
+    lines.append("* strike. The corners of each group's VMARK force time points through its strikes.")
+    for group in groups:
+        if group == "hold":
+            corners = " ".join(f"{ns(HOLD_STRIKE + offset)} 0" for offset in MARKS)
+        else:
+            corners = f"{ns(end)} 0"
+        lines.append(f"VMARK_{group.upper()} MARK_{group.upper()} 0 PWL(0 0 {corners})")
+        lines.append(f"RMARK_{group.upper()} MARK_{group.upper()} 0 1k")
     lines.append("")
     saves = ["v(q%d)" % bit for bit in range(BITS)] + ["v(vdd)", f"v(xdut.{core}sae)"]
-    saves += [f"v(xdut.{core}vg{word})" for word in held] + [f"v(xdut.{core}wl{word})" for word in (at_rise, at_sae)]
+    saves += [f"v(xdut.{core}vg{word})" for word in held] + [f"v(xdut.{core}wl{read_word})"]
     saves += [f"v({node(word, bit, name)})" for word in unwritten for bit in range(BITS) for name in "abcd"]
     saves += [f"v(xdut.{core}vg{word})" for word in (complement, sagged)] + [f"v(xdut.{core}wep)", f"v(xdut.{core}was)"]
     saves += [f"v(xdut.{core}xcol{bit}.vddc)" for bit in collapsed[:2]]
+    saves += [f"i(vstrike{number})" for *_, number in strikes]
     for start in range(0, len(saves), 12):
         lines.append(".save " + " ".join(saves[start:start + 12]))
 
-    # WRITE STRIKES
-    # A first pass runs to the fall of WAS, where the unwritten words' C is lowest. The second pass
-    # strikes there with VMARK's corners moved onto the strike, which ngspice honours only when an
-    # altered PWL is set before a run.
+    # FIRST PASS
+    # It runs to the fall of WAS, where the unwritten words' C is lowest, then to the read's word
+    # line and SAE at 50%, and keeps the first time point past each. An EXP source switched on at a
+    # stop point is stepped over, and ngspice honours an altered PWL only when it is set before a run.
     lines += ["", ".control", "let vhalf = @vdd[dc] / 2", "let high90 = @vdd[dc] * 0.9", 'set vh = "$&vhalf"']
     lines.append(f"stop when time > {ns(write.rise)} when v(xdut.{core}was) > $vh")
     lines.append(f"tran 10p {ns(end)} 0 {ns(FINE_STEP)}")
-    lines.append("delete all")
-    lines.append(f"stop when v(xdut.{core}was) < $vh")
-    lines.append("resume")
-    lines.append("let strike_write = time[length(time) - 1]")
-    lines.append('set strike_write = "$&strike_write"')
-    lines.append("delete all")
-    marks = []
-    for index, offset in enumerate(MARKS):
-        lines.append(f"let mark{index} = strike_write + {offset:.0e}")
-        marks.append(f"$&mark{index} 0")
-    hold_marks = " ".join(f"{HOLD_STRIKE + offset:.4e} 0" for offset in MARKS)
-    lines.append(f"alter @vmark[pwl] = [ 0 0 {hold_marks} {' '.join(marks)} ]")
-    for word, bit, name, number in in_write:
-        lines.append(f"alter @istrike{number}[exp] = [ {exp(1, '$&strike_write')} ]")
-
-    # READ STRIKES, at the stops
-    lines.append(f"stop when time > {ns(reads[0].rise)} when v(xdut.{core}wl{at_rise}) > $vh")
-    lines.append(f"tran 10p {ns(end)} 0 {ns(FINE_STEP)}")
-    for group, label, cycle in ((rise, "strike_rise", reads[1]), (sae, "strike_sae", None)):
-        lines.append(f"let {label} = time[length(time) - 1]")
-        for word, bit, name, number in group:
-            lines.append(f"alter @istrike{number}[exp] = [ {exp(1, f'$&{label}')} ]")
+    stops = (("write", f"v(xdut.{core}was) < $vh"),
+             ("rise", f"time > {ns(read.rise)} when v(xdut.{core}wl{read_word}) > $vh"),
+             ("sae", f"time > {ns(read.rise)} when v(xdut.{core}sae) > $vh"))
+    for group, condition in stops:
         lines.append("delete all")
-        if cycle:
-            lines.append(f"stop when time > {ns(cycle.rise)} when v(xdut.{core}sae) > $vh")
+        lines.append(f"stop when {condition}")
         lines.append("resume")
+        lines.append(f"let strike_{group} = time[length(time) - 1]")
+        lines.append(f'set strike_{group} = "$&strike_{group}"')
+    lines.append("delete all")
+
+    # SECOND PASS, with every strike and its forced time points in place
+    for group in ("write", "rise", "sae"):
+        marks = []
+        for index, offset in enumerate(MARKS):
+            lines.append(f"let mark{index} = strike_{group} + {offset:.3e}")
+            marks.append(f"$&mark{index} 0")
+        lines.append(f"alter @vmark_{group}[pwl] = [ 0 0 {' '.join(marks)} ]")
+        for word, bit, name, number in groups[group]:
+            lines.append(f"alter @istrike{number}[exp] = [ {exp(1, f'$&strike_{group}')} ]")
+    lines.append(f"tran 10p {ns(end)} 0 {ns(FINE_STEP)}")
 
     # FIGURES
-    # the second pass is a plot of its own, so the strike time comes back from its string
+    # the second pass is a plot of its own, so the strike times come back from their strings
     lines.append("")
-    lines.append("let strike_write = $strike_write")
-    for word, bit, name, number in hold:
+    lines.append(f"let strike_hold = {HOLD_STRIKE:.4e}")
+    for group in ("write", "rise", "sae"):
+        lines.append(f"let strike_{group} = $strike_{group}")
+    # charge delivered by each strike through its series source, and the least of them
+    lines.append("let strike_charge = 1")
+    for group, members in groups.items():
+        for word, bit, name, number in members:
+            lines.append(f"let end{number} = strike_{group} + 1e-9")
+            lines.append(f"meas tran charge{number} integ i(vstrike{number}) from=$&strike_{group} to=$&end{number}")
+            lines.append(f"let strike{number}_fc = charge{number} * 1e15")
+            lines.append(f'echo "strike{number}_fc = $&strike{number}_fc"')
+            lines.append(f"let strike_charge = ((charge{number} lt strike_charge) * charge{number}) + ((charge{number} ge strike_charge) * strike_charge)")
+    lines.append("let strike_charge_fc = strike_charge * 1e15")
+    lines.append('echo "strike_charge_fc = $&strike_charge_fc"')
+    for word, bit, name, number in groups["hold"]:
         lines.append(f"meas tran vg_hold{number} find v(xdut.{core}vg{word}) at={ns(HOLD_STRIKE)}")
         lines.append(f"let vg_hold{number}_mv = vg_hold{number} * 1000")
         lines.append(f'echo "vg_hold{number}_mv = $&vg_hold{number}_mv"')
         lines.append(f"let vg_drift{number}_mv = (vg_hold{number} - v(xdut.{core}vg{word})[0]) * 1000")
         lines.append(f'echo "vg_drift{number}_mv = $&vg_drift{number}_mv"')
-    for index, (group, at, cycle) in enumerate(((rise, "strike_rise", reads[0]), (sae, "strike_sae", reads[1]))):
-        word = group[0][0]
-        lines.append(crossing(f"wl_on{index}", f"v(xdut.{core}wl{word})", "rise", cycle.rise))
-        lines.append(crossing(f"sae_on{index}", f"v(xdut.{core}sae)", "rise", cycle.rise))
-        lines.append(f"let after_wl{index} = ({at} - wl_on{index}) * 1e9")
-        lines.append(f"let after_sae{index} = ({at} - sae_on{index}) * 1e9")
+    lines.append(crossing("wl_on", f"v(xdut.{core}wl{read_word})", "rise", read.rise))
+    lines.append(crossing("sae_on", f"v(xdut.{core}sae)", "rise", read.rise))
+    for index, group in enumerate(("rise", "sae")):
+        at = f"strike_{group}"
+        lines.append(f"let after_wl{index} = ({at} - wl_on) * 1e9")
+        lines.append(f"let after_sae{index} = ({at} - sae_on) * 1e9")
         lines.append(f"let peak{index} = {at} + {STRIKE_PEAK:.3e}")
-        lines.append(f"meas tran wl_peak{index} find v(xdut.{core}wl{word}) at=$&peak{index}")
-        for word, bit, name, number in group:
+        lines.append(f"meas tran wl_peak{index} find v(xdut.{core}wl{read_word}) at=$&peak{index}")
+        for word, bit, name, number in groups[group]:
             lines.append(f'echo "strike_wl{number}_ns = $&after_wl{index}"')
             lines.append(f'echo "strike_sae{number}_ns = $&after_sae{index}"')
             lines.append(f"let wl_strike{number}_mv = wl_peak{index} * 1000")
@@ -702,9 +723,68 @@ def word_read():
     return lines
 
 
+def standby(settle=2e-6, window=1e-6):
+    """The whole macro parked with its data, from its standby operating point, each branch on its own source."""
+    core = ""
+    lines = ["standby: the whole macro parked with CLK and CE low, all 16 words holding data",
+             "* Generated by scripts/gen_benches.py; edit the script, not this file.",
+             ".include ../cells/achquad.spice", ".include ../cells/column.spice", ".include ../cells/column_slice.spice",
+             ".include ../cells/cell_quad.spice", ".include ../cells/quad_wires.spice", "",
+             "VDD VDD 0 {vdd}", "VSS VSS 0 0", ""]
+    lines += list(macro(split=True))
+    lines.append("")
+    lines += list(loads())
+    lines.append("")
+    lines.append("* PARKED INPUTS, through the same kit buffers as the clocked benches")
+    for name in ["CLK", "CE", "WE", *(f"A{i}" for i in range(ADDRESS)), *(f"D{i}" for i in range(BITS))]:
+        lines.append(f"V{name} {name}_SRC 0 0")
+        lines.append(f"XB{name} {name}_SRC VSS VSS VDD VDD {name}_PIN {HD}buf_2")
+    lines.append("")
+    lines.append("* STORED DATA: every word holds its pattern, set on its high nodes only, so the operating point")
+    lines.append("* solves each VG at its settled standby level. Words 0 to 3 are the drawn slice's cells, whose")
+    lines.append("* nodes carry the extracted names.")
+    for word in range(WORDS):
+        data = pattern(word)
+        for bit in range(BITS):
+            high = ("a", "c") if data >> bit & 1 else ("b", "d")
+            if word < 4:
+                cell = f"xdut.{core}xcol{bit}.xslice.xquad_x{word}_"
+            else:
+                cell = f"xdut.{cell_path(core, word, bit)}."
+            lines.append(".ic " + " ".join(f"v({cell}{n})={{vdd}}" for n in high))
+    lines.append("")
+    sources_ = [f"v{branch.lower()}" for branch in BRANCHES]
+    saves = [f"i({source})" for source in sources_] + [f"v(xdut.{core}vg{k})" for k in range(WORDS)]
+    for start in range(0, len(saves), 8):
+        lines.append(".save " + " ".join(saves[start:start + 8]))
+    start, middle, end = settle - window, settle - window / 2, settle - 10e-9
+    lines += ["", f".tran 1n {ns(settle)} 0 100n", "", ".control", "run"]
+    # supply current of each branch over the window, and of the whole macro over each half of it
+    lines.append("let standby = 0")
+    lines.append("let early = 0")
+    lines.append("let late = 0")
+    for branch, source in zip(BRANCHES, sources_):
+        label = branch.lower().replace("vdd_", "")
+        lines.append(f"meas tran {label}_avg avg i({source}) from={ns(start)} to={ns(end)}")
+        lines.append(f"meas tran {label}_early avg i({source}) from={ns(start)} to={ns(middle)}")
+        lines.append(f"meas tran {label}_late avg i({source}) from={ns(middle)} to={ns(end)}")
+        lines.append(f"let {label}_ua = -1e6 * {label}_avg")
+        lines.append(f'echo "{label}_ua = $&{label}_ua"')
+        lines.append(f"let standby = standby + {label}_ua")
+        lines.append(f"let early = early - 1e6 * {label}_early")
+        lines.append(f"let late = late - 1e6 * {label}_late")
+    lines.append('echo "standby_ua = $&standby"')
+    lines.append("let standby_drift_ua = abs(late - early)")
+    lines.append('echo "standby_drift_ua = $&standby_drift_ua"')
+    lines += list(highest_vg(core, end))
+    lines += list(cost())
+    lines += [".endc", ".end"]
+    return lines
+
+
 def write_files():
     for name, lines in (("retention", retention()), ("read", read()), ("seu", seu()), ("leakage", leakage()),
-                        ("word_read", word_read())):
+                        ("word_read", word_read()), ("standby", standby())):
         (ROOT / f"benches/{name}.sp").write_text("\n".join(lines) + "\n")
 
 

@@ -50,7 +50,10 @@ module achquad_bist_reset_tb;
     repeat (3) @(negedge clk);
     count_unknown("after release");
 
+    // vvp exits 0 after $finish whatever was counted, so unknown outputs end in $fatal
     $display("unknown_outputs = %0d", unknown_outputs);
+    if (unknown_outputs != 0)
+      $fatal(1, "%0d output bits unknown", unknown_outputs);
     $finish;
   end
 

@@ -7,7 +7,8 @@ module bist_case #(
     parameter int    BIT               = 0,
     parameter bit    VALUE             = 1'b0,
     parameter int    AGGRESSOR_ADDRESS = 0,
-    parameter int    AGGRESSOR_BIT     = 0
+    parameter int    AGGRESSOR_BIT     = 0,
+    parameter        TRIGGER           = "rise"
 ) (
     input  wire        clk,
     input  wire        reset_n,
@@ -31,7 +32,7 @@ module bist_case #(
 
   achquad_faulty #(
       .KIND(KIND), .ADDRESS(ADDRESS), .BIT(BIT), .VALUE(VALUE),
-      .AGGRESSOR_ADDRESS(AGGRESSOR_ADDRESS), .AGGRESSOR_BIT(AGGRESSOR_BIT)
+      .AGGRESSOR_ADDRESS(AGGRESSOR_ADDRESS), .AGGRESSOR_BIT(AGGRESSOR_BIT), .TRIGGER(TRIGGER)
   ) macro (
       .CLK(clk), .CE(ce), .WE(we), .A(address), .D(data), .Q(q)
   );
@@ -56,21 +57,23 @@ module achquad_bist_tb;
   localparam int  OPERATIONS = 2 * WORDS * (1 + 2 + 2 + 2 + 2 + 2);  // two backgrounds, idle slot of down r0 included
   localparam int  CYCLES = OPERATIONS + 1;                            // last compare one edge later
   localparam int  WAIT_LIMIT = 2 * CYCLES;
+  localparam int  CASES = 7;
 
   logic clk = 1'b0;
   logic reset_n = 1'b0;
   logic start = 1'b0;
+  integer checks = 0;
   integer failures = 0;
   string  run = "";
 
   always #(PERIOD / 2) clk = !clk;
 
   // CASES
-  wire        done [0:5];
-  wire        pass [0:5];
-  wire        fail [0:5];
-  wire [3:0]  fail_address [0:5];
-  integer     cycles [0:5];
+  wire        done [0:CASES-1];
+  wire        pass [0:CASES-1];
+  wire        fail [0:CASES-1];
+  wire [3:0]  fail_address [0:CASES-1];
+  integer     cycles [0:CASES-1];
 
   bist_case #(.KIND("none")) clean (
       .clk(clk), .reset_n(reset_n), .start(start), .done(done[0]), .pass(pass[0]),
@@ -103,14 +106,22 @@ module achquad_bist_tb;
       .clk(clk), .reset_n(reset_n), .start(start), .done(done[5]), .pass(pass[5]),
       .fail(fail[5]), .fail_address(fail_address[5]), .cycles(cycles[5]));
 
+  // A fall of word 5 bit 12 writes 1 into word 14 bit 3. The victim is forced in up r1 w0 while
+  // it still holds 1, and in down r1 w0 after its own w0, so only the final down r0 finds it.
+  bist_case #(.KIND("coupling"), .ADDRESS(14), .BIT(3), .VALUE(1'b1),
+              .AGGRESSOR_ADDRESS(5), .AGGRESSOR_BIT(12), .TRIGGER("fall")) coupling_fall (
+      .clk(clk), .reset_n(reset_n), .start(start), .done(done[6]), .pass(pass[6]),
+      .fail(fail[6]), .fail_address(fail_address[6]), .cycles(cycles[6]));
+
   // CHECKS
   task automatic check(input string label, input string name, input logic [31:0] got,
                        input logic [31:0] want);
+    checks++;
     if (got !== want) begin
       failures++;
-      $display("%-10s %-10s %-13s got %0d, expected %0d: FAIL", run, label, name, got, want);
+      $display("%-10s %-13s %-13s got %0d, expected %0d: FAIL", run, label, name, got, want);
     end else begin
-      $display("%-10s %-10s %-13s %0d: ok", run, label, name, got);
+      $display("%-10s %-13s %-13s %0d: ok", run, label, name, got);
     end
   endtask
 
@@ -124,14 +135,14 @@ module achquad_bist_tb;
   endtask
 
   function automatic bit all_done();
-    for (int index = 0; index <= 5; index++)
+    for (int index = 0; index < CASES; index++)
       if (done[index] !== 1'b1)
         return 0;
     return 1;
   endfunction
 
   function automatic bit all_cleared();
-    for (int index = 0; index <= 5; index++)
+    for (int index = 0; index < CASES; index++)
       if (done[index] !== 1'b0 || pass[index] !== 1'b0 || fail[index] !== 1'b0)
         return 0;
     return 1;
@@ -155,6 +166,7 @@ module achquad_bist_tb;
     check_case(3, "coupling", 1, 9);
     check_case(4, "bridge", 1, 6);
     check_case(5, "address", 1, 2);
+    check_case(6, "coupling_fall", 1, 14);
   endtask
 
   // SEQUENCE
@@ -165,7 +177,11 @@ module achquad_bist_tb;
     run_test("first");
     run_test("second");
 
+    // vvp exits 0 after $finish even when checks have failed, so a failure ends in $fatal
+    $display("checks = %0d", checks);
     $display("failures = %0d", failures);
+    if (failures != 0)
+      $fatal(1, "%0d of %0d checks failed", failures, checks);
     $finish;
   end
 

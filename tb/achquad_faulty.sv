@@ -7,7 +7,8 @@ module achquad_faulty #(
     parameter int    BIT               = 0,       // victim bit, or the address line for KIND address
     parameter bit    VALUE             = 1'b0,    // stuck value, value a transition cannot reach, value a coupling forces
     parameter int    AGGRESSOR_ADDRESS = 0,
-    parameter int    AGGRESSOR_BIT     = 0
+    parameter int    AGGRESSOR_BIT     = 0,
+    parameter        TRIGGER           = "rise"   // aggressor write that sets a coupled victim, rise or fall
 ) (
     input  wire        CLK,
     input  wire        CE,
@@ -48,6 +49,10 @@ module achquad_faulty #(
   logic victim_read = 1'b0;
   logic victim_value;
 
+  initial
+    if (TRIGGER != "rise" && TRIGGER != "fall")
+      $fatal(1, "achquad_faulty: TRIGGER must be rise or fall, not %s", TRIGGER);
+
   always @(posedge CLK) begin
     if (CE === 1'b1 && WE === 1'b1) begin
       if (A == ADDRESS) begin
@@ -58,7 +63,8 @@ module achquad_faulty #(
         endcase
       end
       if (KIND == "coupling" && A == AGGRESSOR_ADDRESS) begin
-        if (aggressor == 1'b0 && D[AGGRESSOR_BIT] == 1'b1)
+        if ((TRIGGER == "rise" && aggressor == 1'b0 && D[AGGRESSOR_BIT] == 1'b1) ||
+            (TRIGGER == "fall" && aggressor == 1'b1 && D[AGGRESSOR_BIT] == 1'b0))
           victim = VALUE;
         aggressor = D[AGGRESSOR_BIT];
       end

@@ -14,6 +14,7 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 # hand answers of known.params
 ACCESS = (64 + 128 + 256 + 512 + 1024 + 2048) * 1e-12
 SPLIT = 64e-6 * 512e-12 / 128e-15
+MARGIN = SPLIT - 6 * 16e-3 - 32e-3
 SWING = 64e-6 * 1e-9 / 128e-15
 COLUMN = 16 * (128e-15 * 2.0 * 0.5 + 8e-15)
 READ = (1024 + 512 + 256 + 4096 + 8192) * 1e-15 + COLUMN
@@ -30,14 +31,23 @@ def tool(name):
     return path
 
 
-@pytest.fixture(scope="module")
-def bench(tmp_path_factory):
-    image = tmp_path_factory.mktemp("model") / "achquad_tb.vvp"
+def compiled(folder, testbench):
+    image = folder / f"{testbench}.vvp"
     result = subprocess.run([tool("iverilog"), "-g2012", "-Wall", "-o", str(image), str(MODEL),
-                             str(CASES / "achquad_tb.sv")], capture_output=True, text=True)
+                             str(CASES / f"{testbench}.sv")], capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     assert result.stdout + result.stderr == "", "iverilog warned:\n" + result.stderr
     return image
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    return compiled(tmp_path_factory.mktemp("model"), "achquad_tb")
+
+
+@pytest.fixture(scope="module")
+def margin_bench(tmp_path_factory):
+    return compiled(tmp_path_factory.mktemp("margin"), "margin_tb")
 
 
 def simulate(image, *arguments):
@@ -77,6 +87,7 @@ def test_known_figures(bench):
     found = run_known(bench, KNOWN)
     assert found["access_time"] == [close(ACCESS)]
     assert found["split_at_sae"] == [close(SPLIT)]
+    assert found["read_margin"] == [close(MARGIN)]
     assert found["bitline_swing"] == [close(SWING)]
     assert found["column_energy"] == [close(COLUMN)]
     assert found["read_energy"] == [close(READ)]
@@ -100,6 +111,35 @@ def test_swing_is_clipped_at_vdd(bench, tmp_path):
     column = 16 * (128e-15 * 2.0 * 2.0 + 8e-15)
     assert found["bitline_swing"] == [close(2.0)]
     assert found["read_energy"] == [close(READ - COLUMN + column)]
+
+
+# READ MARGIN
+def run_margin(margin_bench, params):
+    result = simulate(margin_bench, f"+achquad_params={params}")
+    assert result.returncode == 0, result.stdout + result.stderr
+    return figures(result.stdout), result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("mean", ["-32e-3", "32e-3"])
+def test_known_margin_reads_the_word(margin_bench, tmp_path, mean):
+    found, output = run_margin(margin_bench, edited(tmp_path, replace=("sa_offset_mean", mean)))
+    assert found["read_margin"] == [close(MARGIN)]
+    assert found["correct_reads"] == [2] and found["unknown_reads"] == [0], output
+    assert "read margin" not in output
+
+
+# A cell current of 16 uA splits the bitlines by 64 mV, and a sigma of 64 mV asks for 416 mV
+@pytest.mark.parametrize("replace, margin", [
+    (("i_cell", "16e-6"), SPLIT / 4 - 6 * 16e-3 - 32e-3),
+    (("sa_offset_sigma", "64e-3"), SPLIT - 6 * 64e-3 - 32e-3),
+])
+def test_negative_margin_leaves_q_unknown(margin_bench, tmp_path, replace, margin):
+    found, output = run_margin(margin_bench, edited(tmp_path, replace=replace))
+    assert margin < 0
+    assert found["read_margin"] == [close(margin)]
+    assert found["correct_reads"] == [0] and found["unknown_reads"] == [2], output
+    assert found["known_values"] == [0], output
+    assert f"read margin {margin * 1e3:.1f} mV" in output
 
 
 # BAD PARAMETER FILES
@@ -133,6 +173,7 @@ def test_missing_plusarg_stops_the_model(bench):
     (None, "t_switch 1e-9", "t_switch"),
     (("t_output", "0"), None, "t_output"),
     (("c_bitline", "-128e-15"), None, "c_bitline"),
+    (("sa_offset_sigma", "0"), None, "sa_offset_sigma"),
 ])
 def test_edited_file_stops_the_model(bench, tmp_path, replace, add, name):
     params = edited(tmp_path, replace=replace, add=add)

@@ -126,6 +126,7 @@ module achquad_tb;
 
     $display("access_time = %0.12e", dut.access_time);
     $display("split_at_sae = %0.12e", dut.split_at_sae);
+    $display("read_margin = %0.12e", dut.read_margin);
     $display("bitline_swing = %0.12e", dut.bitline_swing);
     $display("column_energy = %0.12e", dut.column_energy);
     $display("read_energy = %0.12e", dut.read_energy);

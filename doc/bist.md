@@ -53,7 +53,7 @@ fast for the access time instead of reading it as a pass.
 
 ## Testbench
 
-The self-checking testbench (tb/achquad_bist_tb.sv) runs six controllers side by side, each against
+The self-checking testbench (tb/achquad_bist_tb.sv) runs seven controllers side by side, each against
 the model (model/achquad.sv) with the round typical values of tests/cases/bist/typical.params. A
 wrapper in the testbench (tb/achquad_faulty.sv) plants one memory fault between the model and the
 controller. The faulty cell keeps its own state in the wrapper and replaces the model's bit when its
@@ -67,12 +67,24 @@ word is read, so neither the model nor the controller holds a switch.
 | coupling | a rise of word 2 bit 1 writes 0 into word 9 bit 0 | r1 of down r1 w0 only | fail at word 9 |
 | bridge | bits 3 and 4 of word 6 read as their AND | checkerboard only | fail at word 6 |
 | address | address line A1 stuck at 0 | r0 of up r0 w1 on word 2, many words after it | fail at word 2 |
+| coupling_fall | a fall of word 5 bit 12 writes 1 into word 14 bit 3 | r0 of down r0 only | fail at word 14 |
 
 Each case checks done, pass, fail, fail_address and the count of 353 cycles. The test is run twice,
-and the second start must clear the results of the first before the same checks are made again. The
-testbench prints the number of checks that failed as failures. Both cells of the coupling case hold
-0 in the checkerboard too, so no other read of the test finds it. The address case fails at many
-words, so it also shows that fail_address keeps the first.
+and the second start must clear the results of the first before the same checks are made again. Both
+cells of the coupling case hold 0 in the checkerboard too, so no other read of the test finds it. The
+address case fails at many words, so it also shows that fail_address keeps the first.
+
+The coupling_fall case is the only one that the final down r0 alone detects. Its aggressor lies below
+its victim, and both cells hold 0 for a logical 0 in the checkerboard too, so the same reasoning holds
+for both backgrounds:
+- The aggressor falls only in its w0 of up r1 w0 and of down r1 w0.
+- In up r1 w0 the victim is visited after the aggressor. It then holds 1 from up r0 w1, so the
+  forced 1 is read as expected, and its own w0 clears it.
+- In down r1 w0 the victim is visited first and already holds 0 when the aggressor falls. No
+  element writes the victim again before down r0, which reads 1 where 0 is expected.
+
+Over the solid background, a falling aggressor below its victim that forces 0, or one above its
+victim, is found by an earlier read, which is why the case is placed this way.
 
 The reset test (tb/achquad_bist_reset_tb.sv) holds reset_n low with start and mem_q unknown, then
 releases it with start low and mem_q still unknown. It counts the output bits that are x or z at
@@ -80,12 +92,31 @@ both points and prints the sum as unknown_outputs.
 
 Both testbenches run with `signoff sim signoff/achquad.toml bist_bench --corner tt_27C_1v80` and
 likewise for bist_reset. The corner name is nominal, because neither testbench depends on it. On
-the model with those round values they print failures = 0 and
-unknown_outputs = 0.
+the model with those round values, in the working tree of 2026-12-25, they print checks = 72 with
+failures = 0, and unknown_outputs = 0.
 
-The planted fault tests/faults/march_skips_read.patch clears the read bit of element 4, so down
-r1 w0 runs as down w0. The coupling case then passes and every case ends 32 cycles early. The same
-bist_bench command on a copy with the patch applied prints failures = 18.
+## Failures and exit status
+
+The testbench prints the number of checks it made as checks and the number that failed as failures.
+Icarus's vvp (version 13) exits 0 after $finish, even when $error has been called, and exits 1 after
+$fatal. The testbench therefore ends with $fatal when any check has failed, so a failing run can never
+look like a clean exit. The reset test ends the same way when any output bit is unknown. A run that
+stops early prints no failures line, and its row then has no value.
+
+## Planted controller faults
+
+Each planted fault is a patch that is applied to a copy of the project, never a switch in the
+controller:
+
+| Fault | Change | bist_bench on the copy |
+|---|---|---|
+| tests/faults/march_skips_read.patch | the read bit of element 4 cleared, so down r1 w0 runs as down w0 and every case ends 32 cycles early | failures = 20, exit 1 |
+| tests/faults/march_skips_final_compare.patch | the reads of down r0 still reach the macro but are never compared | failures = 6, exit 1 |
+
+Both figures come from the bench's command in signoff/achquad.toml (iverilog and vvp, on the model
+with the round values), run in copies of the working tree of 2026-12-25 with the patch applied.
+`signoff sim` on the same copies reports the bist_bench row as not measured, because the run exits 1.
+The coupling case is missed under the first fault, and the coupling_fall case under the second.
 
 ## Stock flow
 

@@ -2,22 +2,24 @@
 
 The model (model/achquad.sv) is a SystemVerilog module with the macro's ports, for testbenches
 that cannot afford a run of the whole macro, such as the self-test controller's. Its access time,
-read energy and standby leakage are never fitted to a macro run. They are composed from block runs
-at one corner, which a bench writes into a parameter file, and the model reads that file at time
-zero from the plusarg `+achquad_params=FILE`.
+read energy, standby leakage and read margin are never fitted to a macro run. They are composed
+from block runs at one corner, which a bench writes into a parameter file, and the model reads that
+file at time zero from the plusarg `+achquad_params=FILE`.
 
 Every input is sampled on the rising edge of CLK.
 
 | CE | WE | Cycle | Q |
 |---|---|---|---|
 | 0 | any | idle | held |
-| 1 | 0 | read | unknown (x) from the edge until the access time has passed, then the addressed word |
+| 1 | 0 | read | unknown (x) from the edge until the access time has passed, then the addressed word, or unknown if the read margin is negative |
 | 1 | 1 | write, D stored at A | held |
 
 Q is unknown until the first read, and so is any word never written. An unknown CE, WE or A in a
 cycle that may access the array makes Q unknown if the cycle may read, and makes the addressed
 word (every word, if A is unknown) unknown if it may write. A read that is followed by another
-before its access time has passed never reaches Q. VDD and VSS are ports only and are not checked.
+before its access time has passed never reaches Q. A parameter file whose read margin is negative
+makes every read leave Q unknown, and the model warns of it once at time zero. VDD and VSS are ports
+only and are not checked.
 
 ## Equations
 
@@ -26,6 +28,7 @@ For one read of the 16 columns, in an array of 16 words:
 ```
 access              = t_clock + t_decode + t_wordline + t_split + t_sense + t_output
 split at SAE        = i_cell * t_split / c_bitline
+read margin         = split at SAE - 6 * sa_offset_sigma - |sa_offset_mean|
 swing               = min(vdd, i_cell * t_wordline_on / c_bitline)
 e_column            = 16 * (c_bitline * vdd * swing + e_sense)
 read energy         = e_reg + e_ctrl + e_replica + e_row + e_column + e_out
@@ -39,8 +42,10 @@ leakage, unfootered = 16 * i_leak_word_unfootered
   high, and precharge then restores it from VDD, which draws c_bitline * vdd * swing. The cell
   current is taken as constant, so the swing is overstated once the bitline falls far enough for
   the access device to leave saturation, and it is clipped at vdd.
-- The split at SAE enters neither the access time nor the energy. It is kept to be compared with
-  the split budget (achquad architecture, section Budgets).
+- The split at SAE enters neither the access time nor the energy. It sets the read margin, which
+  holds six offset sigmas and the mean offset of the sense amplifier against it (achquad
+  architecture, section Budgets, asks that 6 sigma be under half the split). The split takes the
+  cell current as constant, so the margin is as optimistic as the split.
 - Writes have no energy term, and energy_total counts reads only. Leakage is a current and is not
   added to energy_total.
 
@@ -49,8 +54,8 @@ leakage, unfootered = 16 * i_leak_word_unfootered
 The file holds one `name value` pair a line in SI units, and `#` starts a comment. A value is a
 plain decimal number (1.2e-9, never 1.2n). Every name below is required. An unknown, missing or
 repeated name, or a value that is not a single number, stops the simulation with `$fatal` (vvp
-exits non-zero) and a message that names the file and the name. vdd, every time, i_cell and
-c_bitline must also be above zero.
+exits non-zero) and a message that names the file and the name. vdd, every time, i_cell, c_bitline
+and sa_offset_sigma must also be above zero.
 
 | Name | Unit | Meaning, and the block run that gives it |
 |---|---|---|
@@ -64,6 +69,8 @@ c_bitline must also be above zero.
 | t_wordline_on | s | word-line high time of a read |
 | i_cell | A | read current of one cell into a precharged bitline |
 | c_bitline | F | capacitance of one bitline of a column (extracted slice and the three quads not drawn) |
+| sa_offset_sigma | V | offset sigma of the sense amplifier, input referred |
+| sa_offset_mean | V | mean (systematic) offset of the sense amplifier, either sign |
 | e_reg | J | energy from the register supply in one read |
 | e_ctrl | J | energy from the control supply in one read |
 | e_replica | J | energy from the replica supply in one read |
@@ -80,6 +87,7 @@ parameter under its own name.
 |---|---|---|
 | access_time | s | clock edge to Q |
 | split_at_sae | V | bitline split when SAE fires |
+| read_margin | V | split at SAE less the offset, below zero for a read that gives x |
 | bitline_swing | V | bitline swing of a read |
 | column_energy | J | e_column, all 16 columns |
 | read_energy | J | one read |
@@ -109,15 +117,21 @@ rather than a corner of the macro) equal the answers worked by hand:
 |---|---|
 | access_time, and Q measured in the testbench | 4032 ps |
 | split_at_sae | 0.256 V |
+| read_margin | 0.128 V (sa_offset_sigma 16 mV, sa_offset_mean -32 mV) |
 | bitline_swing | 0.5 V (2 V, clipped at vdd, with t_wordline_on = 8 ns) |
 | column_energy | 2176 fJ |
 | read_energy | 16256 fJ |
 | leakage_footered, leakage_unfootered | 128 nA, 512 nA |
 
+A second testbench (tests/cases/model/margin_tb.sv) writes one word and reads it twice. With
+known.params, and with the mean offset's sign turned, both reads give the word and the margin is
+0.128 V. With i_cell at 16 uA (margin -64 mV) or sa_offset_sigma at 64 mV (margin -160 mV), both
+reads leave Q unknown, Q never holds a known value, and the model's warning gives the margin.
+
 The same test feeds a missing file, tests/cases/model/garbled.params (t_sense written as 1.024n),
-tests/cases/model/short.params (without e_replica), a repeated name, an unknown name, a zero time
-and a negative capacitance. Each must stop vvp with a non-zero exit and a message that names the
-file and the name.
+tests/cases/model/short.params (without e_replica), a repeated name, an unknown name, a zero time,
+a negative capacitance and a zero offset sigma. Each must stop vvp with a non-zero exit and a
+message that names the file and the name.
 
 ## Parameter bench
 
@@ -131,20 +145,30 @@ No parameter comes from the run of the whole macro.
 The block runs are these:
 - Periphery: control, the input registers, the address inverters, the decoder and the replica,
   typed from the top level without the columns and output buffers. The pins come through buf_2
-  with the read bench's edges, and the deck writes word 15 and then reads it. The loads are those of
-  16 columns: the quad that holds word 15 in each column with its wire, 16 sense amplifiers on SAE,
-  16 precharge blocks on PRE_N, and the extracted slice's own wire on SAE, PRE_N and WEP. WEP and the
-  unselected word lines do not move in a read, so they carry wire alone.
+  with the read bench's edges, and the deck runs the read bench's first four cycles on word 15
+  (write 0, read, write 1, read), timing the second write and read. The first write is needed
+  because the data registers power up high at ss_n40C_1v62, so a lone write of 1 gives D no edge,
+  and the first read keeps the dummy address register, which toggles every cycle, in the state of
+  the read bench's timed reads. The loads are those of 16 columns: the quad that holds word 15 in
+  each column with its wire, 16 sense amplifiers on SAE, 16 precharge blocks on PRE_N, and the
+  extracted slice's own wire on SAE, PRE_N and WEP. WEP and the unselected word lines do not move
+  in a read, so they carry wire alone.
 - Bitline: the extracted column (slice and three quads with their wire), precharge off and every
   word line low, with 50 uA pulled from BL.
 - Cell: one quad with its wire, its bitlines held at VDD, and word 15's line driven by a buf_8.
 - Column: the extracted column writes and reads word 15 with 0, 1 and 0, like the read bench. Word
   line, PRE_N, WEP, D and SAE come through kit buffers at the times of the periphery run. A first
   run finds each buffer's delay and a second run starts its edges that much earlier. SAE carries
-  the other 15 columns' wire, which gives it the periphery run's edge (0.50 ns against 0.52 ns, 10%
-  to 90%). QI drives a buf_2 loaded by a register input and 10 fF, as Q is in the read bench.
+  the other 15 columns' wire, which gives it nearly the periphery run's edge. QI drives a buf_2
+  loaded by a register input and 10 fF, as Q is in the read bench.
 - Leakage: the quads of 16 columns in standby, with the bitlines at VDD, once with each word's VG
   floating on its footers and clamps and once with VG at VSS, averaged from 500 ns to 990 ns.
+- Offset: the extracted slice with precharge off and its word lines low, BL and BLB driven through
+  5 kOhm from a ramp of BL - BLB from -100 mV to +100 mV in 100 steps about VDD - 50 mV, as in the
+  sa_offset bench. SAE comes through a buf_8 with the other 15 columns' wire, high for as long as
+  in the periphery run's read, and low for as long again but at least 2 ns. Q drives a register
+  input and 10 fF. The offset is BL - BLB at the SAE edge that first sets Q, to within the 2 mV
+  step.
 
 | Parameter | How it is measured |
 |---|---|
@@ -156,6 +180,8 @@ The block runs are these:
 | t_sense, t_output | column, SAE to the latched output QI, and QI to Q, from the slower of the two reads |
 | c_bitline | bitline, 50 uA times the time BL takes from VDD to VDD/2, divided by VDD/2 |
 | i_cell | cell, the current from the held bitlines from 0.5 ns to 1.5 ns after the word line rises |
+| sa_offset_mean | offset, the corner's nominal models |
+| sa_offset_sigma | not measured: the specification's limit, 8 mV (row sa_offset of signoff/achquad.limits.toml, which the bench reads) |
 | e_reg, e_ctrl, e_replica, e_row | periphery, charge of each supply over the read's 10 ns times VDD |
 | e_sense | column, charge of the column supply over a read's 10 ns times VDD, less c_bitline * vdd * swing for the measured swing, averaged over both reads |
 | e_out | column, charge of the output buffer's supply over a read times VDD, averaged over both reads, times 16 |
@@ -163,68 +189,136 @@ The block runs are these:
 
 e_sense therefore holds all of the column's read energy apart from the restore of the read
 bitline: the sense amplifier's fire and reset, its output latch, and the restore of the other
-bitline, which falls from 1.75 V at SAE to 1.45 V by the time the word line falls (column run at
-tt_27C_1v80).
+bitline, which is still at VDD when SAE rises and has fallen to 1.39 V by the time the word line
+falls (column run of the typical run below).
 
-The bench prints access_ns, model_access_ns and access_error_pct, the model's read energy and
-leakage, each parameter in ns, pJ, uA, fF or nA, and beside them the transistor run's word-line and
-SAE times and energy branches.
+The offset sigma cannot be measured inside this bench. The kit's mismatch is turned on by signoff
+only in the sample runs of a row with samples, one sample a run, and the model bench runs once a
+corner on the nominal models. A sigma of its own would take 30 runs of the whole bench at each corner, or
+switching the kit's mismatch on inside the bench's decks, around signoff's samples and seeds. The
+parameter file therefore carries the specification's limit (achquad specification, acceptance
+list: offset sigma at most 8 mV, untrimmed, at typical) with a comment saying so, at every corner.
+The sa_offset row measures the sigma on the extracted slice with 30 samples at typical alone
+(5.50 mV in the clean-clone CI run of 376d8cc), and no corner other than typical has a measured
+sigma.
+
+The SAE timing of the offset run differs from the sa_offset bench's (0.95 ns high, 1.05 ns low).
+After 1.05 ns low the sense amplifier still leans to its last decision, so a rising ramp, which
+follows a run of 0 decisions, reads the offset high, and a falling ramp reads it low. In copies of
+this bench's offset deck at tt_27C_1v80 (working tree of 2026-12-25, extracted slice, nominal), the
+sa_offset bench's timing gave +5.0 mV on a rising ramp and -3.0 mV on a falling one, and SAE low
+for 1.8 ns or more gave 0.57 mV whether SAE was high for 0.9 or 1.7 ns. At ss_n40C_1v62 the
+sa_offset timing gave 55 mV and 1.5 ns low still gave 6.5 mV, while 2.65 ns and 4 ns low both gave
+0.38 mV or less. The read itself holds SAE low for most of its 10 ns cycle. The sa_offset bench's
+figures, which the rows sa_offset and sa_mean_offset (D2) judge, carry the same lean.
+
+The model then reads the read bench's sequence twice. The first run uses the parameter file as
+measured and must give every word at the access time. The second (weak.params) lowers i_cell to
+0.9 times the least current that keeps the margin at zero, (6 * sa_offset_sigma +
+|sa_offset_mean|) * c_bitline / t_split, and runs model_read.sv with `+expect_unknown`: every read
+must leave Q unknown, with no known value on Q at any time. weak_cell_q_unknown is 1 when it does.
+Otherwise the bench prints 0 and exits non-zero, so the run fails.
+
+The bench prints access_ns, model_access_ns and access_error_pct, the model's read energy,
+leakage, split and read margin (read_margin_mv), sa_offset_mean_mv and sa_offset_sigma_mv, the
+least and the weak cell current (i_cell_least_ua, weak_cell_i_ua) with the weak cell's margin and
+weak_cell_q_unknown, each parameter in ns, pJ, uA, fF or nA, and beside them the transistor run's
+word-line and SAE times, split and energy branches.
 
 ### Results at typical
 
-The figures come from `signoff sim signoff/achquad.toml model --corner tt_27C_1v80`. The model is
-compared with the read deck on the extracted slice. The periphery and leakage runs simulate
-schematic blocks, and the bitline and column runs the extracted slice. The run took 256 s of CPU
-(248 s user, 9 s system, /usr/bin/time -v), 3 min 23 s of wall time and 3.9 GB at most, most of it
-in the transistor read, which runs beside the block runs.
+The figures come from `signoff sim signoff/achquad.toml model --corner tt_27C_1v80 -j 1` on the
+working tree of 2026-12-25 (uncommitted changes on commit 5e08ac4). The model is compared with
+the read deck on the extracted slice. The periphery and leakage runs simulate schematic blocks,
+and the bitline, column and offset runs the extracted slice. The run took 322 s of CPU (292 s
+user, 30 s system, /usr/bin/time -v), 3 min 31 s of wall time and 4.3 GB at most, most of it in
+the transistor read, which runs beside the block runs. The read margin adds about 1 CPU-minute at
+typical: the offset run takes 39 s and the periphery's two extra cycles 18 s (47 s against 29 s for
+the deck of the clean-clone CI run of 376d8cc).
 
 | Figure | Model | Transistors |
 |---|---|---|
-| CLK pin to WL15 (ns) | 1.334 | 1.334 |
-| CLK pin to SAE (ns) | 1.817 | 1.809 |
-| access (ns) | 2.674 | 2.716 |
-| read energy (pJ) | 15.04 | 15.02 |
-| column energy (pJ) | 10.42 | 10.00 |
-| split at SAE (mV) | 1116 | 767 |
+| CLK pin to WL15 (ns) | 1.353 | 1.354 |
+| CLK pin to SAE (ns) | 1.749 | 1.749 |
+| access (ns) | 2.345 | 2.362 |
+| read energy (pJ) | 11.06 | 11.11 |
+| column energy (pJ) | 7.37 | 7.25 |
+| split at SAE (mV) | 1101 | 909 |
 
-access_error_pct is 1.57 against the specification's 15. SAE to Q is 0.857 ns in the column run and
-0.907 ns in the transistor read, which accounts for most of the error.
+access_error_pct is 0.74 against the specification's 15.
 
 | Parameter | Value |
 |---|---|
-| t_clock, t_decode, t_wordline | 0.300, 0.926, 0.108 ns |
-| t_split, t_sense, t_output | 0.483, 0.715, 0.142 ns |
-| t_wordline_on | 1.216 ns |
-| i_cell | 186.8 uA |
-| c_bitline | 80.8 fF, of which 68.3 fF is wire (the slice's extracted capacitors and three quad_wires) |
-| e_reg, e_ctrl, e_replica, e_row | 0.134, 1.396, 1.820, 0.810 pJ |
-| e_sense, e_out | 0.389, 0.459 pJ |
-| i_leak_word_footered, i_leak_word_unfootered | 0.256, 0.332 nA |
+| t_clock, t_decode, t_wordline | 0.300, 0.971, 0.082 ns |
+| t_split, t_sense, t_output | 0.396, 0.465, 0.131 ns |
+| t_wordline_on | 1.077 ns |
+| i_cell | 123.5 uA |
+| c_bitline | 44.4 fF, of which 31.8 fF is wire (the slice's extracted capacitors and three quad_wires) |
+| sa_offset_mean, sa_offset_sigma | 0.5 mV (measured), 8 mV (the limit) |
+| e_reg, e_ctrl, e_replica, e_row | 0.124, 1.136, 1.338, 0.620 pJ |
+| e_sense, e_out | 0.317, 0.466 pJ |
+| i_leak_word_footered, i_leak_word_unfootered | 0.255, 0.330 nA |
 
-The model's split at SAE is 1.12 V against 0.77 V on the transistors, because i_cell is taken with
+The model's split at SAE is 1.10 V against 0.91 V on the transistors, because i_cell is taken with
 the bitline at VDD and the word line fully up, while the real current starts on a rising word line
-and falls with the bitline. The split enters neither the access time nor the energy. The replica
-branch is 0.29 pJ under the transistors', since the periphery run loads SAE with schematic sense
-amplifiers and the slice's wire lumped to ground. The register branch is 0.03 pJ under, which was
-not traced.
+and falls with the bitline. The read margin carries that optimism. With the transistors' split the
+margin at typical would be 860 mV in place of 1052 mV. The register branch is 0.09 pJ under the
+transistors', which was not traced.
+
+### Read margin at every corner
+
+Each column is one run of `signoff sim signoff/achquad.toml model --corner CORNER -j 1` on the
+working tree of 2026-12-25 (uncommitted changes on commit 5e08ac4). Split and margin are the
+model's, the offset is the offset run's on the extracted slice, and the transistor split is the
+read deck's on the extracted slice.
+
+| Figure | tt_27C_1v80 | ss_n40C_1v62 | fs_n40C_1v62 | sf_105C_1v98 | ff_105C_1v98 |
+|---|---|---|---|---|---|
+| i_cell (uA) | 123.5 | 89.9 | 92.2 | 147.9 | 156.9 |
+| t_split (ns) | 0.396 | 0.597 | 0.472 | 0.348 | 0.304 |
+| c_bitline (fF) | 44.4 | 45.2 | 45.4 | 43.6 | 43.2 |
+| model split at SAE (mV) | 1101 | 1188 | 958 | 1181 | 1104 |
+| transistor split at SAE (mV) | 909 | 962 | 792 | 972 | 899 |
+| sa_offset_mean (mV) | 0.5 | 0.4 | 0.5 | 0.6 | 0.6 |
+| read_margin_mv | 1052.1 | 1139.6 | 909.5 | 1132.9 | 1055.0 |
+| i_cell_least (uA) | 5.45 | 3.66 | 4.66 | 6.08 | 6.91 |
+| weak cell margin (mV) | -4.9 | -4.8 | -4.8 | -4.9 | -4.9 |
+| weak_cell_q_unknown | 1 | 1 | 1 | 1 | 1 |
+| access_error_pct | 0.74 | 0.47 | 1.04 | 0.70 | 0.44 |
+| CPU (s, /usr/bin/time -v) | 322 | 337 | 343 | 324 | 297 |
+
+The margin is smallest at fs_n40C_1v62, where the slow NMOS cell gives the smallest split. A cell
+would need to fall to 4 or 5% of its current before the model read it as unknown.
 
 ## Planted circuit fault
 
 The fault footer_length_slip (tests/faults/footer_length_slip.patch) enters the footer fingers of
-cells/cell_quad.spice at l=1.5 instead of l=0.15. The sign-off catches it on vg_read in the read
-bench, which gave 256 mV against the row's 100 mV at tt_27C_1v80 (`signoff sim
-signoff/achquad.toml read` on a patched copy). The same copy's model run moved the model's figures
-as below (`signoff sim signoff/achquad.toml model --corner tt_27C_1v80`), because the bench takes
-the cell current from a quad and the word line's load from the quads of 16 columns.
+cells/cell_quad.spice at l=2.0 instead of l=0.2. The sign-off catches it on vg_read in the read
+bench. The model bench takes the cell current from a quad and the word line's load from the quads
+of 16 columns, so the fault also moves the model.
+
+`make model-fault` copies the working tree (without build/ and .git) to build/model_fault/tree,
+applies the patch there, runs the model bench at tt_27C_1v80 on the clean tree and on the copy,
+and prints both sets of figures side by side (MODEL_FAULT and CORNER choose another patch or
+corner). The figures below come from that target on the working tree of 2026-12-25
+(uncommitted changes on commit 5e08ac4). The model's figures come from its block runs with the
+extracted slice, where the patch reaches the schematic quads that the cell, periphery and column
+runs add to the slice. The transistor figures come from the read deck on the extracted slice, whose
+word 15 sits in a patched quad.
 
 | Figure | Clean | Footer slip |
 |---|---|---|
-| i_cell | 186.8 uA | 124.2 uA |
-| t_wordline | 0.108 ns | 0.227 ns |
-| t_split | 0.483 ns | 0.364 ns |
-| e_row | 0.810 pJ | 1.968 pJ |
-| model split at SAE | 1116 mV | 559 mV |
-| model read energy | 15.04 pJ | 16.19 pJ |
-| model access | 2.674 ns | 2.675 ns |
+| i_cell | 123.5 uA | 73.0 uA |
+| t_wordline | 0.082 ns | 0.190 ns |
+| t_split | 0.396 ns | 0.288 ns |
+| e_row | 0.620 pJ | 1.647 pJ |
+| model split at SAE | 1101 mV | 473 mV |
+| model read margin | 1052 mV | 425 mV |
+| model read energy | 11.06 pJ | 12.06 pJ |
+| model access | 2.345 ns | 2.353 ns |
+| transistor split at SAE | 909 mV | 272 mV |
+| transistor access | 2.362 ns | 2.377 ns |
 
 The model's access hardly moves, because the slower word line and the earlier SAE nearly cancel.
+The footer slip keeps a read margin of 425 mV in the model, so the margin does not catch it. The
+transistors' split falls further, to 272 mV, and still clears the 100 mV of the split_at_sae row.

@@ -2,7 +2,7 @@
 
 The access cycle is self-timed from one clock edge. Control buffers CLK into CLKI for the input registers, waits for a dummy address path, then raises WLEN. The decoder opens one word line. In a read the replica fires SAE and the done latch ends WLEN, and in a write the word line stays up until CLK falls. Precharge is released when the cycle starts and returns only after the word line has fallen.
 
-Every figure below comes from the schematic. Unless another source is named, it comes from the whole sign-off run `signoff run signoff/achquad.toml -j 4` of the present tree.
+Unless a section names another run, every figure below comes from the schematic, in the whole sign-off run `signoff run signoff/achquad.toml -j 4` of the present tree.
 
 ## Access cycle as built
 
@@ -105,9 +105,70 @@ The retention testbench writes every word, holds 10 us of standby, and reads eve
 | idle_pre_n_mv | 0.40 | 0.21 | 0.65 | 1.16 | 0.87 | 200 |
 | wl_precharge_overlap_ns | 0 | 0 | 0 | 0 | 0 | 0 |
 
+## Input setup and hold
+
+Every input is registered on CLKI except D, whose registers run on CLKD from the data clock gate. Setup and hold are given at the macro's pins, from the 50% point of an input's edge to the 50% point of CLK's rising edge (setup) or from CLK to the input (hold). A negative setup means that the input may change after CLK has risen.
+
+We take a register to capture when its output reaches the new value with a clock-to-Q, from its own clock (CLKI, or CLKD for D), no more than 10% longer than with the input moved half a cycle away from the edge. Setup is the latest input edge before CLK at which the register still captures, and hold is the earliest edge after CLK. WE is judged on its register and on the clock gate together: in a write the data registers must take D within the same 10%, and in a read they must not move. Both edge directions are run, and the table gives the worse one over every pin of the group.
+
+| Pin group | Setup, ss_n40C_1v62 (ns) | Hold, ss_n40C_1v62 (ns) | Setup, ff_105C_1v98 (ns) | Hold, ff_105C_1v98 (ns) |
+|---|---|---|---|---|
+| CE | -0.031 | 0.123 | -0.040 | 0.071 |
+| WE | 0.049 | 0.124 | -0.006 | 0.070 |
+| A0..A3 | 0.049 | 0.193 | -0.021 | 0.089 |
+| D0..D15 | -0.502 | 0.685 | -0.250 | 0.322 |
+
+| Clock path (ns) | ss_n40C_1v62 | ff_105C_1v98 |
+|---|---|---|
+| CLK to CLKI | 0.170 | 0.090 |
+| CLK to CLKD | 0.596 | 0.318 |
+| CLKI to Q, fastest CE or address register | 0.319 | 0.166 |
+
+These figures come from `make timing` on the working tree of 25 December 2026 (commit 5e08ac4, with uncommitted changes that leave every netlist used here, the extracted slice included, as it is at that commit), bench input_timing of benches/timing.toml. Its deck is reduced and uses the schematic netlists. It holds four copies of the input paths, each behind buf_2 pin drivers as in the whole-macro testbenches:
+
+- control, with the clock buffer and every CLKI load inside it
+- the 22 input registers, the address inverters and the dlclkp_2 with its 22 fF of CLKD wire
+- the loads on the register outputs, which are control, the row decoder (WLEN held low) and on each D_Q a write driver with the 3.7 fF of D wire taken from the extracted slice
+
+The replica and the columns are left out, since they load none of these nets. Each figure comes from 8 bisection steps over a 1.6 ns bracket, so it lies within 6.25 ps of the boundary. The copies are bisected together in the same runs.
+
+The data clock gate puts CLKD 0.43 ns (ss) and 0.23 ns (ff) behind CLKI, which moves the whole D window late. D may arrive 0.50 ns after CLK at ss_n40C_1v62 but must then be held for 0.69 ns. A register that drives D from the same CLK edge changes its output one clock-to-Q after its clock, which for the kit's dfxtp_1 is 0.32 ns (ss) and 0.17 ns (ff) in this deck, or 0.49 ns and 0.26 ns behind a clock buffer like the macro's. Every one of these is shorter than the D hold, so such a path breaks the hold by up to 0.37 ns at ss and 0.16 ns at ff and writes the next cycle's data (W5 in doc/design_review.rst). The setup of D has room for a delay in front of its registers, as D may arrive after CLK at both corners. CE, WE and A hold for less than the clock-to-Q at both corners.
+
+## Shortest clock
+
+The whole macro is run with word 15 preset to 0xFFFF, in a write of 0x0000, a read, a write of 0xFFFF and a read, all at the clock under test, and the rising edge of one cycle with CE low. Inputs move at CLK's fall, never sooner than 1 ns after its rise. A run passes when:
+
+- Q holds the word read at the next rising edge, every bit within 10% of its rail
+- both bitlines of every column are above 90% of VDD when the next word line passes 0.4 V
+- no word line is above 0.4 V while precharge is on
+
+The period at 50% duty is bisected in 7 steps between 1.5 and 8 ns (51 ps), and the high phase, with the low phase held at 4 ns, in 6 steps between 0.5 and 4 ns (55 ps). High phases are given at the CLK pin, where the pin driver's unequal rise and fall delays stretch them by 14 ps (ff) to 65 ps (ss). The runs have no cell mismatch.
+
+| Figure (ns) | ss_n40C_1v62 | ff_105C_1v98 |
+|---|---|---|
+| shortest period at 50% duty | 5.11 | 2.06 |
+| high phase at that period | 2.62 | 1.04 |
+| shortest high phase, 4 ns low phase | 2.64 | 1.06 |
+| CLK to SAE, 8 ns period | 2.70 | 1.39 |
+
+These come from the same `make timing` run, bench clock_period: the whole macro with all 16 columns on the extracted slice (capacitance only) and the rest as schematic netlists, as in the read testbench.
+
+At both corners the write sets the limit. In the first failing step, word 15 did not flip to the complement and the next read returned the old word. At ss_n40C_1v62 the word line rises 2.40 ns after CLK and falls 1.01 ns after CLK falls, and the write needed about 1.23 ns of word line (1.26 ns passed, 1.20 ns failed). At ff_105C_1v98 it needed about 0.47 ns. Precharge was never the limit: in every run, passing or failing, every bitline was back at VDD when the next word line rose. At the shortest period at ff, Q0 crossed 50% only 0.21 ns before the next edge, so the access time is close to limiting there too.
+
+The write_time row, with mismatch at fs_n40C_1v62, misses its bound on the extracted slice (signoff/pending), so a weak cell needs a longer word line than these runs give it. The shortest high phase above is therefore a nominal figure, not a guaranteed one.
+
+## Read with a short high phase
+
+W6 in doc/design_review.rst asks for a read whose CLK high phase is shorter than CLK to SAE. The clock_period bench runs one at each corner, in an 8 ns period, with each read's high phase set 0.5 ns below the relaxed CLK to SAE (2.26 ns against 2.70 ns at ss, 0.90 ns against 1.39 ns at ff, at the pin) and the writes at 4 ns.
+
+Q was correct in both reads at both corners. SAE rose in both, no word line was above 0.4 V while precharge was on, and the bitlines were at VDD when the next word line rose. SAE still fires because the word line and RWL fall only after WLEN, which follows CLKI down through the decoder. At ss_n40C_1v62 SAE rose 0.43 ns after CLK fell, the word line fell 1.01 ns after it, and PRE_N returned 0.52 ns after the word line. At ff_105C_1v98 the margin is small: SAE rose 0.47 ns after CLK fell and the word line fell 0.08 ns after SAE. A still shorter high phase at ff was not run.
+
+Two changes came after that run, and `make timing` has not been run again since. The high phases are now converted to the CLK pin by the bench, and the pin figures above come from that run's saved waveforms passed through the final code, which rebuilt the same decks and judged every run as before. The bench's ngspice session now shares its code with the one of benches/qcrit.py, with its commands unchanged.
+
 ## Known limits
 
 - Every read bitline swings fully before the word line falls, so the self-timed word line saves no bitline energy, and the read energy at tt_27C_1v80 is only 0.18 pJ under its limit (doc/notes/read-energy-over-limit.md).
-- The data clock gate delays CLKD behind CLKI and lengthens the hold of the D pins. The delay cells that would restore it are not built, and no testbench changes D at its hold time (W5 in doc/design_review.rst).
-- The RWL hold of precharge is built, but no read runs with a CLK high phase shorter than CLK to SAE (W6 in doc/design_review.rst).
+- The data clock gate delays CLKD behind CLKI, so the D pins hold for 0.69 ns at ss_n40C_1v62 and 0.32 ns at ff_105C_1v98, longer than the clock-to-Q of a register on the same CLK edge. The delay cells that would restore it are not built (W5 in doc/design_review.rst).
+- The read with a CLK high phase shorter than CLK to SAE (W6 in doc/design_review.rst) runs in `make timing`, outside CI, and only 0.5 ns below CLK to SAE.
+- Setup, hold and the shortest clock are run at ss_n40C_1v62 and ff_105C_1v98 only, without mismatch. The shortest high phase is set by the write, so fs_n40C_1v62, the hardest write corner, may need a longer one, and it was not run.
 - The read and retention testbenches have no mismatch. The crossings outside the five corners are in doc/corners.md.

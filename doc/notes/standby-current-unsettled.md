@@ -15,7 +15,15 @@ bench, then the clean-clone CI run of commit d0ba155).
   would be settled, grew a run to 8.1 GB at ff_105C_1v98 before the kernel ended it. Four CI jobs
   cannot hold that.
 
-The retention deck went back to the one of commit 44d0580, without the print. The fix is a bench
-of its own for the parked macro, started from its standby operating point, at tt and ff. Until
-then the datasheet gives no whole-macro figure, and signoff/pending lists it
-(datasheet_standby_current).
+The retention deck went back to the one of commit 44d0580, without the print.
+
+The fix is a bench of its own, standby. It parks the whole macro with CLK, CE and every input low
+through the same input buffers, sets the high nodes of all 16 words so that the operating point
+solves each VG at its standby level, and runs 2 us from there with each of the six supply branches
+on its own source. It prints the average current of each branch over the last microsecond, their
+sum as standby_ua, and the difference between the two halves of that microsecond as
+standby_drift_ua. A run holds about 4.3 GB, as the other whole-macro benches do, and takes 35 time
+points. At tt_27C_1v80 it gave 0.042 uA with a drift of 2e-7 uA, and at ff_105C_1v98 23.8 uA, of
+which 18.5 uA is the row decoder's branch, with no drift (`signoff sim signoff/achquad.toml standby
+--corner CORNER`, working tree of 2026-12-25, extracted slice). The own row macro_standby reports
+it at those two corners.
