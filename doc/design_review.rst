@@ -335,13 +335,22 @@ macro. Its findings D1 to D10 and where each is covered now:
    * - D6
      - The self-test bench never exercises the final r0 element.
      - ``bist_bench`` has a seventh case, a coupling fault set by a falling aggressor below its
-       victim, which only the final down r0 detects (doc/bist.md). The planted fault
-       march_skips_final_compare, a controller that never compares that element's reads, is
-       caught by it. Both testbenches end in $fatal on a failed check, so vvp exits 1. Built.
+       victim, which only the final down r0 detects (doc/bist.md). With the planted fault
+       march_skips_final_compare, a controller that never compares that element's reads, the
+       bench fails that case. Both testbenches end in $fatal on a failed check, so vvp exits 1.
+       signoff's fault check counts that exit as no value, so the two logic faults are listed in
+       ``signoff/pending`` with a 'tool:' reason, and tests/test_bist_faults.py checks each patch
+       on a copy. Built.
    * - D7
      - The datasheet lacks standby current, setup, hold and minimum cycle, and its plots do not
        name their run.
-     - Pending, with the datasheet.
+     - The bench ``standby`` parks the whole macro from its standby operating point and prints
+       each branch's current, with the own row macro_standby at tt_27C_1v80 and ff_105C_1v98.
+       ``make timing`` (outside CI) gives the setup and hold of CE, WE, A and D and the shortest
+       period and CLK high phase at ss_n40C_1v62 and ff_105C_1v98 (doc/timing.md). The
+       datasheet's table names the clean-clone CI run and each row's view, its plots carry their
+       run in their titles, the layout picture has a caption, and the README counts the
+       self-test's 72 checks from that run. Built.
    * - D8
      - The layout script was a general router.
      - The tiles are drawn by explicit coordinates and abutted by layout/column_slice.tcl, with

@@ -65,7 +65,7 @@ columns of the macro.
 
 The column slice is drawn as abutted tiles of the column's 6.00 um pitch (doc/layout.md), and
 every bench that holds it simulates the extracted slice in all 16 columns. Unless a row says
-otherwise, the figure comes from the clean-clone run of `bash .ci/run` on commit 376d8cc
+otherwise, the figure comes from the clean-clone run of `bash .ci/run` on commit c9da1f8
 (2026-12-25, empty HOME), and the worst corner is given. The cell, the array leakage and the
 read SNM are simulated from the schematic, as the rows say; every macro bench holds the
 extracted slice. The verdict is SIGNOFF OPEN while the items in `signoff/pending` are unmet or
@@ -79,14 +79,15 @@ not built.
 | read_access_stretch | 4 ns at ss | 3.63 ns | ss_n40C_1v62 | stretch met |
 | read_energy | 8 pJ at tt | 11.11 pJ | tt_27C_1v80 | missed, pending |
 | seu, 12 fC on each node holding 1, hold, read and during a write | 0 flips | 0 | every corner | met |
+| strike_charge, least charge a seu strike delivered, through a series source | 12 fC or more | 12.05 fC | every corner | met |
 | qcrit, weakest node, both polarities, hold and read (schematic cell) | reported | 25.9 fC | ss_n40C_1v62 | reported |
 | read_snm, mean - 3 sigma of 30 samples (schematic cell) | 100 mV | 367 mV | fs_n40C_1v62 | met |
-| sa_offset sigma, 30 samples | 8 mV (stretch 5 mV) | 5.50 mV (5.57 mV in signoff/column_slice.toml) | tt_27C_1v80 | met, stretch missed |
+| sa_offset sigma, 30 samples | 8 mV (stretch 5 mV) | 5.95 mV (the same in signoff/column_slice.toml) | tt_27C_1v80 | met, stretch missed |
 | standby_leakage, footered (schematic array) | 2 uA | 0.116 uA | ff_105C_1v98 | met |
 | standby_leakage_unfootered | printed | 0.155 uA | ff_105C_1v98 | printed |
 | slice_area | reported | 358.4 um2 (6.00 x 59.73 um) | drawn slice | reported |
-| model_agreement, model access against the transistors with the extracted slice | 15% at tt | 0.58% | tt_27C_1v80 | met |
-| bist_bench, March C- controller against the model: failed checks | 0 | 0 | one run | met |
+| model_agreement, model access against the transistors with the extracted slice | 15% at tt | 0.74% | tt_27C_1v80 | met |
+| bist_bench, March C- controller against the model: failed checks | 0 | 0 of 72 checks | one run | met |
 | bist_reset, unknown outputs after reset in Icarus | 0 | 0 | one run | met |
 | bist_route, route violations in the stock flow | 0 | 0 | routed | met |
 | bist setup and hold slack, 5% derate | 0 ns or more | setup 6.50 and 11.35 ns, hold 0.95 and 0.23 ns | ss_100C_1v60 and ff_n40C_1v95 Liberty | met |
@@ -95,7 +96,7 @@ The slice's own rows (signoff/column_slice.toml, same run, extracted, tt_27C_1v8
 
 | Row | Bound | Figure | Status |
 |---|---|---|---|
-| sa_mean_offset, mean of 30 samples | within 5 mV | 7.67 mV | missed, pending |
+| sa_mean_offset, mean of 30 samples | within 5 mV | 2.43 mV | met |
 | bitline_cap, bitline_bar_cap, a whole 16-cell column | 30 fF (plan's budget) | 42.9 fF, 42.9 fF | missed, pending |
 | mirror_caps, largest difference within a mirror pair of the sense amplifier | 5% | 0.15% | met |
 
@@ -103,9 +104,13 @@ The drawn slice passes DRC and LVS, and its planted layout fault (an input finge
 is caught by LVS. The planted circuit faults are a footer length slip, caught on vg_read, a
 standby clamp with its gate on the word line, caught on vg_standby, and a cell pull-down pair at
 the pull-up width, which read_snm no longer catches (doc/notes/pull-down-fault-not-caught.md).
-The planted logic fault, a March element that skips its read, is caught by bist_bench. The
-datasheet (doc/datasheet.md) still gives the figures of the channel-routed slice, each with its
-run.
+The two planted logic faults, a March element that skips its read and a controller that never
+compares the reads of the final down r0, each make bist_bench fail (20 and 6 of its 72 checks, and
+vvp exits 1). signoff's fault check counts a bench that exits non-zero as giving no value rather
+than as a failed row, so both faults are listed in `signoff/pending` with a reason that starts with
+'tool:', and tests/test_bist_faults.py applies each patch to a copy and checks the case it is
+planted for. The datasheet
+(doc/datasheet.md) gives the figures of this run at each corner.
 
 ![Column slice](doc/column_slice_layout.png)
 
@@ -125,10 +130,13 @@ The project's own rows of the macro, which hold the tests of the design review
 | vg_read, VG of the word under read | 100 mV | 84 mV | ff_105C_1v98 | met |
 | word_read_flips, one word read from settled standby VG, 30 samples | 0 bits | 0 | fs_n40C_1v62 | met |
 | read_after_write, the complement read in the next cycle and two reads after | 0 bits | 0 | every corner | met |
-| assist_recovery, VDDC back at 90% before WEP falls | 0 ns or more | 0.63 ns | fs_n40C_1v62 | met |
-| sa_mean_offset in the macro's configuration | within 5 mV | 7.27 mV | tt_27C_1v80 | missed, pending |
+| assist_recovery, VDDC back at 90% before WEP falls | 0 ns or more | 0.65 ns | fs_n40C_1v62 | met |
+| sa_mean_offset in the macro's configuration | within 5 mV | 2.43 mV | tt_27C_1v80 | met |
+| macro_standby, the whole macro parked, periphery included | reported | 0.042 uA and 23.8 uA | tt_27C_1v80 and ff_105C_1v98 | reported |
+| model_read_margin, split at SAE less six offset sigmas and the mean offset (model) | 0 mV or more | 910 mV | fs_n40C_1v62 | met |
+| model_weak_cell_unknown, a read with too weak a cell leaves Q unknown (model) | 1 | 1 | every corner | met |
 
-In the seu runs the words not written during a write kept C at 962 mV or more (tt_27C_1v80) and
+In the seu runs the words not written during a write kept C at 963 mV or more (tt_27C_1v80) and
 VG at 569 mV or less (ff_105C_1v98), the assist strobe WAS was 1.94 to 3.14 ns wide, and VDDC was
 back at 90% 0.56 to 0.77 ns after WAS fell. In the read the bitline of the cell holding 0 swings
 1604 to 1932 mV before the word line falls, because the cell sinks about 128 uA into 42.9 fF
@@ -156,12 +164,16 @@ configuration in signoff/. While designing, `make sim BENCH=read CORNER=tt_27C_1
 at one corner. `make layout` draws the column slice into build/layout/column_slice.gds (the
 sign-off targets draw it first), and `$PYTHON_EXE scripts/plot_layout.py` renders
 doc/column_slice_layout.png from it. `bash scripts/bist_flow.sh` runs the stock flow on the March C- controller into build/bist_flow, and
-`python3 scripts/datasheet_plots.py build/signoff/achquad/spec build/dev/footer_sweep/ff_105C_1v98/run.log`
-draws the datasheet's plots into doc/ from a sign-off run and the footer sweep (it needs
-matplotlib). `make generate` types out the top level and the whole-macro benches again
+`python3 scripts/datasheet_plots.py build/signoff/achquad/spec build/dev/footer_sweep/ff_105C_1v98/run.log --run "NAME OF THE RUN"`
+draws the datasheet's plots into doc/ from a sign-off run and the footer sweep, with the run's
+name in their titles (it needs matplotlib, for example in a virtual environment). `make generate` types out the top level and the whole-macro benches again
 (scripts/gen_achquad.py and scripts/gen_benches.py), `make vt-corners` and `make footer-sweep`
 run the development decks of benches/dev outside the sign-off, and `make crossings` runs the
 shortest bench of each block at the crossing corners of benches/crossings.toml (doc/corners.md).
+`make timing` runs the input setup and hold and the shortest clock period and CLK high phase at
+ss_n40C_1v62 and ff_105C_1v98 (benches/timing.toml, outside CI, about 58 CPU-minutes) and prints
+their table (doc/timing.md). `make model-fault` runs the model bench at one corner on the tree
+and on a copy with the planted footer slip, and prints both sets of figures (doc/model.md).
 
 ## Documents
 

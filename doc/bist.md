@@ -115,8 +115,13 @@ controller:
 
 Both figures come from the bench's command in signoff/achquad.toml (iverilog and vvp, on the model
 with the round values), run in copies of the working tree of 2026-12-25 with the patch applied.
-`signoff sim` on the same copies reports the bist_bench row as not measured, because the run exits 1.
-The coupling case is missed under the first fault, and the coupling_fall case under the second.
+`signoff sim` on the same copies reports the bist_bench row as not measured, because the run exits 1
+and prints FATAL. The coupling case is missed under the first fault, and the coupling_fall case under
+the second. signoff's fault check counts such a run as giving no value, not as a row that went from
+pass to fail, so it does not count either fault as caught, and `signoff/pending` lists both with a
+reason that starts with 'tool:'. tests/test_bist_faults.py stands in: it applies each patch to a copy,
+runs the same iverilog and vvp commands, and checks the exit status, the failures and the case that
+fails.
 
 ## Stock flow
 

@@ -36,99 +36,142 @@ Q       =========X xxxxxxxxxxxxxxxxX__word at A______________ (held through the 
 | write | 1 | 1 | D is written to the word at A; Q holds |
 | idle | 0 | any | nothing; Q holds, the bitlines stay precharged |
 
-The whole-macro benches drive a 10 ns cycle with a 5 ns high phase, and move the inputs 4 ns
-before the rising edge (read) or at the falling edge (retention, seu). The data registers are clocked through a clock gate opened by WE, which
-delays their clock, so D must be held longer than A after the edge (its bench is still open, see
-Cautions).
+The data registers are clocked through a clock gate opened by WE, which delays their clock, so D
+must be held longer than the other inputs after the edge.
+
+| Pin | Setup, ss_n40C_1v62 (ns) | Hold, ss_n40C_1v62 (ns) | Setup, ff_105C_1v98 (ns) | Hold, ff_105C_1v98 (ns) |
+|---|---|---|---|---|
+| CE | -0.031 | 0.123 | -0.040 | 0.071 |
+| WE | 0.049 | 0.124 | -0.006 | 0.070 |
+| A0..A3 | 0.049 | 0.193 | -0.021 | 0.089 |
+| D0..D15 | -0.502 | 0.685 | -0.250 | 0.322 |
+
+| Clock (ns) | ss_n40C_1v62 | ff_105C_1v98 |
+|---|---|---|
+| shortest period, 50% duty | 5.11 | 2.06 |
+| shortest CLK high phase, 4 ns low phase | 2.64 | 1.06 |
+
+Setup and hold are taken at the pins against the rising edge of CLK, on a reduced deck of the
+schematic input paths (registers, clock buffer, clock gate and their loads). The clock figures
+come from whole-macro runs on the extracted slice without mismatch, and the write sets them. All
+come from `make timing` on the working tree of 25 December 2026 (doc/timing.md gives their
+definitions). The whole-macro benches of the sign-off drive a 10 ns cycle with a 5 ns high phase,
+and move the inputs 4 ns before the rising edge (read) or at the falling edge (retention, seu).
 
 ## Figures at each corner
 
-The figures come from the clean-clone CI run of the commit named in the README (`bash .ci/run`),
-in which the macro benches simulate all 16 columns with the extracted slice (capacitance only) and
-the rest of the macro as schematic netlists with estimated wire loads. Rows marked schematic cell
-use the hand-written cell without the drawn wire.
+Every figure in this table comes from the clean-clone CI run of commit c9da1f8 (`bash .ci/run`,
+2026-12-25, empty HOME), unless its row names another run. The macro benches simulate all 16 columns with the
+extracted slice (capacitance only) and the rest of the macro as schematic netlists with
+estimated wire loads. Rows marked schematic cell use the hand-written cell without the drawn wire,
+and rows marked model come from the timed model's block runs.
 
 | Figure | tt_27C_1v80 | ss_n40C_1v62 | fs_n40C_1v62 | sf_105C_1v98 | ff_105C_1v98 | Limit |
 |---|---|---|---|---|---|---|
-| read access, CLK to the last Q at 50% (ns) | 2.72 | 4.28 | 3.33 | 2.40 | 2.12 | 6 (stretch 4 at ss) |
-| read energy, one 16-bit read (pJ) | 15.02 | 12.10 | 12.02 | 18.74 | 19.76 | 8 at tt |
-| register branch (pJ) | 0.17 | 0.12 | 0.13 | 0.21 | 0.23 | |
-| control branch (pJ) | 1.44 | 1.13 | 1.15 | 1.83 | 1.92 | |
-| replica branch (pJ) | 2.11 | 1.67 | 1.69 | 2.62 | 2.65 | |
-| row branch (pJ) | 0.82 | 0.66 | 0.67 | 1.05 | 1.41 | |
-| column branch (pJ) | 10.00 | 8.17 | 8.02 | 12.45 | 12.90 | |
-| output branch (pJ) | 0.48 | 0.35 | 0.36 | 0.57 | 0.65 | |
-| write energy, a 16-bit write of the complement (pJ) | 22.47 | 19.77 | 18.59 | 28.34 | 33.81 | |
-| bitline split when SAE fires (mV) | 767 | 841 | 686 | 859 | 800 | 100 or more |
-| array standby leakage, footered (uA) | 0.0041 | 0.0028 | 0.0028 | 0.071 | 0.117 | 2 at ff |
-| array standby leakage, VG at VSS (uA) | 0.0053 | 0.0034 | 0.0033 | 0.111 | 0.162 | printed |
-| read SNM, mean - 3 sigma of 30 samples, schematic cell (mV) | 356 | 362 | 327 | 289 | 309 | 100 or more |
+| read access, CLK to the last Q at 50% (ns) | 2.36 | 3.63 | 2.83 | 2.09 | 1.86 | 6 (stretch 4 at ss) |
+| read energy, one 16-bit read (pJ) | 11.11 | 8.91 | 8.89 | 13.76 | 14.68 | 8 at tt |
+| register branch (pJ) | 0.22 | 0.17 | 0.17 | 0.29 | 0.31 | |
+| control branch (pJ) | 1.16 | 0.90 | 0.92 | 1.48 | 1.57 | |
+| replica branch (pJ) | 1.39 | 1.09 | 1.11 | 1.72 | 1.78 | |
+| row branch (pJ) | 0.63 | 0.51 | 0.50 | 0.81 | 1.19 | |
+| column branch (pJ) | 7.25 | 5.89 | 5.83 | 8.88 | 9.24 | |
+| output branch (pJ) | 0.46 | 0.36 | 0.36 | 0.57 | 0.59 | |
+| write energy, a 16-bit write of the complement (pJ) | 13.51 | 11.57 | 11.53 | 17.21 | 19.89 | |
+| bitline split when SAE fires (mV) | 909 | 962 | 792 | 972 | 899 | 100 or more |
+| bitline swing when the word line falls (mV) | 1774 | 1624 | 1604 | 1932 | 1912 | |
+| array standby leakage, footered, schematic array (uA) | 0.0041 | 0.0028 | 0.0028 | 0.068 | 0.116 | 2 at ff |
+| array standby leakage, VG at VSS, schematic array (uA) | 0.0053 | 0.0034 | 0.0033 | 0.101 | 0.155 | printed |
+| whole-macro standby current, periphery included (uA) | 0.042 | | | | 23.8 | reported |
+| settled standby VG, highest word (mV) | 119 | 244 | 246 | 70 | 105 | 250 |
+| read SNM, mean - 3 sigma of 30 samples, schematic cell (mV) | 440 | 401 | 367 | 396 | 424 | 100 or more |
 | critical charge of the weakest node, schematic cell (fC) | 39.1 | 25.9 | 26.5 | 45.2 | 46.3 | reported |
+| least charge delivered by a seu strike (fC) | 12.05 | 12.05 | 12.05 | 12.05 | 12.05 | 12 or more |
+| bits flipped by the seu strikes | 0 | 0 | 0 | 0 | 0 | 0 |
+| sense-amplifier offset sigma, 30 samples (mV) | 5.95 | | | | | 8 (stretch 5) |
+| sense-amplifier mean offset, 30 samples (mV) | 2.43 | | | | | within 5 |
+| write time, worst of 30 samples (ns) | | | 2.49 | | | 1.5 |
+| model read margin, model (mV) | 1052 | 1140 | 910 | 1133 | 1055 | 0 or more |
 
-- Read energy is taken from the six supply branches of the macro over the read cycle. The column
-  branch is most of it, because the drawn slice puts about 70 fF of wire on each bitline and every
-  read bitline swings nearly fully (1.59 to 1.89 V at the word line's fall). The 8 pJ limit is met
-  only on the schematic (7.82 pJ), so the row is open.
+- Read energy is the supply charge of the macro's six branches over the read cycle, times VDD.
+  The column branch is most of it, because every read bitline swings nearly fully before the word
+  line falls (the cell sinks about 128 uA into 42.9 fF). The 8 pJ limit is missed
+  (doc/notes/packed-slice-attempts.md).
 - Write energy is taken the same way over the read bench's two writes, each of which writes the
   complement of the word held. Most of it is the column branch, where the write assist pulls one
   inner supply of each column to VSS and restores it.
 - Array leakage is that of the 256 cells, their footers and the VG clamps, with the periphery off
-  (leakage bench). The footer saves 28% at ff_105C_1v98.
+  (leakage bench, schematic array). The whole-macro standby current adds the periphery: the
+  macro is parked with CLK, CE and every input low, from its standby operating point, and each
+  branch is averaged over the last of 2 us (standby bench, extracted slice). At ff_105C_1v98 the
+  row decoder's branch is 18.5 uA of it.
 - The weakest node at every corner is A holding 0 in hold, struck by charge into the node (a hit
-  on a PMOS drain). A strike of 12 fC on each node holding 1, in hold and in read, flips no bit at
-  any corner (seu bench).
-- Sense-amplifier offset sigma at tt_27C_1v80, 30 samples on the extracted slice: 8.77 mV in the
-  macro configuration and 9.49 mV in the slice's own, against 8 mV (stretch 5 mV). The mean
-  offset is 35 mV. The row is open after three attempts (doc/notes/drawn-slice-wire-load.md).
-- Write time, from the word line's 50% point until all four storage nodes are written, worst of
-  30 samples at fs_n40C_1v62: 2.73 ns on the extracted slice against the own bound of 1.5 ns
-  (1.28 ns on the schematic). The retention bench still reads every word back at every corner
-  without an error.
+  on a PMOS drain). Every strike of the seu bench delivers 12 fC or
+  more through its series source, in hold, at the word line's rise, at SAE and during a write, and
+  no bit flips at any corner.
+- The sense-amplifier offset is measured with 30 mismatch samples at tt_27C_1v80 on the extracted
+  slice, with SAE low for 3 ns between decisions (doc/notes/sa-offset-reset-time.md).
+- Write time is from the word line's 50% point until all four storage nodes are written, worst of
+  30 samples at fs_n40C_1v62, against the own bound of 1.5 ns.
 
-![Read access against corner](datasheet_access.png)
+![Read access against corner, extracted slice, clean-clone CI run of commit c9da1f8](datasheet_access.png)
 
-![Read energy by supply branch](datasheet_energy.png)
+Read access at each corner, from CLK to the last Q at 50%, with the 6 ns limit and the 4 ns
+stretch (read bench, extracted slice, clean-clone CI run of commit c9da1f8).
+
+![Read energy by supply branch at tt_27C_1v80, extracted slice, clean-clone CI run of commit c9da1f8](datasheet_energy.png)
+
+Read energy by supply branch at tt_27C_1v80 (read bench, extracted slice, same run).
 
 ## Footer
 
-Each word's footer is 16 fingers of 3.0/0.15, one in each column, with a diode-connected clamp of
+Each word's footer is 16 fingers of 2.0/0.2, one in each column, with a diode-connected clamp of
 4.0/0.15 from VG to VSS in each column. The finger has the access devices' length, so it turns on
-with them on a slow word-line edge. The sweep below (`make footer-sweep`, ff_105C_1v98,
-benches/dev/footer_sweep.sp, schematic) shows why the length is not set by off current: beyond
-about 0.2 um a longer finger leaks more per micron, and the footers are a small share of the
-array's leakage at every length.
+with them on a slow word-line edge. The sweep below shows the off current of a finger against its
+on resistance for lengths from the minimum up. The off current at VDD falls elevenfold from
+0.15 um to 0.2 um (105 to 9.5 pA/um) for 1.3 times the on resistance, and rises again beyond, so
+0.2 um gives a word's footer, sized for the same on resistance, its least off current.
 
-![Footer off current against on resistance](datasheet_footer.png)
+![Footer off current against on resistance, schematic, make footer-sweep](datasheet_footer.png)
+
+Off current of a 1 um footer finger at VDD and at 0.25 V on its drain, against its on resistance,
+labelled by length in um (`make footer-sweep`, benches/dev/footer_sweep.sp at ff_105C_1v98,
+schematic device, working tree of 25 December 2026).
 
 ## Area
 
 | Item | Size |
 |---|---|
-| drawn column slice (four cells, their footer fingers, precharge, write driver, sense amplifier) | 22.8 x 78.1 um, 1786 um2 |
-| one quad of four cells in that layout | 22.8 x 44.4 um |
-| column, the slice and three more quads, estimate | 22.8 x 211 um |
-| array with its column periphery, 16 columns, estimate | 365 x 211 um, 0.077 mm2 |
+| drawn column slice (four cells with their footer fingers and clamps, precharge, write driver, sense amplifier) | 6.00 x 59.73 um, 358.4 um2 |
+| cell tile, with its word's footer finger and clamp | 6.00 x 5.845 um, 35.1 um2 |
+| column, the slice and three more quads of four cell tiles, estimate | 6.00 x 129.9 um |
+| array with its column periphery, 16 columns, estimate | 96.0 x 129.9 um, 0.0125 mm2 |
 
-The decoder, control, replica and registers are not drawn and are not in the estimate. The slice
-is drawn by a generator from the kit's device cells, so it is about four times the area that a
-packed hand layout of the cell pair would take.
+The slice's size is measured on the drawn layout (signoff/column_slice.toml, column_slice.area_um2).
+The other rows are estimates from the tile sizes. The decoder, control, replica and registers are
+not drawn and are not in them.
 
-![Column slice](column_slice_layout.png)
+![Column slice layout, drawn by layout/column_slice.tcl](column_slice_layout.png)
+
+The drawn column slice, 6.00 x 59.73 um, from the sense amplifier at the bottom through the write
+driver and precharge to the four cell tiles at the top (build/layout/column_slice.gds rendered by
+scripts/plot_layout.py).
 
 ## Model and self-test
 
-The timed model (model/achquad.sv, doc/model.md) composes access time, read energy and leakage
-from block runs at a corner. At tt_27C_1v80 it gives 2.674 ns against 2.716 ns on the transistors
-with the extracted slice (1.6%), 15.04 pJ against 15.02 pJ, and 0.0041 uA of footered leakage
-(`signoff sim signoff/achquad.toml model --corner tt_27C_1v80`). The March C- controller
+The timed model (model/achquad.sv, doc/model.md) composes access time, read energy, leakage and
+read margin from block runs at a corner. In the CI run above at tt_27C_1v80 it gives 2.345 ns
+against 2.362 ns on the transistors with the extracted slice (0.74%), 11.06 pJ of read
+energy and a read margin of 1052 mV, the split at SAE less six offset sigmas (taken at the
+8 mV bound) and the nominal mean offset. Its least margin over the five corners is 910 mV, at
+fs_n40C_1v62. A read whose margin is negative gives x on Q. The March C- controller
 (rtl/achquad_bist.sv, doc/bist.md) runs over a solid and a checkerboard background against the
-model and reports pass, fail and the first failing address.
+model and reports pass, fail and the first failing address. Its testbench makes 72 checks in the
+CI run, all passed.
 
 ## Cautions
 
 - Only the column slice is drawn. The rest of the array uses the slice's extracted wire loads per
-  quad, and the periphery uses estimated wire loads, some of them still those of a 5 um column
-  pitch (signoff/pending, periphery_wire_estimates).
+  quad, and the periphery uses estimated wire loads.
 - The extraction is capacitance only. Wire resistance, supply drop and substrate coupling are not
   simulated.
 - The read SNM, critical charge and array leakage figures use the schematic cell, without the
@@ -136,17 +179,13 @@ model and reports pass, fail and the first failing address.
 - Devices are silent in transient, so the sense amplifier's offset includes mismatch but no
   noise.
 - A strike is modelled as one double-exponential current on one node. Multi-node and multi-cell
-  upsets are not simulated.
-- No bench changes D at its hold time, and no read runs with a CLK high phase shorter than CLK to
-  SAE. Write energy is not printed. These review tests are open in signoff/pending.
-- The standby current of the whole macro with its periphery is not given. The retention bench's
-  10 us park does not settle it. A scratch copy of that bench with the macro on its own supply
-  gave an average over the last 4 us of -1.30 uA at tt_27C_1v80 and -0.10 uA at ss_n40C_1v62
-  (charge flowing back into the supply), with VG at 229 mV against 118 mV settled at tt. In the
-  clean-clone CI run of commit d0ba155 the current at one time point at the end of the park swung
-  from -86 to +63 uA between corners, because the steps of up to 1 us leave it ringing. The
-  parked macro added to the leakage bench, which starts from the operating point, grew a run to
-  8.1 GB at ff_105C_1v98 in a scratch copy before the kernel ended it, more than four CI jobs can
-  hold. A bench of its own is needed (signoff/pending, datasheet_standby_current).
-- Read energy, sense-amplifier offset and write time miss their limits on the drawn slice, as
-  listed above and in signoff/pending.
+  upsets are not simulated, apart from the four cells of one word struck at once in the seu bench.
+- The D hold (0.69 ns at ss_n40C_1v62) is longer than the clock-to-Q of a register on the same
+  CLK edge, so logic that drives D from such a register needs a delay on D. The delay cells are not
+  built (signoff/pending, review_w5_data_hold).
+- Setup, hold and the shortest clock are measured at ss_n40C_1v62 and ff_105C_1v98 only, without
+  mismatch. The shortest high phase is set by the write, and fs_n40C_1v62, the hardest write
+  corner, was not run. Reads whose CLK high phase is 0.43 to 0.49 ns shorter than CLK to SAE give
+  the right Q at both corners run.
+- Read energy, write time, the bitline capacitance and the cell area miss their limits or budgets
+  on the drawn slice, as listed in signoff/pending.
