@@ -65,7 +65,7 @@ columns of the macro.
 
 The column slice is drawn as abutted tiles of the column's 6.00 um pitch (doc/layout.md), and
 every bench that holds it simulates the extracted slice in all 16 columns. Unless a row says
-otherwise, the figure comes from the clean-clone run of `bash .ci/run` on commit c9da1f8
+otherwise, the figure comes from the clean-clone run of `bash .ci/run` on commit 9c60ba6
 (2026-12-25, empty HOME), and the worst corner is given. The cell, the array leakage and the
 read SNM are simulated from the schematic, as the rows say; every macro bench holds the
 extracted slice. The verdict is SIGNOFF OPEN while the items in `signoff/pending` are unmet or

@@ -60,7 +60,7 @@ and move the inputs 4 ns before the rising edge (read) or at the falling edge (r
 
 ## Figures at each corner
 
-Every figure in this table comes from the clean-clone CI run of commit c9da1f8 (`bash .ci/run`,
+Every figure in this table comes from the clean-clone CI run of commit 9c60ba6 (`bash .ci/run`,
 2026-12-25, empty HOME), unless its row names another run. The macro benches simulate all 16 columns with the
 extracted slice (capacitance only) and the rest of the macro as schematic netlists with
 estimated wire loads. Rows marked schematic cell use the hand-written cell without the drawn wire,
@@ -113,12 +113,12 @@ and rows marked model come from the timed model's block runs.
 - Write time is from the word line's 50% point until all four storage nodes are written, worst of
   30 samples at fs_n40C_1v62, against the own bound of 1.5 ns.
 
-![Read access against corner, extracted slice, clean-clone CI run of commit c9da1f8](datasheet_access.png)
+![Read access against corner, extracted slice, clean-clone CI run of commit 9c60ba6](datasheet_access.png)
 
 Read access at each corner, from CLK to the last Q at 50%, with the 6 ns limit and the 4 ns
-stretch (read bench, extracted slice, clean-clone CI run of commit c9da1f8).
+stretch (read bench, extracted slice, clean-clone CI run of commit 9c60ba6).
 
-![Read energy by supply branch at tt_27C_1v80, extracted slice, clean-clone CI run of commit c9da1f8](datasheet_energy.png)
+![Read energy by supply branch at tt_27C_1v80, extracted slice, clean-clone CI run of commit 9c60ba6](datasheet_energy.png)
 
 Read energy by supply branch at tt_27C_1v80 (read bench, extracted slice, same run).
 

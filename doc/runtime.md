@@ -279,3 +279,38 @@ write cycle to the fall of WAS to find the time of the strikes during the write,
 runs the whole bench again from the start with those strikes in place, with the write and the
 read after it as two more cycles. The budget of 150 CPU-minutes
 is missed by more than before, and ci_time stays listed.
+
+## With two-pass read strikes, the model at every corner and the standby bench
+
+The clean-clone run of `bash .ci/run` on commit 9c60ba6 (empty HOME, 8 cores, 24 GB)
+holds the seu bench with its read strikes placed by a first pass, the model bench at all five
+corners, the standby bench at two, the offset bench with its longer reset, and two logic faults.
+It ended SIGNOFF OPEN for both configurations after 1 h 13 min 43 s of wall time and 278.3 min of CPU time
+(`/usr/bin/time -v`, 16351.1 s user and 349.8 s system). Its minutes by bench, from the run folders'
+file times (wall minutes of single-thread runs, several at a time):
+
+| Configuration | Bench | Runs | Minutes |
+|---|---|---|---|
+| achquad | seu | 5 | 62.0 |
+| achquad | retention | 5 | 50.0 |
+| achquad | word_read | 30 | 16.8 |
+| achquad | model | 5 | 15.4 |
+| achquad | read | 5 | 14.9 |
+| achquad | snm | 150 | 13.0 |
+| achquad | sa_offset | 30 | 9.1 |
+| achquad | leakage | 5 | 9.0 |
+| achquad | standby | 2 | 8.8 |
+| achquad | qcrit | 5 | 7.8 |
+| achquad | write_trip | 30 | 3.4 |
+| achquad | bist_flow | 1 | 1.2 |
+| achquad | bist_bench, bist_reset | 2 | under 0.1 |
+| column_slice | sa_offset | 30 | 10.8 |
+| column_slice | bitline_cap, mirror_caps | 2 | 0.1 |
+
+The faults of achquad took 1002 s of wall time. The two logic faults end at once, because
+signoff counts their bench's exit as no value (signoff/pending).
+
+The seu bench's first pass now runs to SAE of the read, about 27.5 ns, and its second pass 36 ns,
+against 10 ns and 46 ns before (doc/notes/read-strikes-short-of-charge.md). The model bench runs at
+every corner for its margin row and costs about 15 minutes, and the
+standby bench about 9. The budget of 150 CPU-minutes is missed by more than before, and ci_time stays listed.

@@ -25,12 +25,15 @@ altered PWL is honoured only when it is set before a run, which is why a stop ca
 
 Both read groups now strike the word under read in one read cycle, four columns at the word line's
 rise and four more at SAE, so the bench runs three cycles (36 ns) instead of four. The first pass
-ends at SAE of the third cycle, and the two passes together take less time than the old bench.
+ends at SAE of the third cycle, about 27.5 ns, so the two passes simulate about 63.5 ns where the
+old bench simulated 56 ns (10 ns to the fall of WAS, then 46 ns).
 Each strike runs through a 0 V source, and the bench prints the charge that each delivered in the
 nanosecond after its start and the least of them (strike_charge_fc, own row strike_charge, 12 fC or
 more at every corner).
 
 At tt_27C_1v80 every strike delivered 12.05 to 12.06 fC, the read strikes landed 3 ps after the
-word line's 50% point and 7 ps after SAE's, and no bit flipped. The run took 7.9 CPU-minutes, and
-its second pass 929 time points, against 1079 in the second pass of the clean-clone CI run of
-commit 376d8cc at the same corner.
+word line's 50% point and 7 ps after SAE's, and no bit flipped. The run took 7.9 CPU-minutes on an
+otherwise idle machine, and its second pass 929 time points, against 1079 in the second pass of the
+clean-clone CI run of commit 376d8cc at the same corner. In the clean-clone CI run of commit
+c9da1f8, four jobs at a time, the five seu runs took 60.8 minutes against 53.8 in that of 376d8cc,
+and every strike at every corner delivered 12.05 fC or more with no flip.
