@@ -392,8 +392,8 @@ def leakage(bench):
 # SENSE-AMPLIFIER OFFSET
 # The extracted slice with its bitlines driven through 5k from a ramp about VDD - 50 mV, as in the
 # sa_offset bench, but with SAE high for as long as in the periphery run's read. SAE is low for as
-# long again and at least 2 ns: after the sa_offset bench's 1.05 ns the sense amplifier still leans
-# to its last decision, which a rising ramp reads as a positive offset. The corner's nominal models
+# long again and at least 2 ns: after a reset of about 1 ns the sense amplifier still leans to its
+# last decision, which a rising ramp reads as a positive offset. The corner's nominal models
 # carry no mismatch, so this is the slice's systematic offset alone.
 
 def offset(bench, width):
