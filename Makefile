@@ -29,8 +29,18 @@ build/layout/column_slice.gds: $(wildcard layout/*.tcl)
 sim: layout
 	signoff sim signoff/achquad.toml $(BENCH) --corner $(CORNER)
 
+# The macro's configuration takes the jobs that memory allows. The other configurations, whose runs
+# are small, run beside it on one job each, and their output is printed when they end.
 signoff: layout
-	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
+	@mkdir -p build; status=0; others=""; \
+	for config in $(filter-out signoff/achquad.toml,$(SIGNOFF_CONFIGS)); do \
+		name=$$(basename $$config .toml); \
+		signoff run $$config -j 1 > build/$$name.signoff.log 2>&1 & others="$$others $$!:$$name"; \
+	done; \
+	signoff run signoff/achquad.toml -j $(JOBS) || status=1; \
+	for other in $$others; do \
+		wait $${other%%:*} || status=1; cat build/$${other#*:}.signoff.log; \
+	done; exit $$status
 
 pytest:
 	python3 -m pytest -q tests

@@ -161,12 +161,13 @@ class Bench(Signoff):
 # on SAE, PRE_N and WEP. WEP and the other word lines do not move in a read and carry wire alone.
 
 def periphery(bench):
-    # The read bench's first four cycles. The data registers power up high at ss_n40C_1v62, so the
-    # write of 1 follows a write of 0 to give D an edge, and the dummy address register, which
-    # toggles every cycle, is in the state of the read bench's timed reads.
-    cycles = [Cycle("write", WORD, 0x0000), Cycle("read", WORD), Cycle("write", WORD, 0xFFFF), Cycle("read", WORD)]
+    # The data registers power up high at ss_n40C_1v62, so the write of 1 follows a write of 0 to give
+    # D an edge. The dummy address register toggles every cycle and one of its phases settles later,
+    # so the write is followed by two reads and the caller keeps the slower.
+    cycles = [Cycle("write", WORD, 0x0000), Cycle("read", WORD), Cycle("write", WORD, 0xFFFF), Cycle("read", WORD),
+              Cycle("read", WORD)]
     end = schedule(cycles)
-    write, read = cycles[2:]
+    write, reads = cycles[2], {"r3": cycles[3], "r4": cycles[4]}
     pins = {name: f"{name}_PIN" for name in bench.core_ports if name[0] in "CWAD" and not name.startswith("VDD")}
     lines = ["VDD VDD 0 {vdd}", "VSS VSS 0 0", "VARRAY VDDA 0 {vdd}", "VBLL BLL 0 {vdd}", "VBLBL BLBL 0 {vdd}"]
     lines += [f"V{supply} {supply} 0 {{vdd}}" for supply in SUPPLIES]
@@ -196,7 +197,7 @@ def periphery(bench):
 
     lines += [f".tran 10p {ns(end)} 0 {FINE_STEP * 1e9:.4f}n", ".control", "run"]
     low, high, half = 0.1 * bench.vdd, 0.9 * bench.vdd, bench.half
-    for tag, cycle in (("w", write), ("r", read)):
+    for tag, cycle in (("w", write), *reads.items()):
         lines += [f"meas tran clk_{tag} when v(clk_pin)={half} rise=1 from={ns(cycle.rise - 0.5e-9)}",
                   f"meas tran wl_on_{tag} when v(wl{WORD})={half} rise=1 from=$&clk_{tag}",
                   f"meas tran wl_off_{tag} when v(wl{WORD})={half} fall=1 from=$&wl_on_{tag}",
@@ -206,23 +207,34 @@ def periphery(bench):
               f"meas tran wep_off_w when v(wep)={half} fall=1 from=$&wep_on_w",
               f"meas tran was_on_w when v(was)={half} rise=1 from=$&clk_w",
               f"meas tran was_off_w when v(was)={half} fall=1 from=$&was_on_w",
-              f"meas tran data_w when v(d{COLUMNS - 1}_q)={half} rise=1 from=$&clk_w",
-              f"meas tran dummy_r when v(xcontrol.dummy)={half} cross=1 from=$&clk_r",
-              f"meas tran wlb_r when v(xdecoder.wlb{WORD})={half} fall=1 from=$&clk_r",
-              f"meas tran sae_on_r when v(sae)={half} rise=1 from=$&clk_r",
-              f"meas tran sae_off_r when v(sae)={half} fall=1 from=$&sae_on_r",
-              f"meas tran sae_low_r when v(sae)={low} rise=1 from=$&clk_r",
-              f"meas tran sae_high_r when v(sae)={high} rise=1 from=$&clk_r",
-              f"meas tran wl_low_r when v(wl{WORD})={low} rise=1 from=$&clk_r",
-              f"meas tran wl_high_r when v(wl{WORD})={high} rise=1 from=$&clk_r"]
-    for supply in SUPPLIES:
-        lines.append(f"meas tran q_{supply.lower()} integ i(v{supply.lower()}) from={ns(read.rise)} to={ns(read.rise + PERIOD)}")
+              f"meas tran data_w when v(d{COLUMNS - 1}_q)={half} rise=1 from=$&clk_w"]
+    for tag, cycle in reads.items():
+        lines += [f"meas tran dummy_{tag} when v(xcontrol.dummy)={half} cross=1 from=$&clk_{tag}",
+                  f"meas tran wlb_{tag} when v(xdecoder.wlb{WORD})={half} fall=1 from=$&clk_{tag}",
+                  f"meas tran sae_on_{tag} when v(sae)={half} rise=1 from=$&clk_{tag}",
+                  f"meas tran sae_off_{tag} when v(sae)={half} fall=1 from=$&sae_on_{tag}",
+                  f"meas tran sae_low_{tag} when v(sae)={low} rise=1 from=$&clk_{tag}",
+                  f"meas tran sae_high_{tag} when v(sae)={high} rise=1 from=$&clk_{tag}",
+                  f"meas tran wl_low_{tag} when v(wl{WORD})={low} rise=1 from=$&clk_{tag}",
+                  f"meas tran wl_high_{tag} when v(wl{WORD})={high} rise=1 from=$&clk_{tag}"]
+        for supply in SUPPLIES:
+            lines.append(f"meas tran q_{supply.lower()}_{tag} integ i(v{supply.lower()}) from={ns(cycle.rise)} to={ns(cycle.rise + PERIOD)}")
     lines += [".endc"]
-    wanted = ["clk_w", "clk_r", "dummy_r", "wlb_r", "wl_on_r", "wl_off_r", "sae_on_r", "sae_off_r", "pre_off_r",
-              "pre_on_r", "wl_on_w", "wl_off_w", "pre_off_w", "pre_on_w", "wep_on_w", "wep_off_w", "was_on_w", "was_off_w", "data_w",
-              "sae_low_r", "sae_high_r", "wl_low_r", "wl_high_r"] + [f"q_{supply.lower()}" for supply in SUPPLIES]
+    read_figures = ["clk", "dummy", "wlb", "wl_on", "wl_off", "sae_on", "sae_off", "pre_off", "pre_on", "sae_low", "sae_high",
+                    "wl_low", "wl_high"] + [f"q_{supply.lower()}" for supply in SUPPLIES]
+    wanted = ["clk_w", "wl_on_w", "wl_off_w", "pre_off_w", "pre_on_w", "wep_on_w", "wep_off_w", "was_on_w", "was_off_w", "data_w"]
+    wanted += [f"{name}_{tag}" for tag in reads for name in read_figures]
     deck = bench.deck("model periphery: control, registers, decoder and replica with the loads of 16 columns", lines)
-    return bench.start("periphery", deck), wanted, cycles
+    return bench.start("periphery", deck), wanted, (write, reads, read_figures)
+
+
+def slower_read(values, reads, read_figures):
+    """The periphery's figures with those of the slower read, by CLK to SAE, under the tag r."""
+    tag = max(reads, key=lambda name: values[f"sae_on_{name}"] - values[f"clk_{name}"])
+    chosen = {f"{name}_r": values[f"{name}_{tag}"] for name in read_figures}
+    for name in read_figures[-len(SUPPLIES):]:
+        chosen[name] = chosen.pop(f"{name}_r")
+    return {**values, **chosen}, reads[tag]
 
 
 # BITLINE AND CELL
@@ -261,7 +273,7 @@ def bitline(bench):
 
 # COLUMN
 # One column of the extracted slice and three quads, driven through kit buffers with the edges of the
-# periphery run, writes and reads the read bench's sequence. Q drives an output buffer with its load.
+# periphery run, writes and reads its word three times. Q drives an output buffer with its load.
 
 def column(bench, edges, capacitance):
     # A first run finds each driver's delay, and the second starts every edge earlier by that much
@@ -450,6 +462,10 @@ def macro(bench):
     return bench.start("macro", "\n".join(text))
 
 
+# The row model_agreement compares the model with the transistors at this corner alone, so the whole
+# macro is read here alone. At the other corners the read bench runs the same deck, and its access
+# is the transistors' figure beside the model's.
+AGREEMENT_CORNER = "tt_27C_1v80"
 MACRO_FIGURES = ["access_ns", "wl_ns", "rwl_ns", "sae_ns", "wl_width_ns", "split_mv", "bl_swing_mv", "energy_pj",
                  "energy_reg_pj", "energy_ctrl_pj", "energy_replica_pj", "energy_row_pj", "energy_column_pj",
                  "energy_out_pj"]
@@ -491,15 +507,19 @@ def main():
     bench = None
     try:
         bench = Bench()
-        transistors = macro(bench)
-        job, wanted, cycles = periphery(bench)
-        edges = bench.finish(job, wanted)
+        job, wanted, (write, reads, read_figures) = periphery(bench)
+        edges, read = slower_read(bench.finish(job, wanted), reads, read_figures)
         capacitance, current = bitline(bench)
-        edges["write_start"], edges["read_start"] = cycles[2].rise, cycles[3].rise
+        edges["write_start"], edges["read_start"] = write.rise, read.rise
         reads = column(bench, edges, capacitance)
         footered, unfootered, vg_settled = leakage(bench)
         mean_offset = offset(bench, edges["sae_off_r"] - edges["sae_on_r"])
-        macro_values = bench.finish(transistors, MACRO_FIGURES)
+        # The transistor read runs after the block runs, not beside them, so that the bench holds one
+        # whole macro at a time: with the read beside them, the clean-clone CI run of b76b199 ran out
+        # of memory at four jobs and the kernel ended this read at ss_n40C_1v62
+        # (doc/notes/signoff-out-of-memory.md)
+        compared = os.environ.get("SIGNOFF_CORNER") == AGREEMENT_CORNER
+        macro_values = bench.finish(macro(bench), MACRO_FIGURES) if compared else None
 
         slowest = max(reads, key=lambda read: read["sense"] + read["output"])
         energies = {f"e_{supply.lower().removeprefix('vdd_')}": -bench.vdd * edges[f"q_{supply.lower()}"]
@@ -537,16 +557,19 @@ def main():
         weak = model(bench, "weak", {**parameters, "i_cell": WEAK_CELL * least},
                      ["model_read_margin_mv", "model_q_unknown"], "+expect_unknown")
     except (Failure, OSError) as error:
-        # the transistor read runs beside the block runs and must not outlive a failed bench
+        # a run still going must not outlive a failed bench
         if bench:
             bench.stop()
         sys.exit(f"model: {error}")
 
     # RESULTS
-    access = macro_values["access_ns"]
-    print(f"access_ns = {access:.4f}")
     print(f"model_access_ns = {figures['model_access_ns']:.4f}")
-    print(f"access_error_pct = {100 * abs(figures['model_access_ns'] - access) / access:.2f}")
+    if compared:
+        access = macro_values["access_ns"]
+        print(f"access_ns = {access:.4f}")
+        print(f"access_error_pct = {100 * abs(figures['model_access_ns'] - access) / access:.2f}")
+    else:
+        print(f"The transistors' read is run at {AGREEMENT_CORNER} alone; the read bench gives their access here.")
     print(f"model_read_energy_pj = {figures['model_read_energy_pj']:.4f}")
     print(f"model_leakage_ua = {figures['model_leakage_ua']:.6f}")
     print(f"model_leakage_unfootered_ua = {figures['model_leakage_unfootered_ua']:.6f}")
@@ -577,8 +600,9 @@ def main():
     model_wl = parameters["t_clock"] + parameters["t_decode"] + parameters["t_wordline"]
     print(f"model_wl_ns = {model_wl * 1e9:.4f}")
     print(f"model_sae_ns = {(model_wl + parameters['t_split']) * 1e9:.4f}")
-    for name in MACRO_FIGURES[1:]:
-        print(f"transistor_{name} = {macro_values[name]:.4f}")
+    if compared:
+        for name in MACRO_FIGURES[1:]:
+            print(f"transistor_{name} = {macro_values[name]:.4f}")
     print(f"column_wl_to_sae_ns = {slowest['wl_to_sae'] * 1e9:.4f}")
     print(f"column_split_mv = {min(read['split'] for read in reads) * 1000:.1f}")
     print(f"column_bl_swing_mv = {max(read['swing'] for read in reads) * 1000:.1f}")

@@ -26,7 +26,7 @@ DELIVERED = 0.02              # largest error of the charge that a strike puts i
 
 # READ SEQUENCE, at the buffer inputs
 PRECHARGE_OFF = 0.3e-9
-WORD_LINE_ON = 0.6e-9
+WORD_LINE_ON = 0.8e-9            # 0.5 ns after precharge is released, which the extracted buf_4 needs at ss_n40C_1v62
 WORD_LINE_WIDTH = 1.2e-9
 PRECHARGE_GAP = 0.5e-9
 EDGE = 0.1e-9
@@ -275,29 +275,19 @@ class Bench:
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.array = Array(self.netlist)
-        self.buffers = self.kit_buffers()
         self.runs, self.cpu = 0, 0.0
 
-    def kit_buffers(self):
-        header = pathlib.Path(self.header).read_text()
-        kit = re.search(r"(?m)^\.include\s+(\S+?)/libs\.tech/", header)
-        if not kit:
-            raise Failure("the header names no kit under libs.tech")
-        library = pathlib.Path(kit[1], "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice").read_text()
-        blocks = []
-        for name in (WORD_LINE_BUFFER, PRECHARGE_BUFFER):
-            found = re.search(rf"(?ms)^\.subckt {name} .*?^\.ends", library)
-            if not found:
-                raise Failure(f"the kit's library has no {name}")
-            blocks.append(found[0])
-        path = self.folder / "kit_buffers.spice"
-        path.write_text("\n\n".join(blocks) + "\n")
-        return path
+        # the buffers come with the bench's cells, extracted from the kit's layouts
+        cells = pathlib.Path(self.netlist).read_text()
+        missing = [name for name in (WORD_LINE_BUFFER, PRECHARGE_BUFFER)
+                   if not re.search(rf"(?mi)^\.subckt {name}\s", cells)]
+        if missing:
+            raise Failure(f"the bench's netlist has no {' '.join(missing)}")
 
     def deck(self, mode, struck):
         data = {(case.word, case.column): case.data for case in struck}
         lines = [f"qcrit {mode}", f".include {self.header}", f".include {self.netlist}",
-                 f".include {ROOT}/cells/cell_quad.spice", f".include {self.buffers}",
+                 f".include {ROOT}/cells/cell_quad.spice",
                  "VDD VDD 0 {vdd}", "VSS VSS 0 0", "",
                  # Newton from the held .ic nodes never converges here, so go straight to gmin stepping
                  ".option noopiter gminsteps=10", ""]

@@ -7,7 +7,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from gen_benches import FINE_STEP, WL_ON, cell_path, loads, macro  # noqa: E402
+from gen_benches import FINE_STEP, WL_ON, bypass, cell_path, hold_at_op, loads, macro  # noqa: E402
 from model import Signoff, body, net_capacitance  # noqa: E402
 from qcrit import Failure, Pipe, connect  # noqa: E402
 
@@ -419,8 +419,13 @@ class Access:
 
 
 def sequence(period, high, read_high=None):
-    """Write 0, read, write 1, read, idle, the reads at read_high if given."""
-    kinds = [("write", 0x0000), ("read", None), ("write", 0xFFFF), ("read", None), ("idle", None)]
+    """Write 0, read, write 1, read, twice, with an idle cycle after each pair, the reads at read_high if given.
+
+    The dummy address toggle flips every cycle, so the idle cycle between the pairs puts the second
+    pair's reads on the other phase, which settles later in one of the two.
+    """
+    pair = [("write", 0x0000), ("read", None), ("write", 0xFFFF), ("read", None), ("idle", None)]
+    kinds = pair * 2
     return [Access(kind, data, period, read_high if kind == "read" and read_high else high) for kind, data in kinds]
 
 
@@ -460,18 +465,15 @@ class Macro:
         self.core = "xdut.xcore."
 
     def deck(self):
-        vdd = self.bench.vdd
         lines = ["achquad: clock period and high phase, whole macro", f".include {self.bench.header}", f".include {self.bench.netlist}"]
         lines += [f".include {ROOT}/cells/{name}.spice" for name in ("achquad", "column", "cell_quad", "quad_wires")]
-        lines += ["", "VDD VDD 0 {vdd}", "VSS VSS 0 0", "", *macro(), "", *loads(), ""]
+        lines += ["", *bypass(), "", "VDD VDD 0 {vdd}", "VSS VSS 0 0", "", *macro(), "", *loads(), ""]
         steps, _, _ = macro_changes(sequence(RELAXED_PERIOD, RELAXED_HIGH))
         for name in steps:
             lines.append(f"V{name} {name}_SRC 0 PWL(0 0 1 0)")
             lines.append(f"XB{name} {name}_SRC VSS VSS VDD VDD {name}_PIN {HD}buf_2")
         lines.append("* word 15 holds 0xFFFF, so the first write flips every bit")
-        for bit in range(BITS):
-            cell = f"xdut.{cell_path('xcore.', WORD, bit)}"
-            lines.append(f".ic v({cell}.a)={vdd} v({cell}.c)={vdd}")
+        lines += hold_at_op(f"xdut.{cell_path('xcore.', WORD, bit)}.{node}" for bit in range(BITS) for node in "ac")
         return closed(lines, self.probes())
 
     def probes(self):

@@ -178,10 +178,11 @@ not written are the complement of the 0 written into word 0. It strikes A of one
        that of A, CE and WE at every corner. D_Q settles 1.5 ns before WEP at ss (gate deck), so
        the setup can afford it. Move the register clock wire from CLKI to CLKD, and give every
        pin a setup and hold in the datasheet.
-     - Measured, not fixed. ``make timing`` (bench input_timing) gives D a hold of 0.685 ns
-       (ss_n40C_1v62) and 0.322 ns (ff_105C_1v98), against 0.123 ns and 0.071 ns for CE, and
-       longer than the 0.319 ns and 0.166 ns clock-to-Q of a register on CLKI (doc/timing.md).
-       The delay cells are not built, and ``signoff/pending`` lists the item.
+     - Measured, not fixed. ``make timing`` (bench input_timing, kit cells from their extracted
+       layouts) gives D a hold of 0.854 ns (ss_n40C_1v62) and 0.392 ns (ff_105C_1v98), against
+       0.150 ns and 0.080 ns for CE, and longer than the 0.594 ns and 0.252 ns clock-to-Q of a
+       register on CLKI (doc/timing.md). The delay cells are not built, and ``signoff/pending``
+       lists the item.
    * - W6
      - A read in which SAE has not fired when CLK falls, because the CLK high phase is shorter
        than CLK to SAE or the replica is slow under mismatch. WLEN ends with CLKI and SETTLED
@@ -194,10 +195,10 @@ not written are the complement of the 0 written into word 0. It strikes A of one
        RWL or WL_COPY), which is an a21oi in place of the o21ai. Every read then releases
        precharge only after the replica word line has fallen, whether SAE fired or not.
      - Fix built (the a21oi in control). ``make timing`` (bench clock_period, outside CI) reads
-       with a CLK high phase 0.43 ns (ss_n40C_1v62) and 0.49 ns (ff_105C_1v98) below CLK to SAE
-       on the whole macro with the extracted slice. Q was right in both reads, SAE rose, and no
-       word line was above 0.4 V under precharge. At ff_105C_1v98 the word line fell 0.08 ns
-       after SAE, and no shorter high phase was run (doc/timing.md).
+       with a CLK high phase 0.42 ns (ss_n40C_1v62), 0.47 ns (fs_n40C_1v62) and 0.48 ns
+       (ff_105C_1v98) below CLK to SAE on the whole macro with the extracted slice and the kit
+       cells' layouts. Q was right in all four reads, SAE rose in each, and no word line was
+       above 0.4 V under precharge. No shorter high phase was run (doc/timing.md).
 
 The words not written kept their data through the write in the scratch runs, and ``write_trip``
 prints the split of all 15 of them (others_kept_mv) 2 ns after WEP falls. VDDC came to within
@@ -372,3 +373,12 @@ macro. Its findings D1 to D10 and where each is covered now:
        written with 12 fC in the middle of a write, reads the complement in the next cycle, and
        prints unwritten_c_mv, unwritten_vg_mv, vddc_recovery_ns and vddc_back_before_wep_ns at
        every corner, with the own rows read_after_write and assist_recovery. Built.
+   * - D11
+     - N3 and N4 were nfet_01v8_lvt, outside the specification's device set, and no check held it.
+     - N3, N4 nfet_01v8 3.0/0.15, P1, P2 0.42/0.18, P3, P4 0.42/0.2
+       (doc/notes/inner-pull-downs-low-vt.md). tests/test_device_set.py fails on any other kit
+       device in cells/. Built.
+   * - D12
+     - Reads were timed on one phase of the dummy address toggle, and kit cells lacked junctions.
+     - ``read`` and ``make timing`` read on both phases, the model keeps the slower read, and kit
+       cells are simulated from their extracted layouts. Built.

@@ -1,13 +1,14 @@
 # SIZES
 set cell_sizes {
-    pull_up    {0.42 0.25}
+    pull_up    {0.42 0.18}
+    inner_up   {0.42 0.2}
     outer_down {1.0 0.15}
-    inner_down {1.0 0.35}
+    inner_down {1.0 0.15}
     access     {0.42 0.2}
     footer     {1.0 0.2}
     clamp      {1.0 0.15}
 }
-# finger widths: the inner pull-downs and the footer are two fingers each, the clamp four
+# finger widths: the inner pull-downs are three fingers each, the footer two and the clamp four
 
 # via1 with the metal ends Magic asks for
 proc cell_via {x y} {
@@ -34,6 +35,7 @@ proc draw_cell_tile {} {
     global cell_sizes
     dict with cell_sizes {}
     lassign $pull_up pull_up_w pull_up_l
+    lassign $inner_up inner_up_w inner_up_l
     lassign $outer_down outer_w outer_l
     lassign $inner_down inner_w inner_l
     lassign $access access_w access_l
@@ -72,24 +74,27 @@ proc draw_cell_tile {} {
     set tap_y [expr {$p_bottom - 0.475}]
 
     # CELL ROW X
-    # The 0.36 step between the contacts of the outer and inner pull-downs keeps the low-Vt
-    # implant 0.415 from the N1 and N2 gates.
-    set inner_x [expr {$axis - 2 * ($reach + $inner_l / 2)}]
-    set vg_inner [expr {$inner_x - 2 * ($reach + $inner_l / 2)}]
-    set vg_outer [expr {$vg_inner - 0.36}]
-    set outer_x [expr {$vg_outer - $reach - $outer_l / 2}]
+    # N3 has three fingers: VG shared with N1, C, VG, C. Its last C contact keeps the 0.27
+    # diffusion spacing from the D contact of N4 across the axis.
+    set pitch [expr {2 * $reach + $inner_l}]
+    set c_x [expr {$axis - 0.135 - $reach}]
+    set inner_x [expr {$c_x - 1.5 * $pitch}]
+    set vg_shared [expr {$inner_x - 1.5 * $pitch}]
+    set vg_inner [expr {$inner_x + 0.5 * $pitch}]
+    set c_far [expr {$inner_x - 0.5 * $pitch}]
+    set outer_x [expr {$vg_shared - $reach - $outer_l / 2}]
     set a_x [expr {$outer_x - $outer_l / 2 - $reach}]
     # N5 sits 0.08 out from the A contact of N1, so its gate keeps 0.075 from the wider diffusion
     set access_x [expr {$a_x - $reach - $access_l / 2 - 0.08}]
     set bl_x [expr {$access_x - $access_l / 2 - $reach}]
-    set inner_gates [list [expr {$inner_x - $reach - $inner_l / 2}] [expr {$inner_x + $reach + $inner_l / 2}]]
+    set inner_gates [list [expr {$inner_x - $pitch}] $inner_x [expr {$inner_x + $pitch}]]
 
     # PULL-UP ROW X
     set p1_x [expr {$a_x - $reach - $pull_up_l / 2}]
     set vdd_x [expr {$p1_x - $pull_up_l / 2 - $reach}]
     set vddc_x 2.1
-    set p3_x [expr {$vddc_x + $reach + $pull_up_l / 2}]
-    set c_top_x [expr {$p3_x + $pull_up_l / 2 + $reach}]
+    set p3_x [expr {$vddc_x + $reach + $inner_up_l / 2}]
+    set c_top_x [expr {$p3_x + $inner_up_l / 2 + $reach}]
 
     # FOOTER ROW X
     set footer_gates [list [expr {$axis - $reach - $footer_l / 2}] [expr {$axis + $reach + $footer_l / 2}]]
@@ -103,9 +108,12 @@ proc draw_cell_tile {} {
         set first [expr {$side == 1}]
         fet [expr {$first ? "XN5" : "XN6"}] nfet_01v8 $access_w $access_l 1 [{*}$m $access_x] [expr {$cell_bottom + $access_w / 2}]
         fet [expr {$first ? "XN1" : "XN2"}] nfet_01v8 $outer_w $outer_l 1 [{*}$m $outer_x] $cell_y
-        fet [expr {$first ? "XN3" : "XN4"}] nfet_01v8_lvt $inner_w $inner_l 2 [{*}$m $inner_x] $cell_y
+        # three single fingers, since the generator adds gate contacts to a multi-finger l=0.15 device
+        foreach g $inner_gates index {a b c} {
+            fet [expr {$first ? "XN3" : "XN4"}]$index nfet_01v8 $inner_w $inner_l 1 [{*}$m $g] $cell_y
+        }
         fet [expr {$first ? "XP1" : "XP2"}] pfet_01v8 $pull_up_w $pull_up_l 1 [{*}$m $p1_x] $p_y
-        fet [expr {$first ? "XP3" : "XP4"}] pfet_01v8 $pull_up_w $pull_up_l 1 [{*}$m $p3_x] $p_y
+        fet [expr {$first ? "XP3" : "XP4"}] pfet_01v8 $inner_up_w $inner_up_l 1 [{*}$m $p3_x] $p_y
         foreach g $clamp_gates index {1 2} {
             fet XC$suffix$index nfet_01v8 $clamp_w $clamp_l 1 [{*}$m $g] $footer_y
         }
@@ -180,19 +188,17 @@ proc draw_cell_tile {} {
     box_um metal3 0 [expr {$word_y - 0.15}] $width [expr {$word_y + 0.15}]
 
     # VIRTUAL GROUND
-    # shared source of the outer and inner pull-downs filled in
+    # The inner VG contact drops to the bus. The shared one joins it under the row, clear of the
+    # word-line contact.
     foreach side {1 -1} {
-        set x1 [expr {$axis + $side * ($vg_outer - $axis)}]
-        set x2 [expr {$axis + $side * ($vg_inner - $axis)}]
-        foreach layer {ndiff locali metal1} {
-            box_um $layer $x1 [expr {$cell_y - $outer_w / 2}] $x2 [expr {$cell_y + $outer_w / 2}]
-        }
+        set inner [expr {$axis + $side * ($vg_inner - $axis)}]
+        set shared [expr {$axis + $side * ($vg_shared - $axis)}]
+        box_um metal1 [expr {$inner - 0.07}] $bus_y [expr {$inner + 0.07}] $cell_bottom
+        box_um metal1 [expr {$shared - 0.07}] [expr {$low_y - 0.07}] [expr {$shared + 0.07}] $cell_bottom
+        box_um metal1 [expr {min($shared, $inner) - 0.07}] [expr {$low_y - 0.07}] [expr {max($shared, $inner) + 0.07}] [expr {$low_y + 0.07}]
     }
-    foreach x [list 1.64 $axis 4.36] {
-        box_um metal1 [expr {$x - 0.07}] $bus_y [expr {$x + 0.07}] $cell_bottom
-    }
-    cell_via [expr {2 * $axis - $vg_inner}] $cell_y
-    cell_via2 4.5 $cell_y
+    cell_via [expr {2 * $axis - $vg_shared}] $cell_y
+    cell_via2 4.4 $cell_y
     box_um metal3 0 [expr {$cell_y - 0.15}] $width [expr {$cell_y + 0.15}]
 
     # BIT LINES
@@ -208,8 +214,9 @@ proc draw_cell_tile {} {
     # CROSS-COUPLING
     # B reaches N1 and N3 under the row, A reaches N2 and N4 over it
     set b_x [expr {2 * $axis - $a_x}]
-    set b_pad [lindex $inner_gates 1]
-    foreach g [list [expr {$outer_x}] {*}$inner_gates] l [list $outer_l $inner_l $inner_l] {
+    # the pad sits past the last gate, since at 0.44 pitch it would come 0.2 from the next one
+    set b_pad [expr {[lindex $inner_gates end] + 0.1}]
+    foreach g [list [expr {$outer_x}] {*}$inner_gates] l [list $outer_l $inner_l $inner_l $inner_l] {
         box_um poly [expr {$g - $l / 2}] [expr {$low_y - 0.075}] [expr {$g + $l / 2}] $cell_bottom
     }
     box_um poly [expr {$outer_x - $outer_l / 2}] [expr {$low_y - 0.075}] [expr {$b_pad + $inner_l / 2}] [expr {$low_y + 0.075}]
@@ -218,8 +225,9 @@ proc draw_cell_tile {} {
     box_um locali [expr {$b_x - 0.085}] [expr {$low_y - 0.085}] [expr {$b_x + 0.085}] $cell_bottom
 
     set a_pad [expr {2 * $axis - $b_pad}]
-    set a_gates [list [expr {2 * $axis - $outer_x}] [expr {2 * $axis - [lindex $inner_gates 0]}] $a_pad]
-    foreach g $a_gates l [list $outer_l $inner_l $inner_l] {
+    set a_gates [list [expr {2 * $axis - $outer_x}]]
+    foreach g $inner_gates { lappend a_gates [expr {2 * $axis - $g}] }
+    foreach g $a_gates l [list $outer_l $inner_l $inner_l $inner_l] {
         box_um poly [expr {$g - $l / 2}] $cell_top [expr {$g + $l / 2}] [expr {$a_y + 0.075}]
     }
     box_um poly [expr {$a_pad - $inner_l / 2}] [expr {$a_y - 0.075}] [expr {2 * $axis - $outer_x + $outer_l / 2}] [expr {$a_y + 0.075}]
@@ -231,33 +239,43 @@ proc draw_cell_tile {} {
     foreach x [list $a_x $b_x] {
         box_um metal1 [expr {$x - 0.115}] $cell_top [expr {$x + 0.115}] $p_bottom
     }
-    set c_x [expr {$inner_x}]
+    # the two C contacts of N3 (D of N4) joined over the row
+    foreach side {1 -1} {
+        set near [expr {$axis + $side * ($c_x - $axis)}]
+        set far [expr {$axis + $side * ($c_far - $axis)}]
+        box_um metal1 [expr {$far - 0.115}] $cell_top [expr {$far + 0.115}] [expr {$a_y + 0.115}]
+        box_um metal1 [expr {min($near, $far) - 0.115}] [expr {$a_y - 0.115}] [expr {max($near, $far) + 0.115}] [expr {$a_y + 0.115}]
+    }
+    # C rises from its far contact and D from its near one, so the two do not run side by side
     set d_x [expr {2 * $axis - $c_x}]
     set d_top_x [expr {2 * $axis - $c_top_x}]
-    box_um metal1 [expr {$c_x - 0.115}] $cell_top [expr {$c_x + 0.115}] [expr {$c_y + 0.115}]
-    box_um metal1 [expr {$c_x - 0.115}] [expr {$c_y - 0.115}] [expr {$c_top_x + 0.115}] [expr {$c_y + 0.115}]
+    box_um metal1 [expr {$c_x - 0.115}] $cell_top [expr {$c_x + 0.115}] [expr {$a_y + 0.115}]
+    box_um metal1 [expr {$c_far - 0.115}] $cell_top [expr {$c_far + 0.115}] [expr {$c_y + 0.115}]
+    box_um metal1 [expr {$c_far - 0.115}] [expr {$c_y - 0.115}] [expr {$c_top_x + 0.115}] [expr {$c_y + 0.115}]
     box_um metal1 [expr {$c_top_x - 0.115}] [expr {$c_y - 0.115}] [expr {$c_top_x + 0.115}] $p_bottom
     box_um metal1 [expr {$d_x - 0.115}] $cell_top [expr {$d_x + 0.115}] [expr {$d_y + 0.115}]
     box_um metal1 [expr {$d_top_x - 0.115}] [expr {$d_y - 0.115}] [expr {$d_x + 0.115}] [expr {$d_y + 0.115}]
     box_um metal1 [expr {$d_top_x - 0.115}] [expr {$d_y - 0.115}] [expr {$d_top_x + 0.115}] $p_bottom
+    # D's bar over the row comes within 0.11 of its own run at d_y
+    box_um metal1 [expr {$d_x - 0.115}] [expr {$a_y - 0.115}] [expr {$d_top_x + 0.115}] [expr {$d_y + 0.115}]
 
     # D to P1 and P3 gates, C to P2 and P4 gates
     set d_pad $p3_x
     set c_pad [expr {2 * $axis - $p3_x}]
-    foreach x [list $p1_x $p3_x] {
-        box_um poly [expr {$x - $pull_up_l / 2}] [expr {$d_y - 0.075}] [expr {$x + $pull_up_l / 2}] $p_bottom
+    foreach x [list $p1_x $p3_x] l [list $pull_up_l $inner_up_l] {
+        box_um poly [expr {$x - $l / 2}] [expr {$d_y - 0.075}] [expr {$x + $l / 2}] $p_bottom
     }
-    box_um poly [expr {$p1_x - $pull_up_l / 2}] [expr {$d_y - 0.075}] [expr {$p3_x + $pull_up_l / 2}] [expr {$d_y + 0.075}]
+    box_um poly [expr {$p1_x - $pull_up_l / 2}] [expr {$d_y - 0.075}] [expr {$p3_x + $inner_up_l / 2}] [expr {$d_y + 0.075}]
     cell_gate_contact $d_pad $d_y
     set d_mcon [expr {($d_x + $d_top_x) / 2}]
     mcon_um $d_mcon $d_y
     box_um locali $d_pad [expr {$d_y - 0.085}] $d_mcon [expr {$d_y + 0.085}]
-    foreach x [list $c_pad [expr {2 * $axis - $p1_x}]] {
-        box_um poly [expr {$x - $pull_up_l / 2}] [expr {$c_y - 0.075}] [expr {$x + $pull_up_l / 2}] $p_bottom
+    foreach x [list $c_pad [expr {2 * $axis - $p1_x}]] l [list $inner_up_l $pull_up_l] {
+        box_um poly [expr {$x - $l / 2}] [expr {$c_y - 0.075}] [expr {$x + $l / 2}] $p_bottom
     }
-    box_um poly [expr {$c_pad - $pull_up_l / 2}] [expr {$c_y - 0.075}] [expr {2 * $axis - $p1_x + $pull_up_l / 2}] [expr {$c_y + 0.075}]
+    box_um poly [expr {$c_pad - $inner_up_l / 2}] [expr {$c_y - 0.075}] [expr {2 * $axis - $p1_x + $pull_up_l / 2}] [expr {$c_y + 0.075}]
     cell_gate_contact $c_pad $c_y
-    set c_mcon [expr {($c_x + $c_top_x) / 2}]
+    set c_mcon [expr {($c_far + $c_top_x) / 2}]
     mcon_um $c_mcon $c_y
     box_um locali $c_mcon [expr {$c_y - 0.085}] $c_pad [expr {$c_y + 0.085}]
 

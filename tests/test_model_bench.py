@@ -47,3 +47,20 @@ def test_net_capacitance_sums_both_ends():
 def test_missing_block_fails():
     with pytest.raises(Failure):
         model.body(SLICE, "sense_amp")
+
+
+@pytest.mark.parametrize("late", ["r3", "r4"])
+def test_slower_read_keeps_the_later_sae_in_either_order(late):
+    reads = {"r3": "third", "r4": "fourth"}
+    names = ["clk", "sae_on", "wl_on"] + [f"q_{supply.lower()}" for supply in model.SUPPLIES]
+    values = {"clk_w": 0.5}
+    for tag in reads:
+        start = 30e-9 if tag == "r3" else 40e-9
+        values.update({f"clk_{tag}": start, f"sae_on_{tag}": start + (2.0e-9 if tag == late else 1.5e-9),
+                       f"wl_on_{tag}": start + 1e-9})
+        values.update({f"q_{supply.lower()}_{tag}": (-2.0 if tag == late else -1.0) for supply in model.SUPPLIES})
+    chosen, read = model.slower_read(values, reads, names)
+    assert read == reads[late]
+    assert chosen["sae_on_r"] - chosen["clk_r"] == pytest.approx(2.0e-9)
+    assert all(chosen[f"q_{supply.lower()}"] == -2.0 for supply in model.SUPPLIES)
+    assert chosen["clk_w"] == 0.5

@@ -96,7 +96,9 @@ def test_we_lanes_show_each_test_whatever_the_other_did():
 def test_macro_cycles_keep_setup_and_clear_the_hold():
     cycles = timing.sequence(4e-9, 2e-9)
     steps, rises, end = timing.macro_changes(cycles)
-    assert [cycle.kind for cycle in cycles] == ["write", "read", "write", "read", "idle"]
+    assert [cycle.kind for cycle in cycles] == ["write", "read", "write", "read", "idle"] * 2
+    reads = [number for number, cycle in enumerate(cycles) if cycle.kind == "read"]
+    assert {number % 2 for number in reads} == {0, 1}
     assert end == pytest.approx(rises[-1] + 0.3e-9)
     for name, changes in steps.items():
         timing.pwl(changes, 1.8)

@@ -64,46 +64,46 @@ columns of the macro.
 ## Results
 
 The column slice is drawn as abutted tiles of the column's 6.00 um pitch (doc/layout.md), and
-every bench that holds it simulates the extracted slice in all 16 columns. Unless a row says
-otherwise, the figure comes from the clean-clone run of `bash .ci/run` on commit 9c60ba6
-(2026-12-25, empty HOME), and the worst corner is given. The cell, the array leakage and the
-read SNM are simulated from the schematic, as the rows say; every macro bench holds the
-extracted slice. The verdict is SIGNOFF OPEN while the items in `signoff/pending` are unmet or
-not built.
+every bench that holds it simulates the extracted slice in all 16 columns, with the kit's cells
+from their own extracted layouts. Unless a row says otherwise, the figure comes from the
+clean-clone run of `bash .ci/run` on commit 8d6b1d6 (2026-12-26, empty HOME), and the worst
+corner is given. The cell, the array leakage and the read SNM are simulated from the schematic, as
+the rows say; every macro bench holds the extracted slice. The verdict is SIGNOFF OPEN while the
+items in `signoff/pending` are unmet or not built.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | function_typical: writes, 10 us standby, reads | 0 bit errors at tt | 0 | tt_27C_1v80 | met |
 | retention | 0 bit errors | 0 | every corner | met |
-| read_access, clock edge to last Q at 50% | 6 ns | 3.63 ns | ss_n40C_1v62 | met |
-| read_access_stretch | 4 ns at ss | 3.63 ns | ss_n40C_1v62 | stretch met |
-| read_energy | 8 pJ at tt | 11.11 pJ | tt_27C_1v80 | missed, pending |
+| read_access, clock edge to last Q at 50%, latest of four reads on both phases of the dummy address toggle | 6 ns | 4.19 ns | ss_n40C_1v62 | met |
+| read_access_stretch | 4 ns at ss | 4.19 ns | ss_n40C_1v62 | missed: reads in the cycles where the dummy address toggle rises take longer than 4 ns |
+| read_energy | 8 pJ at tt | 11.59 pJ | tt_27C_1v80 | missed, pending |
 | seu, 12 fC on each node holding 1, hold, read and during a write | 0 flips | 0 | every corner | met |
 | strike_charge, least charge a seu strike delivered, through a series source | 12 fC or more | 12.05 fC | every corner | met |
-| qcrit, weakest node, both polarities, hold and read (schematic cell) | reported | 25.9 fC | ss_n40C_1v62 | reported |
-| read_snm, mean - 3 sigma of 30 samples (schematic cell) | 100 mV | 367 mV | fs_n40C_1v62 | met |
-| sa_offset sigma, 30 samples | 8 mV (stretch 5 mV) | 5.95 mV (the same in signoff/column_slice.toml) | tt_27C_1v80 | met, stretch missed |
-| standby_leakage, footered (schematic array) | 2 uA | 0.116 uA | ff_105C_1v98 | met |
-| standby_leakage_unfootered | printed | 0.155 uA | ff_105C_1v98 | printed |
+| qcrit, weakest node, both polarities, hold and read (schematic cell) | reported | 25.3 fC | ss_n40C_1v62, fs_n40C_1v62 | reported |
+| read_snm, mean - 3 sigma of 30 samples (schematic cell) | 100 mV | 325 mV | fs_n40C_1v62 | met |
+| sa_offset sigma, 30 samples | 8 mV (stretch 5 mV) | 5.13 mV (5.21 mV in signoff/column_slice.toml) | tt_27C_1v80 | met, stretch missed |
+| standby_leakage, footered (schematic array) | 2 uA | 0.555 uA | ff_105C_1v98 | met |
+| standby_leakage_unfootered | printed | 0.705 uA | ff_105C_1v98 | printed |
 | slice_area | reported | 358.4 um2 (6.00 x 59.73 um) | drawn slice | reported |
-| model_agreement, model access against the transistors with the extracted slice | 15% at tt | 0.74% | tt_27C_1v80 | met |
+| model_agreement, model access against the transistors with the extracted slice | 15% at tt | 0.64% | tt_27C_1v80 | met |
 | bist_bench, March C- controller against the model: failed checks | 0 | 0 of 72 checks | one run | met |
 | bist_reset, unknown outputs after reset in Icarus | 0 | 0 | one run | met |
 | bist_route, route violations in the stock flow | 0 | 0 | routed | met |
-| bist setup and hold slack, 5% derate | 0 ns or more | setup 6.50 and 11.35 ns, hold 0.95 and 0.23 ns | ss_100C_1v60 and ff_n40C_1v95 Liberty | met |
+| bist setup and hold slack, 5% derate | 0 ns or more | setup 6.50 and 11.34 ns, hold 0.95 and 0.23 ns | ss_100C_1v60 and ff_n40C_1v95 Liberty | met |
 
 The slice's own rows (signoff/column_slice.toml, same run, extracted, tt_27C_1v80):
 
 | Row | Bound | Figure | Status |
 |---|---|---|---|
-| sa_mean_offset, mean of 30 samples | within 5 mV | 2.43 mV | met |
-| bitline_cap, bitline_bar_cap, a whole 16-cell column | 30 fF (plan's budget) | 42.9 fF, 42.9 fF | missed, pending |
+| sa_mean_offset, mean of 30 samples | within 5 mV | 3.17 mV | met |
+| bitline_cap, bitline_bar_cap, a whole 16-cell column | 30 fF (plan's budget) | 43.1 fF, 43.0 fF | missed, pending |
 | mirror_caps, largest difference within a mirror pair of the sense amplifier | 5% | 0.15% | met |
 
 The drawn slice passes DRC and LVS, and its planted layout fault (an input finger's gate on BLB)
 is caught by LVS. The planted circuit faults are a footer length slip, caught on vg_read, a
 standby clamp with its gate on the word line, caught on vg_standby, and a cell pull-down pair at
-the pull-up width, which read_snm no longer catches (doc/notes/pull-down-fault-not-caught.md).
+the pull-up width, which read_snm does not catch (doc/notes/pull-down-fault-not-caught.md).
 The two planted logic faults, a March element that skips its read and a controller that never
 compares the reads of the final down r0, each make bist_bench fail (20 and 6 of its 72 checks, and
 vvp exits 1). signoff's fault check counts a bench that exits non-zero as giving no value rather
@@ -120,28 +120,28 @@ The project's own rows of the macro, which hold the tests of the design review
 | Row | Bound | Figure | Where | Status |
 |---|---|---|---|---|
 | write_trip, D - C after a write of 0 over 1, 30 samples | 1000 mV or more | 1673 mV | fs_n40C_1v62 | met |
-| write_time, all four nodes written after the word line's 50% point, 30 samples | 1.5 ns | 2.49 ns | fs_n40C_1v62 | missed, pending |
-| unselected_word_line | 200 mV | 6.1 mV | ff_105C_1v98 | met |
-| split_at_sae | 100 mV or more | 792 mV | fs_n40C_1v62 | met |
+| write_time, all four nodes written after the word line's 50% point, 30 samples | 1.5 ns | 2.68 ns | fs_n40C_1v62 | missed, pending |
+| unselected_word_line | 200 mV | 5.9 mV | ff_105C_1v98 | met |
+| split_at_sae | 100 mV or more | 751 mV | fs_n40C_1v62 | met |
 | q_held_in_writes | 0 bits | 0 | every corner | met |
 | precharge_overlap_read, precharge_overlap_retention | 0 ns | 0 ns | every corner | met |
-| idle_precharge, PRE_N in clocked CE-low cycles | 200 mV | 5.3 mV | ss_n40C_1v62 | met |
-| vg_standby, settled | 250 mV | 246 mV | fs_n40C_1v62 | met |
-| vg_read, VG of the word under read | 100 mV | 84 mV | ff_105C_1v98 | met |
+| idle_precharge, PRE_N in clocked CE-low cycles | 200 mV | 2.4 mV | fs_n40C_1v62 | met |
+| vg_standby, settled | 250 mV | 248.6 mV | fs_n40C_1v62 | met |
+| vg_read, VG of the word under read | 100 mV | 84.6 mV | ff_105C_1v98 | met |
 | word_read_flips, one word read from settled standby VG, 30 samples | 0 bits | 0 | fs_n40C_1v62 | met |
-| read_after_write, the complement read in the next cycle and two reads after | 0 bits | 0 | every corner | met |
-| assist_recovery, VDDC back at 90% before WEP falls | 0 ns or more | 0.65 ns | fs_n40C_1v62 | met |
-| sa_mean_offset in the macro's configuration | within 5 mV | 2.43 mV | tt_27C_1v80 | met |
-| macro_standby, the whole macro parked, periphery included | reported | 0.042 uA and 23.8 uA | tt_27C_1v80 and ff_105C_1v98 | reported |
-| model_read_margin, split at SAE less six offset sigmas and the mean offset (model) | 0 mV or more | 910 mV | fs_n40C_1v62 | met |
+| read_after_write, the complement read in the next cycle, struck at its word line's rise and at SAE | 0 bits | 0 | every corner | met |
+| assist_recovery, VDDC back at 90% before WEP falls | 0 ns or more | 0.26 ns | fs_n40C_1v62 | met |
+| sa_mean_offset in the macro's configuration | within 5 mV | 3.23 mV | tt_27C_1v80 | met |
+| macro_standby, the whole macro parked, periphery included | reported | 0.043 uA and 24.3 uA | tt_27C_1v80 and ff_105C_1v98 | reported |
+| model_read_margin, split at SAE less six offset sigmas and the mean offset (model) | 0 mV or more | 911 mV | fs_n40C_1v62 | met |
 | model_weak_cell_unknown, a read with too weak a cell leaves Q unknown (model) | 1 | 1 | every corner | met |
 
 In the seu runs the words not written during a write kept C at 963 mV or more (tt_27C_1v80) and
-VG at 569 mV or less (ff_105C_1v98), the assist strobe WAS was 1.94 to 3.14 ns wide, and VDDC was
-back at 90% 0.56 to 0.77 ns after WAS fell. In the read the bitline of the cell holding 0 swings
-1604 to 1932 mV before the word line falls, because the cell sinks about 128 uA into 42.9 fF
-(doc/notes/packed-slice-attempts.md). The crossings outside the five corners are in
-doc/corners.md.
+VG at 616 mV or less (ff_105C_1v98), the assist strobe WAS was 1.94 to 3.16 ns wide, and VDDC was
+back at 90% 0.59 to 0.86 ns after WAS fell. In the read the bitline of the cell holding 0 swings
+1603 to 1931 mV before the word line falls, because the cell sinks about 124 uA into 43.1 fF
+(doc/notes/packed-slice-attempts.md). The standby VG at fs_n40C_1v62 is 1.4 mV under its limit (248.5 mV without the device bypass that the leakage deck carried in this run and no longer does, run of commit 4738fd0).
+The crossings outside the five corners were run on an earlier design (doc/corners.md).
 
 ## Running
 
@@ -171,7 +171,9 @@ name in their titles (it needs matplotlib, for example in a virtual environment)
 run the development decks of benches/dev outside the sign-off, and `make crossings` runs the
 shortest bench of each block at the crossing corners of benches/crossings.toml (doc/corners.md).
 `make timing` runs the input setup and hold and the shortest clock period and CLK high phase at
-ss_n40C_1v62 and ff_105C_1v98 (benches/timing.toml, outside CI, about 58 CPU-minutes) and prints
+ss_n40C_1v62 and ff_105C_1v98 (benches/timing.toml, outside CI: on 26 December 2026 the input bench took
+26 CPU-minutes for both corners, and the clock bench about 4 minutes for each of its about 15 whole-macro runs
+a corner) and prints
 their table (doc/timing.md). `make model-fault` runs the model bench at one corner on the tree
 and on a copy with the planted footer slip, and prints both sets of figures (doc/model.md).
 

@@ -10,15 +10,15 @@ Every figure below comes from the schematic. Unless another source is named, it 
 
 | Device | Model | Drain, gate, source | W/L (um) |
 |---|---|---|---|
-| P1, P2 | pfet_01v8 | A, D, VDD and B, C, VDD | 0.42/0.25 |
+| P1, P2 | pfet_01v8 | A, D, VDD and B, C, VDD | 0.42/0.18 |
 | N1, N2 | nfet_01v8 | A, B, VG and B, A, VG | 1.0/0.15 |
-| P3, P4 | pfet_01v8 | C, D, VDDC and D, C, VDDD | 0.42/0.25 |
-| N3, N4 | nfet_01v8_lvt | C, B, VG and D, A, VG | 2.0/0.35 |
+| P3, P4 | pfet_01v8 | C, D, VDDC and D, C, VDDD | 0.42/0.2 |
+| N3, N4 | nfet_01v8 | C, B, VG and D, A, VG | 3.0/0.15 |
 | N5, N6 | nfet_01v8 | A, WL, BL and B, WL, BLB | 0.42/0.2 |
 | footer finger | nfet_01v8 | VGk, WLk, VSS | 2.0/0.2 |
 | standby clamp | nfet_01v8 | VGk, VGk, VSS | 4.0/0.15 |
 
-Every PMOS body is at VDD, including those of P3 and P4, and every NMOS body is at VSS. The cell is drawn as a tile of the column slice (doc/layout.md), and the undrawn quads carry the wire of four extracted cell tiles (cells/quad_wires.spice).
+Every PMOS body is at VDD, including those of P3 and P4, and every NMOS body is at VSS. The cell is drawn as a tile of the column slice (doc/layout.md), and the undrawn quads carry the wire of four extracted cell tiles (cells/quad_wires.spice), taken from the tile before its redraw with the 3.0 um inner pull-downs (signoff/pending, quad_wires_before_redraw).
 
 | Port | Function |
 |---|---|
@@ -32,19 +32,19 @@ The ratios, as W/L, are:
 
 | Ratio | Value | Start point |
 |---|---|---|
-| cell ratio N1/N5 | 1.67 | 1.5 to 1.7 |
-| pull-up ratio P1/N5 | 0.42 | 1 |
-| second pull-up ratio P4/N4 | 0.29 | below 0.75 |
+| cell ratio N1/N5 | 3.17 | 1.5 to 1.7 |
+| pull-up ratio P1/N5 | 1.11 | 1 |
+| second pull-up ratio P4/N4 | 0.11 | below 0.75 |
 
-We started from Table 1 of "Reducing Static Leakage in Soft Error Tolerant SRAM Cell" (Section III). The cell ratio is kept. Note that N4 is a low-Vt device, so its W/L understates its strength against P4.
+We started from Table 1 of "Reducing Static Leakage in Soft Error Tolerant SRAM Cell" (Section III). The access devices were later narrowed to cut the read current (doc/notes/packed-slice-attempts.md), which doubled the cell ratio, and the write at fs_n40C_1v62 set the inner pull-downs and the pull-up lengths.
 
 ## Write
 
 Writing 0 over a stored 1 pulls A down through N5 at once. B can only rise through N6, to a threshold below VDD. For the whole of WEP the write driver pulls VDDC to VSS (VDDD for a write of 1), so C falls through P3 to about a threshold above VSS with no pull-up fighting N3. N3, gated by B, takes C the rest of the way. P4 lifts D at once because its own supply stays at VDD, and P2 lifts B further once C is low. This feedback through P2 is what completes the write.
 
 The sizes follow from that sequence:
-- P3 stops conducting once C is about a threshold above VDDC, and its body at VDD raises that threshold. The rest of the fall is left to N3, gated by B at its passed level. In the slowest samples at fs_n40C_1v62 N6 passes B only to about 0.65 V, so N3 and N4 are low-Vt. They are 0.35 um long because the low-Vt device leaks 10.9 nA a cell at l=0.15 against 0.63 nA at l=0.35, at ff_105C_1v98 with VG at VSS (doc/notes/write-fails-at-fs.md, third attempt).
-- P1 and P2 stay at 0.25 um for leakage, and P3 and P4 are standard-Vt. Low-Vt P3 and P4 wrote faster, but the words not written then lost about 430 mV of their A - B level (same note).
+- P3 stops conducting once C is about a threshold above VDDC, and its body at VDD raises that threshold. The rest of the fall is left to N3, gated by B at its passed level. In the slowest samples at fs_n40C_1v62 N6 passes B only to about 0.65 V, so N3 and N4 are 3.0 um wide at the minimum length, and P3 and P4 are 0.2 um long so that C starts its fall lower.
+- P1 and P2 are 0.18 um long, so that P2 lifts B while C is still high. Shorter pull-ups leak into VG, and the settled standby VG at fs_n40C_1v62 sets the limit (doc/notes/inner-pull-downs-low-vt.md). Wider ones slow the write, because P1 holds A up against N5.
 - N5 and N6 are narrow so that a read swings the bitline slowly, which the write assist made possible (doc/notes/read-energy-over-limit.md, attempt 2).
 
 The collapsed inner supply also reaches the 15 words of the column that are not written. In those that hold the complement of the new bit, the high inner node falls toward a threshold. C and D drive only PMOS gates, so these words keep their data on the outer pair and recover when WEP falls. The first cut, the attempts without the assist and the review of the assist are in doc/notes/write-fails-at-fs.md and in W1 to W4 of doc/design_review.rst.
@@ -53,10 +53,12 @@ The write_trip testbench is one column with its write driver and precharge. Word
 
 | Figure, write_trip at fs_n40C_1v62, 30 samples | Value | Limit |
 |---|---|---|
-| write_ns | 0.93 to 1.28 ns (mean 1.10 ns) | 1.5 ns |
-| split_mv | 1661 to 1664 mV | 1000 mV or more |
-| others_kept_mv, A - B of the words not written | 1363 mV or more | |
-| lowest VDDC during the write | 0.11 to 0.14 mV | |
+| write_ns | 1.60 to 2.68 ns (mean 2.17 ns) | 1.5 ns (row write_time, missed) |
+| split_mv | 1673 to 1676 mV | 1000 mV or more |
+| others_kept_mv, A - B of the words not written | 1351 mV or more | |
+| lowest VDDC during the write | -30.6 to -28.5 mV | |
+
+These come from the clean-clone CI run of commit 8d6b1d6 on the schematic cell. Every sample writes, with D - C far above its bound, but every one takes longer than the 1.5 ns budget of write_time: N6 passes B only to about 0.65 V in the slowest samples, and the standard-Vt N3 gated by B takes C the rest of the way more slowly than the low-Vt device of the cell before (1.48 to 2.49 ns, doc/notes/inner-pull-downs-low-vt.md). write_time is listed in signoff/pending.
 
 ## Read margin
 
@@ -64,13 +66,15 @@ The snm testbench reads one word of 16 cells through 16 footer fingers and clamp
 
 | Corner | read_snm_mv, mean - 3 sigma of 30 samples | vg_read_mv in the snm testbench |
 |---|---|---|
-| tt_27C_1v80 | 355.9 | 48.6 to 50.9 |
-| ss_n40C_1v62 | 362.2 | 34.3 to 36.4 |
-| fs_n40C_1v62 | 327.1 | 33.5 to 35.7 |
-| sf_105C_1v98 | 288.9 | 65.1 to 67.6 |
-| ff_105C_1v98 | 309.8 | 65.9 to 68.4 |
+| tt_27C_1v80 | 439.2 | 62.0 to 66.7 |
+| ss_n40C_1v62 | 349.4 | 43.1 to 47.2 |
+| fs_n40C_1v62 | 324.8 | 42.6 to 47.0 |
+| sf_105C_1v98 | 396.4 | 83.5 to 88.6 |
+| ff_105C_1v98 | 428.6 | 85.1 to 90.4 |
 
-The weakest corner is sf_105C_1v98, at 288.9 mV against the specification's 100 mV.
+These come from the snm bench of the clean-clone CI run of commit 8d6b1d6 (schematic cell, 30
+mismatch samples a corner, the worse of the two data values). The weakest corner is fs_n40C_1v62,
+at 324.8 mV against the specification's 100 mV.
 
 ## Footer
 
@@ -82,13 +86,13 @@ The word line carries about 123 fF: 16 columns of 2.78 fF of wire in the cell ti
 
 | Corner | vg_read_mv, read testbench |
 |---|---|
-| tt_27C_1v80 | 44.4 |
-| ss_n40C_1v62 | 31.5 |
-| fs_n40C_1v62 | 31.0 |
-| sf_105C_1v98 | 58.0 |
-| ff_105C_1v98 | 58.8 |
+| tt_27C_1v80 | 62.2 |
+| ss_n40C_1v62 | 43.7 |
+| fs_n40C_1v62 | 43.5 |
+| sf_105C_1v98 | 82.6 |
+| ff_105C_1v98 | 84.6 |
 
-vg_read_mv is the highest VG of the word under read in the whole-macro read testbench, against the 100 mV row vg_read. The word_read testbench reads one word of 16 column slices from its settled standby VG through the decoder's driver. At fs_n40C_1v62 with 30 samples no cell flipped in the read word or in the other words of its columns, and the VG of the read word peaked at 283 to 287 mV as the word line crossed 50%.
+vg_read_mv is the highest VG of the word under read in the whole-macro read testbench, against the 100 mV row vg_read (clean-clone CI run of commit 8d6b1d6, extracted slice). The word_read testbench reads one word of 16 column slices from its settled standby VG through the decoder's driver. At fs_n40C_1v62 with 30 samples no cell flipped in the read word or in the other words of its columns, and the VG of the read word peaked at 231 to 235 mV as the word line crossed 50% (same CI run, extracted slice).
 
 ## Standby clamp
 
@@ -98,17 +102,17 @@ The leakage testbench holds the whole array in standby with the data of the rete
 
 | Corner | vg_standby_mv | array_ua, footered | unfootered_ua |
 |---|---|---|---|
-| tt_27C_1v80 | 117.7 | 0.0041 | 0.0053 |
-| ss_n40C_1v62 | 244.2 | 0.0028 | 0.0034 |
-| fs_n40C_1v62 | 246.2 | 0.0028 | 0.0033 |
-| sf_105C_1v98 | 66.9 | 0.071 | 0.111 |
-| ff_105C_1v98 | 100.9 | 0.117 | 0.162 |
+| tt_27C_1v80 | 127.5 | 0.0045 | 0.0059 |
+| ss_n40C_1v62 | 244.6 | 0.0029 | 0.0034 |
+| fs_n40C_1v62 | 248.6 | 0.0028 | 0.0033 |
+| sf_105C_1v98 | 81.8 | 0.088 | 0.133 |
+| ff_105C_1v98 | 176.6 | 0.555 | 0.705 |
 
-The limits are 250 mV on the settled standby VG (row vg_standby) and 2 uA on the footered array at ff_105C_1v98 (row standby_leakage). At ff_105C_1v98 the clamps carry 0.090 uA and the off PMOS 0.064 uA.
+These come from the leakage bench of the clean-clone CI run of commit 8d6b1d6 (schematic array), whose deck then carried device bypass; the deck no longer does, and without it the run of commit 4738fd0 gave currents within 0.2% of these and 248.5 mV at fs_n40C_1v62. The limits are 250 mV on the settled standby VG (row vg_standby) and 2 uA on the footered array at ff_105C_1v98 (row standby_leakage). At ff_105C_1v98 the clamps carry 0.536 uA and the off PMOS 0.490 uA. The shorter pull-ups and the wider standard-Vt inner pull-downs of the present cell leak more than the low-Vt cell before it, whose footered array drew 0.116 uA at ff_105C_1v98 in the clean-clone CI run of commit 9c60ba6.
 
 ## Open points
 
-- Standby VG at fs_n40C_1v62 is 246.2 mV, 4 mV under its 250 mV limit, and 244.2 mV at ss_n40C_1v62.
+- Standby VG at fs_n40C_1v62 is 248.6 mV, 1.4 mV under its 250 mV limit, and 244.6 mV at ss_n40C_1v62.
 - One cell sinks about 128 uA at tt_27C_1v80 with the bitline at VDD, so every read bitline still swings fully before the word line falls (doc/notes/packed-slice-attempts.md). A cell weak enough to fix that slows the write, which already misses its budget at fs_n40C_1v62.
 - The write energy is printed by supply branch, but its column branch is not split into the assist, the bitline drivers and the array (W3 in doc/design_review.rst).
 - The cell tile is 35.1 um2 a bit with its footer finger and clamp, over the plan's 25 um2 (doc/layout.md).

@@ -43,7 +43,10 @@ benches/crossings.toml includes the sign-off configuration and adds seven corner
 - ss_n40C_1v62_rc_low and ff_105C_1v98_rc_high, the two outer corners with res and cap of the
   opposite extreme
 
-Every figure below comes from that run, on the schematic, nominal (no mismatch). `signoff sim`
+Every figure below comes from that run, on the schematic, nominal (no mismatch). The run was made
+on an earlier design, before the slice was drawn, the cell's inner pull-downs became standard-Vt
+nfet_01v8 and the kit cells were simulated from their layouts, and `make crossings` has not been
+run on the present design, so these figures describe the earlier one. `signoff sim`
 judges the leakage and read rows at the corner it is given, including read_energy, whose limit the
 specification sets at tt_27C_1v80 alone. `--samples 0` leaves the rows with samples out, so the
 figures of snm, write_trip, sa_offset and word_read were compared with their limits by hand. The
@@ -81,5 +84,5 @@ corner.
 Note that the schematic contains no resistor or capacitor devices of the kit, and res and cap
 change only those models. The two opposite res and cap crossings therefore repeat ss_n40C_1v62 and
 ff_105C_1v98: their read and leakage figures equal, to every printed digit, those of `make signoff`
-on the same schematic at the two locked corners. These two crossings will matter once the
-benches run on extracted layout.
+on the same schematic at the two locked corners. They have not been run on the present design,
+whose macro benches hold the extracted slice.

@@ -41,66 +41,74 @@ must be held longer than the other inputs after the edge.
 
 | Pin | Setup, ss_n40C_1v62 (ns) | Hold, ss_n40C_1v62 (ns) | Setup, ff_105C_1v98 (ns) | Hold, ff_105C_1v98 (ns) |
 |---|---|---|---|---|
-| CE | -0.031 | 0.123 | -0.040 | 0.071 |
-| WE | 0.049 | 0.124 | -0.006 | 0.070 |
-| A0..A3 | 0.049 | 0.193 | -0.021 | 0.089 |
-| D0..D15 | -0.502 | 0.685 | -0.250 | 0.322 |
+| CE | 0.045 | 0.150 | -0.033 | 0.080 |
+| WE | 0.086 | 0.140 | -0.007 | 0.076 |
+| A0..A3 | 0.136 | 0.215 | -0.011 | 0.100 |
+| D0..D15 | -0.576 | 0.854 | -0.318 | 0.392 |
 
-| Clock (ns) | ss_n40C_1v62 | ff_105C_1v98 |
-|---|---|---|
-| shortest period, 50% duty | 5.11 | 2.06 |
-| shortest CLK high phase, 4 ns low phase | 2.64 | 1.06 |
+| Clock (ns) | ss_n40C_1v62 | fs_n40C_1v62 | ff_105C_1v98 |
+|---|---|---|---|
+| shortest CLK high phase at the pin, 4 ns low phase | 3.32 | 2.44 | 1.12 |
+| shortest period, 50% duty | 6.38 | 4.85 | 2.21 |
 
 Setup and hold are taken at the pins against the rising edge of CLK, on a reduced deck of the
-schematic input paths (registers, clock buffer, clock gate and their loads). The clock figures
-come from whole-macro runs on the extracted slice without mismatch, and the write sets them. All
-come from `make timing` on the working tree of 25 December 2026 (doc/timing.md gives their
-definitions). The whole-macro benches of the sign-off drive a 10 ns cycle with a 5 ns high phase,
-and move the inputs 4 ns before the rising edge (read) or at the falling edge (retention, seu).
+input paths (registers, clock buffer, clock gate and their loads) with the kit cells simulated from
+their extracted layouts, so with their junction areas, by `make timing` on the working tree of
+26 December 2026. The shortest clock comes from whole-macro runs on the extracted slice without
+mismatch, by `make timing`'s clock bench at commit 28de63f, with fs_n40C_1v62 added; each figure is
+within one search step (55 ps for the high phase, 51 ps for the period) of the boundary. At all
+three corners a short high phase loses the write, not the read: reads whose own high phase was
+shorter still gave the right Q. doc/timing.md gives the definitions. The whole-macro benches of the sign-off drive a 10 ns cycle
+with a 5 ns high phase, and move the inputs 4 ns before the rising edge (read) or at the falling
+edge (retention, seu).
 
 ## Figures at each corner
 
-Every figure in this table comes from the clean-clone CI run of commit 9c60ba6 (`bash .ci/run`,
-2026-12-25, empty HOME), unless its row names another run. The macro benches simulate all 16 columns with the
-extracted slice (capacitance only) and the rest of the macro as schematic netlists with
-estimated wire loads. Rows marked schematic cell use the hand-written cell without the drawn wire,
-and rows marked model come from the timed model's block runs.
+Every figure in this table comes from the clean-clone CI run of commit 8d6b1d6 (`bash .ci/run`,
+2026-12-26, empty HOME), unless its row names another run. The macro benches simulate all 16
+columns with the extracted slice (capacitance only), the kit's cells from their own extracted
+layouts, and the rest of the macro as schematic netlists with estimated wire loads. Rows marked
+schematic cell use the hand-written cell without the drawn wire, and rows marked model come from
+the timed model's block runs.
 
 | Figure | tt_27C_1v80 | ss_n40C_1v62 | fs_n40C_1v62 | sf_105C_1v98 | ff_105C_1v98 | Limit |
 |---|---|---|---|---|---|---|
-| read access, CLK to the last Q at 50% (ns) | 2.36 | 3.63 | 2.83 | 2.09 | 1.86 | 6 (stretch 4 at ss) |
-| read energy, one 16-bit read (pJ) | 11.11 | 8.91 | 8.89 | 13.76 | 14.68 | 8 at tt |
-| register branch (pJ) | 0.22 | 0.17 | 0.17 | 0.29 | 0.31 | |
-| control branch (pJ) | 1.16 | 0.90 | 0.92 | 1.48 | 1.57 | |
-| replica branch (pJ) | 1.39 | 1.09 | 1.11 | 1.72 | 1.78 | |
-| row branch (pJ) | 0.63 | 0.51 | 0.50 | 0.81 | 1.19 | |
-| column branch (pJ) | 7.25 | 5.89 | 5.83 | 8.88 | 9.24 | |
-| output branch (pJ) | 0.46 | 0.36 | 0.36 | 0.57 | 0.59 | |
-| write energy, a 16-bit write of the complement (pJ) | 13.51 | 11.57 | 11.53 | 17.21 | 19.89 | |
-| bitline split when SAE fires (mV) | 909 | 962 | 792 | 972 | 899 | 100 or more |
-| bitline swing when the word line falls (mV) | 1774 | 1624 | 1604 | 1932 | 1912 | |
-| array standby leakage, footered, schematic array (uA) | 0.0041 | 0.0028 | 0.0028 | 0.068 | 0.116 | 2 at ff |
-| array standby leakage, VG at VSS, schematic array (uA) | 0.0053 | 0.0034 | 0.0033 | 0.101 | 0.155 | printed |
-| whole-macro standby current, periphery included (uA) | 0.042 | | | | 23.8 | reported |
-| settled standby VG, highest word (mV) | 119 | 244 | 246 | 70 | 105 | 250 |
-| read SNM, mean - 3 sigma of 30 samples, schematic cell (mV) | 440 | 401 | 367 | 396 | 424 | 100 or more |
-| critical charge of the weakest node, schematic cell (fC) | 39.1 | 25.9 | 26.5 | 45.2 | 46.3 | reported |
-| least charge delivered by a seu strike (fC) | 12.05 | 12.05 | 12.05 | 12.05 | 12.05 | 12 or more |
+| read access, CLK to the last Q at 50%, latest of four reads (ns) | 2.61 | 4.19 | 3.24 | 2.30 | 2.01 | 6 (stretch 4 at ss) |
+| read energy, one 16-bit read (pJ) | 11.59 | 9.19 | 9.33 | 14.36 | 15.26 | 8 at tt |
+| register branch (pJ) | 0.46 | 0.37 | 0.37 | 0.57 | 0.60 | |
+| control branch (pJ) | 1.33 | 1.03 | 1.06 | 1.68 | 1.78 | |
+| replica branch (pJ) | 1.39 | 1.09 | 1.12 | 1.71 | 1.78 | |
+| row branch (pJ) | 0.63 | 0.51 | 0.50 | 0.80 | 1.17 | |
+| column branch (pJ) | 7.24 | 5.76 | 5.84 | 8.92 | 9.25 | |
+| output branch (pJ) | 0.54 | 0.43 | 0.43 | 0.67 | 0.68 | |
+| write energy, a 16-bit write of the complement (pJ) | 14.58 | 12.72 | 12.59 | 18.81 | 23.60 | |
+| bitline split when SAE fires (mV) | 812 | 943 | 751 | 892 | 818 | 100 or more |
+| bitline swing when the word line falls (mV) | 1770 | 1623 | 1603 | 1931 | 1914 | |
+| array standby leakage, footered, schematic array (uA) | 0.0045 | 0.0029 | 0.0028 | 0.088 | 0.555 | 2 at ff |
+| array standby leakage, VG at VSS, schematic array (uA) | 0.0059 | 0.0034 | 0.0033 | 0.133 | 0.705 | printed |
+| whole-macro standby current, periphery included (uA) | 0.043 | | | | 24.3 | reported |
+| settled standby VG, highest word (mV) | 127 | 245 | 249 | 82 | 177 | 250 |
+| read SNM, mean - 3 sigma of 30 samples, schematic cell (mV) | 439 | 349 | 325 | 396 | 429 | 100 or more |
+| critical charge of the weakest node, schematic cell (fC) | 38.1 | 25.3 | 25.3 | 44.1 | 42.0 | reported |
+| least charge delivered by a seu strike (fC) | 12.05 | 12.06 | 12.06 | 12.05 | 12.05 | 12 or more |
 | bits flipped by the seu strikes | 0 | 0 | 0 | 0 | 0 | 0 |
-| sense-amplifier offset sigma, 30 samples (mV) | 5.95 | | | | | 8 (stretch 5) |
-| sense-amplifier mean offset, 30 samples (mV) | 2.43 | | | | | within 5 |
-| write time, worst of 30 samples (ns) | | | 2.49 | | | 1.5 |
-| model read margin, model (mV) | 1052 | 1140 | 910 | 1133 | 1055 | 0 or more |
+| sense-amplifier offset sigma, 30 samples (mV) | 5.13 | | | | | 8 (stretch 5) |
+| sense-amplifier mean offset, 30 samples (mV) | 3.23 | | | | | within 5 |
+| write time, worst of 30 samples (ns) | | | 2.68 | | | 1.5 |
+| model read margin, model (mV) | 1026 | 1135 | 911 | 1155 | 1050 | 0 or more |
 
 - Read energy is the supply charge of the macro's six branches over the read cycle, times VDD.
   The column branch is most of it, because every read bitline swings nearly fully before the word
-  line falls (the cell sinks about 128 uA into 42.9 fF). The 8 pJ limit is missed
-  (doc/notes/packed-slice-attempts.md).
+  line falls (the cell sinks about 124 uA into 43.1 fF). The 8 pJ limit is missed
+  (doc/notes/packed-slice-attempts.md). The reads in the cycles where the dummy address toggle
+  rises are the slower ones, and the energy is that of the first read of 1 and of 0.
 - Write energy is taken the same way over the read bench's two writes, each of which writes the
   complement of the word held. Most of it is the column branch, where the write assist pulls one
   inner supply of each column to VSS and restores it.
 - Array leakage is that of the 256 cells, their footers and the VG clamps, with the periphery off
-  (leakage bench, schematic array). The whole-macro standby current adds the periphery: the
+  (leakage bench, schematic array). In this run the leakage deck carried device bypass, which it no
+  longer does; without it (run of commit 4738fd0) the currents were within 0.2% and the highest
+  standby VG 248.5 mV. The whole-macro standby current adds the periphery: the
   macro is parked with CLK, CE and every input low, from its standby operating point, and each
   branch is averaged over the last of 2 us (standby bench, extracted slice). At ff_105C_1v98 the
   row decoder's branch is 18.5 uA of it.
@@ -113,12 +121,13 @@ and rows marked model come from the timed model's block runs.
 - Write time is from the word line's 50% point until all four storage nodes are written, worst of
   30 samples at fs_n40C_1v62, against the own bound of 1.5 ns.
 
-![Read access against corner, extracted slice, clean-clone CI run of commit 9c60ba6](datasheet_access.png)
+![Read access against corner, extracted slice, clean-clone CI run of commit 8d6b1d6](datasheet_access.png)
 
-Read access at each corner, from CLK to the last Q at 50%, with the 6 ns limit and the 4 ns
-stretch (read bench, extracted slice, clean-clone CI run of commit 9c60ba6).
+Read access at each corner, from CLK to the last Q at 50%, the latest of the bench's four timed
+reads, with the 6 ns limit and the 4 ns stretch (read bench, extracted slice, clean-clone CI run of
+commit 8d6b1d6).
 
-![Read energy by supply branch at tt_27C_1v80, extracted slice, clean-clone CI run of commit 9c60ba6](datasheet_energy.png)
+![Read energy by supply branch at tt_27C_1v80, extracted slice, clean-clone CI run of commit 8d6b1d6](datasheet_energy.png)
 
 Read energy by supply branch at tt_27C_1v80 (read bench, extracted slice, same run).
 
@@ -159,10 +168,10 @@ scripts/plot_layout.py).
 ## Model and self-test
 
 The timed model (model/achquad.sv, doc/model.md) composes access time, read energy, leakage and
-read margin from block runs at a corner. In the CI run above at tt_27C_1v80 it gives 2.345 ns
-against 2.362 ns on the transistors with the extracted slice (0.74%), 11.06 pJ of read
-energy and a read margin of 1052 mV, the split at SAE less six offset sigmas (taken at the
-8 mV bound) and the nominal mean offset. Its least margin over the five corners is 910 mV, at
+read margin from block runs at a corner. In the CI run above at tt_27C_1v80 it gives 2.594 ns
+against 2.611 ns on the transistors with the extracted slice (0.64%), 11.46 pJ of read
+energy and a read margin of 1026 mV, the split at SAE less six offset sigmas (taken at the
+8 mV bound) and the nominal mean offset. Its least margin over the five corners is 911 mV, at
 fs_n40C_1v62. A read whose margin is negative gives x on Q. The March C- controller
 (rtl/achquad_bist.sv, doc/bist.md) runs over a solid and a checkerboard background against the
 model and reports pass, fail and the first failing address. Its testbench makes 72 checks in the
@@ -180,12 +189,11 @@ CI run, all passed.
   noise.
 - A strike is modelled as one double-exponential current on one node. Multi-node and multi-cell
   upsets are not simulated, apart from the four cells of one word struck at once in the seu bench.
-- The D hold (0.69 ns at ss_n40C_1v62) is longer than the clock-to-Q of a register on the same
+- The D hold (0.85 ns at ss_n40C_1v62) is longer than the clock-to-Q of a register on the same
   CLK edge, so logic that drives D from such a register needs a delay on D. The delay cells are not
   built (signoff/pending, review_w5_data_hold).
-- Setup, hold and the shortest clock are measured at ss_n40C_1v62 and ff_105C_1v98 only, without
-  mismatch. The shortest high phase is set by the write, and fs_n40C_1v62, the hardest write
-  corner, was not run. Reads whose CLK high phase is 0.43 to 0.49 ns shorter than CLK to SAE give
-  the right Q at both corners run.
+- Setup and hold are measured at ss_n40C_1v62 and ff_105C_1v98 only, and the shortest clock at
+  those and fs_n40C_1v62, all without mismatch. Reads whose CLK high phase is about 0.5 ns shorter
+  than CLK to SAE give the right Q at the three corners run.
 - Read energy, write time, the bitline capacitance and the cell area miss their limits or budgets
   on the drawn slice, as listed in signoff/pending.

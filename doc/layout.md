@@ -25,8 +25,8 @@ layout/devices.tcl holds the few drawing procedures that the tiles share: a box 
 generated device placed by its channel's centre, vias and taps. layout/column_slice.tcl (68
 lines) draws each tile once, stacks the write tile, the sense amplifier and four cells with every
 other cell flipped, and labels the ports. Every coordinate follows from the tile's own numbers.
-There is no search, track assignment or constraint graph. The three tile scripts are 289, 419
-and 279 lines, longer in all than the 583 lines of the channel-routed generator they replace,
+There is no search, track assignment or constraint graph. The three tile scripts are 307, 392
+and 265 lines, longer in all than the 583 lines of the channel-routed generator they replace,
 because every wire is written out.
 
 Every tile carries the same metal2 tracks over its full height, so the tiles join by abutment:
@@ -48,7 +48,10 @@ keeps 0.635 um from the top and bottom edges of its tile, half the well spacing,
 cells share their well and supply rail. Each tile taps its substrate and its wells.
 
 The cell tile places its generated devices at chosen coordinates and flattens them, so the
-access device, the outer and the inner pull-down of each half share diffusion. The footer finger
+access device, the outer and the inner pull-down of each half share diffusion. The inner
+pull-down is three single fingers (VG shared with the outer one, C, VG, C), because the kit's
+generator adds gate contacts to a multi-finger device at the minimum length, and its two C
+contacts join over the row. The footer finger
 and the clamp of the word sit in a row of their own under the cell, on the tile's VSS rail, with
 VG as a bus above them.
 
@@ -63,9 +66,9 @@ line, to match the coupling to BL that X1 picks up inside the pair.
 
 ## Figures
 
-Figures from `signoff run signoff/column_slice.toml` and from the extracted netlist
-(build/extracted/column_slice.spice, from `signoff extract signoff/column_slice.toml
-column_slice`), on commit 18fa416:
+Figures from the clean-clone CI run of commit 8d6b1d6 (`bash .ci/run`, 26 December 2026): its
+`signoff run signoff/column_slice.toml` and the extracted netlist it simulates
+(build/signoff/column_slice/netlists/column_slice.spice), each net's capacitors summed:
 
 | Figure | Value |
 |---|---|
@@ -73,10 +76,10 @@ column_slice`), on commit 18fa416:
 | area (column_slice.area_um2) | 358.4 um2, 89.6 um2 a bit of the slice |
 | cell tile, with the word's footer finger and clamp | 35.1 um2 a bit |
 | DRC (KLayout deck and Magic's full rules), LVS | clean, match (104 devices, 20 ports) |
-| wiring capacitance, whole slice | 150.0 fF |
-| BL, BLB in the slice | 15.4 fF, 15.5 fF |
-| BL, BLB of a whole 16-cell column, devices included (bench bitline_cap, tt_27C_1v80) | 42.9 fF, 42.9 fF |
-| each word line, each VG, in one column | 2.78 fF, 5.49 fF |
+| wiring capacitance, whole slice | 154.1 fF |
+| BL, BLB in the slice | 15.4 fF, 15.6 fF |
+| BL, BLB of a whole 16-cell column, devices included (bench bitline_cap, tt_27C_1v80) | 43.1 fF, 43.0 fF |
+| each word line, each VG, in one column | 2.75 fF, 6.03 fF |
 | SAE, PRE_N, WEP, WAS, in one column | 6.6, 2.5, 2.9, 2.3 fF |
 | sense amplifier X1, X2 | 6.885, 6.895 fF |
 | sense amplifier OUT1, OUT2 | 4.325, 4.331 fF |
@@ -87,15 +90,19 @@ capacitance to VSS alone differs by 3.7% on X1 and X2 and 3.4% on SET and CLR. T
 nodes and a mean offset of 35 mV.
 
 Two budgets of the plan are missed. The cell tile is 35.1 um2 a bit against 25 um2, and the
-bitline of a whole column is 42.9 fF against 30 fF. In the cell tile each bitline runs beside a
-VDD track and over the cell's own wiring (1.36 fF a tile, 0.48 fF of it to VDD), so the 16 cell
-tiles alone give 21.8 fF of wire, and the sense-amplifier and write tiles add 9.9 fF, since BL
-crosses the whole sense amplifier to reach the write driver below it.
+bitline of a whole column is 43.1 fF against 30 fF. In the cell tile each bitline runs beside a
+VDD track and over the cell's own wiring (1.36 fF a tile, 0.48 fF of it to VDD, in the tile before
+its redraw with the wider inner pull-downs), so the 16 cell tiles alone give about 21.8 fF of wire,
+and the sense-amplifier and write tiles add 9.9 fF, since BL crosses the whole sense amplifier to
+reach the write driver below it.
 
 ## Undrawn quads and periphery wire
 
 The three quads above the slice in each column are simulated from their schematic with
-cells/quad_wires.spice, four cell tiles extracted alone, each net's total lumped to VSS:
+cells/quad_wires.spice, four cell tiles extracted alone, each net's total lumped to VSS. These
+figures come from the cell tile before its redraw with the 3.0 um inner pull-downs and were not
+extracted again: in the redrawn tile VG carries 6.03 fF in the slice against 5.49 fF here, and
+the word line 2.75 fF against 2.78 fF (signoff/pending, quad_wires_before_redraw):
 
 | Net | Per cell tile | Per quad |
 |---|---|---|

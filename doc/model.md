@@ -137,19 +137,20 @@ message that names the file and the name.
 
 The bench `model` (benches/model.py, a command bench of signoff/achquad.toml) makes the parameter
 file at the run's corner from block runs, writes it to model.params in its run folder, runs the
-model on the read bench's sequence (benches/model_read.sv in Icarus), and runs the read bench's own
-deck on the extracted slice for the transistors' access time. Every deck takes the corner's header
+model on the read bench's sequence (benches/model_read.sv in Icarus), and at tt_27C_1v80 runs the
+read bench's own deck on the extracted slice for the transistors' access time. Every deck takes the corner's header
 and netlist from signoff, and the netlist carries the extracted column_slice, which the bench checks.
 No parameter comes from the run of the whole macro.
 
 The block runs are these:
 - Periphery: control, the input registers, the address inverters, the decoder and the replica,
   typed from the top level without the columns and output buffers. The pins come through buf_2
-  with the read bench's edges, and the deck runs the read bench's first four cycles on word 15
-  (write 0, read, write 1, read), timing the second write and read. The first write is needed
-  because the data registers power up high at ss_n40C_1v62, so a lone write of 1 gives D no edge,
-  and the first read keeps the dummy address register, which toggles every cycle, in the state of
-  the read bench's timed reads. The loads are those of 16 columns: the quad that holds word 15 in
+  with the read bench's edges, and the deck runs write 0, read, write 1 and two reads in a row on
+  word 15, timing the second write and the slower of the last two reads (CLK to SAE). The first
+  write is needed because the data registers power up high at ss_n40C_1v62, so a lone write of 1
+  gives D no edge. The dummy address register toggles every cycle, and in the cycles where its
+  output rises the read settles later, so two reads in a row hold one of each. The loads are
+  those of 16 columns: the quad that holds word 15 in
   each column with its wire, 16 sense amplifiers on SAE, 16 precharge blocks on PRE_N, and the
   extracted slice's own wire on SAE, PRE_N and WEP. WEP and the unselected word lines do not move
   in a read, so they carry wire alone.
@@ -182,7 +183,7 @@ The block runs are these:
 | i_cell | cell, the current from the held bitlines from 0.5 ns to 1.5 ns after the word line rises |
 | sa_offset_mean | offset, the corner's nominal models |
 | sa_offset_sigma | not measured: the specification's limit, 8 mV (row sa_offset of signoff/achquad.limits.toml, which the bench reads) |
-| e_reg, e_ctrl, e_replica, e_row | periphery, charge of each supply over the read's 10 ns times VDD |
+| e_reg, e_ctrl, e_replica, e_row | periphery, charge of each supply over the slower read's 10 ns times VDD |
 | e_sense | column, charge of the column supply over a read's 10 ns times VDD, less c_bitline * vdd * swing for the measured swing, averaged over both reads |
 | e_out | column, charge of the output buffer's supply over a read times VDD, averaged over both reads, times 16 |
 | i_leak_word_footered, i_leak_word_unfootered | leakage, supply and bitline current of the 64 words divided by 4 |
@@ -219,73 +220,73 @@ measured and must give every word at the access time. The second (weak.params) l
 must leave Q unknown, with no known value on Q at any time. weak_cell_q_unknown is 1 when it does.
 Otherwise the bench prints 0 and exits non-zero, so the run fails.
 
-The bench prints access_ns, model_access_ns and access_error_pct, the model's read energy,
+The bench prints model_access_ns at every corner, and at tt_27C_1v80, the row model_agreement's
+corner, it also reads the whole macro with the read bench's own deck on the extracted slice and
+prints the transistors' access_ns and access_error_pct. At the other corners the read bench runs
+that deck, and its access_ns is the transistors' figure. The bench prints the model's read energy,
 leakage, split and read margin (read_margin_mv), sa_offset_mean_mv and sa_offset_sigma_mv, the
 least and the weak cell current (i_cell_least_ua, weak_cell_i_ua) with the weak cell's margin and
-weak_cell_q_unknown, each parameter in ns, pJ, uA, fF or nA, and beside them the transistor run's
-word-line and SAE times, split and energy branches.
+weak_cell_q_unknown, each parameter in ns, pJ, uA, fF or nA, and at tt_27C_1v80 beside them the
+transistor run's word-line and SAE times, split and energy branches.
 
 ### Results at typical
 
-The figures come from `signoff sim signoff/achquad.toml model --corner tt_27C_1v80 -j 1` on the
-working tree of 2026-12-25 (uncommitted changes on commit 5e08ac4). The model is compared with
-the read deck on the extracted slice. The periphery and leakage runs simulate schematic blocks,
-and the bitline, column and offset runs the extracted slice. The run took 322 s of CPU (292 s
-user, 30 s system, /usr/bin/time -v), 3 min 31 s of wall time and 4.3 GB at most, most of it in
-the transistor read, which runs beside the block runs. The read margin adds about 1 CPU-minute at
-typical: the offset run takes 39 s and the periphery's two extra cycles 18 s (47 s against 29 s for
-the deck of the clean-clone CI run of 376d8cc).
+The figures come from the model bench of the clean-clone CI run of commit 8d6b1d6 (`bash .ci/run`,
+26 December 2026) at tt_27C_1v80. The model is compared with the read deck on the extracted slice,
+with the kit cells from their extracted layouts. The periphery and leakage runs simulate schematic
+blocks, and the bitline, column and offset runs the extracted slice.
 
 | Figure | Model | Transistors |
 |---|---|---|
-| CLK pin to WL15 (ns) | 1.353 | 1.354 |
-| CLK pin to SAE (ns) | 1.749 | 1.749 |
-| access (ns) | 2.345 | 2.362 |
-| read energy (pJ) | 11.06 | 11.11 |
-| column energy (pJ) | 7.37 | 7.25 |
-| split at SAE (mV) | 1101 | 909 |
+| CLK pin to the word line (ns) | 1.590 | 1.590 |
+| CLK pin to SAE (ns) | 1.973 | 1.974 |
+| access (ns) | 2.594 | 2.611 |
+| read energy (pJ) | 11.46 | 11.60 |
+| column energy (pJ) | 7.40 | 7.22 |
+| split at SAE (mV) | 1075 | 812 |
 
-access_error_pct is 0.74 against the specification's 15.
+access_error_pct is 0.64 against the specification's 15. Both the model's and the transistors'
+figures are those of the slower read, the one in the cycle where the dummy address toggle rises.
 
 | Parameter | Value |
 |---|---|
-| t_clock, t_decode, t_wordline | 0.300, 0.971, 0.082 ns |
-| t_split, t_sense, t_output | 0.396, 0.465, 0.131 ns |
-| t_wordline_on | 1.077 ns |
+| t_clock, t_decode, t_wordline | 0.447, 1.057, 0.086 ns |
+| t_split, t_sense, t_output | 0.383, 0.466, 0.156 ns |
+| t_wordline_on | 1.063 ns |
 | i_cell | 123.5 uA |
-| c_bitline | 44.4 fF, of which 31.8 fF is wire (the slice's extracted capacitors and three quad_wires) |
+| c_bitline | 44.0 fF, of which 31.8 fF is wire (the slice's extracted capacitors and three quad_wires) |
 | sa_offset_mean, sa_offset_sigma | 0.5 mV (measured), 8 mV (the limit) |
-| e_reg, e_ctrl, e_replica, e_row | 0.124, 1.136, 1.338, 0.620 pJ |
-| e_sense, e_out | 0.317, 0.466 pJ |
-| i_leak_word_footered, i_leak_word_unfootered | 0.255, 0.330 nA |
+| e_reg, e_ctrl, e_replica, e_row | 0.268, 1.286, 1.343, 0.621 pJ |
+| e_sense, e_out | 0.320, 0.537 pJ |
+| i_leak_word_footered, i_leak_word_unfootered | 0.284, 0.367 nA |
 
-The model's split at SAE is 1.10 V against 0.91 V on the transistors, because i_cell is taken with
+The model's split at SAE is 1.08 V against 0.81 V on the transistors, because i_cell is taken with
 the bitline at VDD and the word line fully up, while the real current starts on a rising word line
 and falls with the bitline. The read margin carries that optimism. With the transistors' split the
-margin at typical would be 860 mV in place of 1052 mV. The register branch is 0.09 pJ under the
-transistors', which was not traced.
+margin at typical would be 763 mV in place of 1026 mV. The register branch is 0.19 pJ under the
+transistors' (0.27 against 0.46 pJ), which was not traced.
 
 ### Read margin at every corner
 
-Each column is one run of `signoff sim signoff/achquad.toml model --corner CORNER -j 1` on the
-working tree of 2026-12-25 (uncommitted changes on commit 5e08ac4). Split and margin are the
-model's, the offset is the offset run's on the extracted slice, and the transistor split is the
-read deck's on the extracted slice.
+Each column is the model bench's run at that corner in the same CI run. Split and margin are the
+model's, the offset is the offset run's on the extracted slice, and the transistor split and
+access are the read deck's on the extracted slice.
 
 | Figure | tt_27C_1v80 | ss_n40C_1v62 | fs_n40C_1v62 | sf_105C_1v98 | ff_105C_1v98 |
 |---|---|---|---|---|---|
 | i_cell (uA) | 123.5 | 89.9 | 92.2 | 147.9 | 156.9 |
-| t_split (ns) | 0.396 | 0.597 | 0.472 | 0.348 | 0.304 |
-| c_bitline (fF) | 44.4 | 45.2 | 45.4 | 43.6 | 43.2 |
-| model split at SAE (mV) | 1101 | 1188 | 958 | 1181 | 1104 |
-| transistor split at SAE (mV) | 909 | 962 | 792 | 972 | 899 |
+| t_split (ns) | 0.383 | 0.595 | 0.473 | 0.349 | 0.303 |
+| c_bitline (fF) | 44.0 | 45.2 | 45.4 | 42.9 | 43.3 |
+| model split at SAE (mV) | 1075 | 1183 | 960 | 1203 | 1099 |
+| transistor split at SAE (mV) | 812 | 943 | 752 | 891 | 818 |
 | sa_offset_mean (mV) | 0.5 | 0.4 | 0.5 | 0.6 | 0.6 |
-| read_margin_mv | 1052.1 | 1139.6 | 909.5 | 1132.9 | 1055.0 |
-| i_cell_least (uA) | 5.45 | 3.66 | 4.66 | 6.08 | 6.91 |
+| read_margin_mv | 1026.4 | 1134.7 | 911.0 | 1154.8 | 1050.0 |
+| i_cell_least (uA) | 5.58 | 3.68 | 4.66 | 5.97 | 6.94 |
 | weak cell margin (mV) | -4.9 | -4.8 | -4.8 | -4.9 | -4.9 |
 | weak_cell_q_unknown | 1 | 1 | 1 | 1 | 1 |
-| access_error_pct | 0.74 | 0.47 | 1.04 | 0.70 | 0.44 |
-| CPU (s, /usr/bin/time -v) | 322 | 337 | 343 | 324 | 297 |
+| model access (ns) | 2.594 | 4.182 | 3.212 | 2.290 | 1.997 |
+| transistor access (ns) | 2.611 | 4.194 | 3.239 | 2.304 | 2.008 |
+| access_error_pct | 0.64 | 0.28 | 0.82 | 0.61 | 0.56 |
 
 The margin is smallest at fs_n40C_1v62, where the slow NMOS cell gives the smallest split. A cell
 would need to fall to 4 or 5% of its current before the model read it as unknown.
@@ -301,7 +302,8 @@ of 16 columns, so the fault also moves the model.
 applies the patch there, runs the model bench at tt_27C_1v80 on the clean tree and on the copy,
 and prints both sets of figures side by side (MODEL_FAULT and CORNER choose another patch or
 corner). The figures below come from that target on the working tree of 2026-12-25
-(uncommitted changes on commit 5e08ac4). The model's figures come from its block runs with the
+(uncommitted changes on commit 5e08ac4), with the earlier cell's low-Vt inner pull-downs; it has not
+been run on the present cell. The model's figures come from its block runs with the
 extracted slice, where the patch reaches the schematic quads that the cell, periphery and column
 runs add to the slice. The transistor figures come from the read deck on the extracted slice, whose
 word 15 sits in a patched quad.

@@ -314,3 +314,199 @@ The seu bench's first pass now runs to SAE of the read, about 27.5 ns, and its s
 against 10 ns and 46 ns before (doc/notes/read-strikes-short-of-charge.md). The model bench runs at
 every corner for its margin row and costs about 15 minutes, and the
 standby bench about 9. The budget of 150 CPU-minutes is missed by more than before, and ci_time stays listed.
+
+## With the new cell, both phases of the read and the kit cells' layouts
+
+The clean-clone run of `bash .ci/run` on commit 4738fd0 (empty HOME, four jobs, 8 cores, 24 GB)
+holds the cell with standard-Vt inner pull-downs, the read bench's ten cycles (reads on both phases
+of the dummy address toggle) and the kit cells simulated from their extracted layouts. Its spec
+stage alone took 4346 s of wall time, and the project's CI run of commit 68a64f5, which adds to it
+a qcrit timing fix and a generator clean-up, did not finish within its 7200 s. The clean-clone run
+was stopped in its faults stage. Its minutes by bench, from the run folders' file times as above:
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| seu | 5 | 83.7 |
+| retention | 5 | 55.2 |
+| read | 5 | 27.7 |
+| model | 5 | 27.3 |
+| word_read | 30 | 20.5 |
+| snm | 150 | 17.7 |
+| sa_offset | 30 | 11.8 |
+| standby | 2 | 11.8 |
+| leakage | 5 | 9.1 |
+| qcrit | 5 | 8.3 |
+| write_trip | 30 | 4.2 |
+
+Its faults run read (five corners), leakage (five) and snm (150 runs) again, three at a time.
+
+Each seu run spends most of its time in its two operating points, not in its transients. The
+operating point with every word set by `.ic` took 693 s of CPU at ss_n40C_1v62 on its own (the
+seu deck's circuit with a 20 ps transient, two other whole-macro runs beside it), and at
+fs_n40C_1v62 the first pass's operating point took about 11 minutes and its transient to SAE about
+one (log times of `signoff sim signoff/achquad.toml seu --corner fs_n40C_1v62`, three seu runs at
+once). An operating point that ignores the `.ic` lines (ngspice's `op`) took 30 s, but it leaves
+the cells where Newton lands. `.nodeset` in place of `.ic` ended in 5 min with VG at 657 mV and
+both sides of a cell at 1.44 V, and the fixed ladder of ten gmin steps had not ended after 7
+minutes, so the operating point was left as it is.
+
+Four changes followed:
+- Device bypass (`.option bypass=1`): ngspice skips a transistor whose terminal voltages moved less
+  than the tolerances since its last evaluation. On the read deck at tt_27C_1v80 (ngspice alone on
+  the CI run's run.sp, three to five whole-macro runs at once) it took 266.5 s of user time
+  against 353.5 s, with every printed figure within 0.06% (access 2.6110 against 2.6112 ns, split 811.8 against 812.3 mV, read
+  energy 11.586 against 11.590 pJ). Retention at tt_27C_1v80 took 549 s against 646 s in the CI
+  run, with the same time points (3105 against 3107) and vg_standby_mv 252.17 against 252.01; leakage
+  64 s against 132 s, with the array current 4.541 against 4.534 nA. The read and retention
+  decks carry it, and so does the whole macro of `make timing`. The leakage deck carried it in the
+  CI run of 8d6b1d6 below and no longer does: there its own runs took 13.4 minutes against 9.1
+  without it, and the clamp fault's runs of it 3.4 to 17.7 minutes each against 3 to 8 minutes at
+  three corners in the run of 4738fd0. The seu and standby decks
+  do not: their operating points with `.ic` slowed (seu at tt_27C_1v80 had not left its operating
+  point after 18 minutes, and standby at ff_105C_1v98 took 275 s against 232 s). The small decks
+  gained nothing (snm, sa_offset, word_read, write_trip, three samples each) and moved by up to
+  1.1 mV (one snm sample), so they do not carry it.
+- seu strikes the read right after the write (the complement's read of the row read_after_write)
+  at its word line's rise and at SAE, instead of a third cycle, so both passes run two cycles
+  (26 ns) instead of three (36 ns). At fs_n40C_1v62 every figure but the struck read's came out the
+  same, with 0 flips, 0 bits wrong in the struck read, 12.056 fC or more in every strike, and 710
+  time points against 925.
+- seu sets the drawn slice's four words by `.ic` too, so every word starts from its pattern. The
+  operating point of the seu deck with a 20 ps transient took 504 s of CPU at tt_27C_1v80 with
+  every word set, against more than 11 minutes (stopped before it ended) with words 4 to 15 set,
+  and 557 s at ss_n40C_1v62 against the 693 s above (three runs at once in each case).
+
+- `make signoff` runs the column slice's configuration (30 offset samples, DRC, LVS, extraction,
+  the bitline benches and the layout fault) on one job beside the macro's, instead of after it, and
+  prints its output when it ends. Its runs are small, so memory still allows the macro's four jobs.
+
+The 50 ps step cap of the read deck stays: on the same run.sp it moved access by +3.0% at 100 ps
+(2.6905 ns) and by -0.7% at 25 ps (2.5938 ns), against 2.6112 ns at 50 ps.
+
+The clean-clone run of `bash .ci/run` on commit 8d6b1d6 (empty HOME, four jobs, 8 cores, 24 GB),
+with these changes, exited 0 after 2 h 4 min 21 s of wall time and 452.6 CPU-minutes
+(`/usr/bin/time -v`, 26717.6 s user and 438.1 s system), with both configurations SIGNOFF OPEN:
+over the CI limit of 7200 s. Its spec stage took 5100 s, against 4346 s for commit 4738fd0, and its faults stage 2354 s. Its minutes by bench,
+from the run folders' file times as above:
+
+| Configuration | Bench | Runs | Minutes |
+|---|---|---|---|
+| achquad | seu | 5 | 117.8 |
+| achquad | retention | 5 | 52.0 |
+| achquad | read | 5 | 28.3 |
+| achquad | model | 5 | 27.2 |
+| achquad | word_read | 30 | 24.4 |
+| achquad | snm | 150 | 18.9 |
+| achquad | standby | 2 | 17.7 |
+| achquad | leakage | 5 | 13.4 |
+| achquad | sa_offset | 30 | 13.1 |
+| achquad | qcrit | 5 | 10.4 |
+| achquad | write_trip | 30 | 4.9 |
+| achquad | bist_flow | 1 | 1.7 |
+| column_slice | sa_offset | 30 | 29.0 |
+
+The machine was slower than in the run of 4738fd0, and its load weighed more: the macro's 30
+offset samples took 26.2 s each against 23.7 s, and the slice's, on one job beside the macro's four,
+58 s each against about 22 s alone. In these file times the device bypass does not show (read 28.3
+minutes against 27.7, leakage 13.4 against 9.1), and each seu run took 26 to 27 minutes at four
+corners (11 at ff_105C_1v98) against 12 to 23 before, though on the design machine alone its
+changes shortened the operating point. A whole-macro run's speed thus depends more on what runs
+beside it than on these changes, and the run took longer than that of 4738fd0 as a whole. The
+budget of 150 CPU-minutes is missed, and so is the CI limit of 7200 s on this machine.
+
+## Cells held at the operating point instead of set by .ic
+
+The project's CI runs of commits 68a64f5 and e21a955 did not end within CI's 7200 s, and the
+clean-clone run of 8d6b1d6 above took 2 h 4 min. Its seu runs spent most of their 26 to 27 minutes a
+corner in their two operating points, its standby runs took 5 and 12 minutes, and the clamp fault's
+leakage runs up to 17 minutes (fs_n40C_1v62), against 1 to 3 for the same deck without the fault.
+
+The cost is in ngspice's `.ic`. Without `uic`, it forces each node that it names at every load of the
+matrix in the operating point, and the cost of that grows with the number of nodes set times the
+size of the circuit. The seu deck's run.sp of that CI run at tt_27C_1v80, cut to a 20 ps transient
+and run with `ngspice -b` beside two other such runs (`/usr/bin/time -v`, ngspice's `rusage`):
+
+| State of the cells | User time | Iterations | Matrix load time |
+|---|---|---|---|
+| `.ic` on the high nodes (the bench as it was) | 781 s | 313 | 754.5 s |
+| `.ic` on all four nodes of every cell and on each VG at 250 mV | 649 s | 193 | 623.7 s |
+| nothing set (cells where Newton lands) | 39 s | 370 | 11.4 s |
+| a hold source on each high node | 49 s | 320 | 12.5 s |
+
+A hold source is a behavioural current source from the node to ground,
+`I = (time <= 0) ? G * (V(node) - V(VDD)) : 0`: a conductance G to the supply in the operating
+point, nothing once the transient starts. The cell holds itself there, so the source carries only
+the node's leakage. With G = 1e-4 S (10 kOhm), VG came out at 127.445 mV both ways. seu, standby,
+word_read and the whole-macro runs of `make timing` held their cells so (scripts/gen_benches.py,
+`hold_at_op`), and the leakage deck went back to `.ic`: in the clean-clone CI run of b76b199 (below)
+its VG at sf_105C_1v98 came out at 116.3 mV against 81.8 mV and was still moving by 25 mV over its
+last microsecond, the off PMOS of the footered array carried 0.80 uA against 0.009 uA, and at
+ff_105C_1v98 the array current was 0.565 uA against 0.555 uA.
+
+The cause was the conductance. On the leakage deck's run.sp at sf_105C_1v98, with its `.ic` lines
+turned into hold sources (ngspice alone, 27 December 2026), VG stood at 845.9 mV in the operating
+point at 10 kOhm, so the sources had not decided the cells' state, and fell to 354.8 mV in the first
+10 ns; at 100 Ohm it stood at 81.743 mV, the `.ic` figure, from the operating point on. Every
+source now holds at 100 Ohm (`HOLD_CONDUCTANCE = 1e-2`), the leakage deck among them. At the five
+corners, `signoff sim signoff/achquad.toml leakage` on the working tree against the same run with
+`.ic` (schematic array):
+
+| Corner | vg_standby_mv, `.ic` | held | array_ua, `.ic` | held | unfootered_ua, `.ic` | held |
+|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 127.445 | 127.446 | 0.00453421 | 0.00453423 | 0.00586841 | 0.00586841 |
+| ss_n40C_1v62 | 244.565 | 244.566 | 0.00283315 | 0.00283315 | 0.00343567 | 0.00343567 |
+| fs_n40C_1v62 | 248.532 | 248.531 | 0.00283851 | 0.00283843 | 0.0033278 | 0.00332757 |
+| sf_105C_1v98 | 81.7429 | 81.7429 | 0.0879318 | 0.0879331 | 0.13297 | 0.132969 |
+| ff_105C_1v98 | 176.548 | 176.548 | 0.555113 | 0.555112 | 0.705112 | 0.70511 |
+
+vg_drift_mv was 0.0001 or less in every run. The five held runs took 1 min 10 s on four jobs.
+With the clamp fault planted in a copy, the held deck's five runs took 1 min 3 s on four jobs and
+gave vg_standby_mv from 267.8 (sf_105C_1v98) to 1607.5 mV (ff_105C_1v98), 309.07 mV at
+fs_n40C_1v62, all over the 250 mV limit. seu at fs_n40C_1v62 with 100 Ohm gave 0 flips, 12.056 fC
+or more in every strike and a hold VG of 248.53 mV, the leakage deck's figure.
+
+Each bench held at 10 kOhm, `signoff sim signoff/achquad.toml BENCH --corner C`
+on the working tree then, against the same bench and corner in the clean-clone CI run of 8d6b1d6 (wall
+times; the make timing runs and one other bench ran beside them):
+
+| Bench | Corner | Wall time, .ic | Wall time, held | Figures |
+|---|---|---|---|---|
+| seu | tt_27C_1v80 | 26 min | 4 min 51 s | every figure the same to four digits but vg_drift, which was under 0.0001 mV in both |
+| seu | fs_n40C_1v62 | 27 min | 6 min 39 s | the same, 0 flips, 12.056 fC or more in every strike |
+| seu | ss_n40C_1v62 | 27 min | 5 min 9 s | the same |
+| standby | tt_27C_1v80 | 12 min | 38 s | standby_ua 0.043014 against 0.0430153 uA |
+| standby | ff_105C_1v98 | 5 min | 59 s | standby_ua 24.2833 against 24.2833 uA |
+| leakage, at 10 kOhm | tt_27C_1v80 | 2 min | 34 s | array 4.5339 nA, vg_standby 127.445 mV, the same; unfootered 5.54 against 5.87 nA |
+| leakage with the clamp fault, at 10 kOhm | fs_n40C_1v62 | 17 min | 60 s | vg_standby 309.07 against 308.93 mV, caught |
+| word_read, samples 1 to 3 | fs_n40C_1v62 | 49 s a sample (30 in 24.4 min) | 128 s of CPU for the three, 49 s of wall time side by side | vg_peak within 0.01 mV, 0 flips |
+
+qcrit and the model bench still set their small circuits by `.ic`.
+
+The clean-clone run of `bash .ci/run` on commit b76b199 (empty HOME, four jobs, 8 cores, 24 GB),
+with the cells held so, took 1 h 26 min 39 s of wall time and 295.5 CPU-minutes (17236.9 s user and
+495.1 s system), against 2 h 4 min 21 s and 452.6 for 8d6b1d6: its spec stage took 3196 s against
+5100, its faults stage 1995 s against 2354, and the column slice's configuration, beside them, 853 s
+for its offset samples. It exited 2, with achquad at SIGNOFF FAIL: the kernel ran out of memory and
+ended the model bench's transistor read at ss_n40C_1v62, so the two model rows had no value there
+(doc/notes/signoff-out-of-memory.md). Every other row came out as in the run of 8d6b1d6 but the
+leakage rows at sf_105C_1v98 and ff_105C_1v98 (above), and the open items were the pending ones. Its minutes by bench, from the run folders' file times as above:
+
+| Configuration | Bench | Runs | Minutes |
+|---|---|---|---|
+| achquad | retention | 5 | 59.2 |
+| achquad | read | 5 | 29.4 |
+| achquad | model | 5 | 28.0 |
+| achquad | seu | 5 | 21.8 |
+| achquad | snm | 150 | 18.0 |
+| achquad | word_read | 30 | 17.3 |
+| achquad | qcrit | 5 | 11.6 |
+| achquad | sa_offset | 30 | 11.6 |
+| achquad | write_trip | 30 | 4.0 |
+| achquad | leakage | 5 | 3.0 |
+| achquad | standby | 2 | 1.6 |
+| achquad | bist_flow | 1 | 1.4 |
+
+The faults stage was set by the footer fault, which runs the read bench at the five corners one
+after another (about 6 minutes each). The clamp fault's five leakage runs, held by sources, took 4
+minutes in all, against 36 minutes before (at 10 kOhm, which let cells at sf_105C_1v98 and
+ff_105C_1v98 out of their state, as above).

@@ -37,3 +37,6 @@ otherwise idle machine, and its second pass 929 time points, against 1079 in the
 clean-clone CI run of commit 376d8cc at the same corner. In the clean-clone CI run of commit
 c9da1f8, four jobs at a time, the five seu runs took 60.8 minutes against 53.8 in that of 376d8cc,
 and every strike at every corner delivered 12.05 fC or more with no flip.
+
+The read strikes have since moved into the read of the complement right after the write, so the
+bench runs two cycles (26 ns) in each pass (doc/runtime.md).
