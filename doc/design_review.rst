@@ -151,9 +151,10 @@ not written are the complement of the 0 written into word 0. It strikes A of one
      - No limit is set by the specification. Print the write energy by branch (assist, bitline
        drivers, array) at every corner and give it in the datasheet.
      - Partly done. ``read`` integrates each supply branch over its two writes of the
-       complement and prints write_energy_pj and write_energy_BRANCH_pj at every corner (22.5 pJ
-       at tt_27C_1v80, most of it the column branch). The column branch holds the assist, the
-       bitline drivers and the array together, and is not split further.
+       complement and prints write_energy_pj and write_energy_BRANCH_pj at every corner (14.76 pJ
+       at tt_27C_1v80 in the clean-clone CI run of 0a29ee2, 9.17 pJ of it the column branch).
+       The column branch holds the assist, the bitline drivers and the array together, and is
+       not split further.
    * - W4
      - Recovery before the next access. After WEP falls, VDDC must return through PC1 and then
        restore C of every complement cell through its own P3 (0.42/0.25). VDDC reached 90% of VDD

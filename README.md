@@ -66,7 +66,7 @@ columns of the macro.
 The column slice is drawn as abutted tiles of the column's 6.00 um pitch (doc/layout.md), and
 every bench that holds it simulates the extracted slice in all 16 columns, with the kit's cells
 from their own extracted layouts. Unless a row says otherwise, the figure comes from the
-clean-clone run of `bash .ci/run` on commit 8d6b1d6 (2026-12-26, empty HOME), and the worst
+clean-clone run of `bash .ci/run` on commit 0a29ee2 (2026-12-27, empty HOME), and the worst
 corner is given. The cell, the array leakage and the read SNM are simulated from the schematic, as
 the rows say; every macro bench holds the extracted slice. The verdict is SIGNOFF OPEN while the
 items in `signoff/pending` are unmet or not built.
@@ -77,7 +77,7 @@ items in `signoff/pending` are unmet or not built.
 | retention | 0 bit errors | 0 | every corner | met |
 | read_access, clock edge to last Q at 50%, latest of four reads on both phases of the dummy address toggle | 6 ns | 4.19 ns | ss_n40C_1v62 | met |
 | read_access_stretch | 4 ns at ss | 4.19 ns | ss_n40C_1v62 | missed: reads in the cycles where the dummy address toggle rises take longer than 4 ns |
-| read_energy | 8 pJ at tt | 11.59 pJ | tt_27C_1v80 | missed, pending |
+| read_energy | 8 pJ at tt | 11.60 pJ | tt_27C_1v80 | missed, pending |
 | seu, 12 fC on each node holding 1, hold, read and during a write | 0 flips | 0 | every corner | met |
 | strike_charge, least charge a seu strike delivered, through a series source | 12 fC or more | 12.05 fC | every corner | met |
 | qcrit, weakest node, both polarities, hold and read (schematic cell) | reported | 25.3 fC | ss_n40C_1v62, fs_n40C_1v62 | reported |
@@ -122,11 +122,11 @@ The project's own rows of the macro, which hold the tests of the design review
 | write_trip, D - C after a write of 0 over 1, 30 samples | 1000 mV or more | 1673 mV | fs_n40C_1v62 | met |
 | write_time, all four nodes written after the word line's 50% point, 30 samples | 1.5 ns | 2.68 ns | fs_n40C_1v62 | missed, pending |
 | unselected_word_line | 200 mV | 5.9 mV | ff_105C_1v98 | met |
-| split_at_sae | 100 mV or more | 751 mV | fs_n40C_1v62 | met |
+| split_at_sae | 100 mV or more | 741 mV | fs_n40C_1v62 | met |
 | q_held_in_writes | 0 bits | 0 | every corner | met |
 | precharge_overlap_read, precharge_overlap_retention | 0 ns | 0 ns | every corner | met |
 | idle_precharge, PRE_N in clocked CE-low cycles | 200 mV | 2.4 mV | fs_n40C_1v62 | met |
-| vg_standby, settled | 250 mV | 248.6 mV | fs_n40C_1v62 | met |
+| vg_standby, settled | 250 mV | 248.5 mV | fs_n40C_1v62 | met |
 | vg_read, VG of the word under read | 100 mV | 84.6 mV | ff_105C_1v98 | met |
 | word_read_flips, one word read from settled standby VG, 30 samples | 0 bits | 0 | fs_n40C_1v62 | met |
 | read_after_write, the complement read in the next cycle, struck at its word line's rise and at SAE | 0 bits | 0 | every corner | met |
@@ -140,7 +140,7 @@ In the seu runs the words not written during a write kept C at 963 mV or more (t
 VG at 616 mV or less (ff_105C_1v98), the assist strobe WAS was 1.94 to 3.16 ns wide, and VDDC was
 back at 90% 0.59 to 0.86 ns after WAS fell. In the read the bitline of the cell holding 0 swings
 1603 to 1931 mV before the word line falls, because the cell sinks about 124 uA into 43.1 fF
-(doc/notes/packed-slice-attempts.md). The standby VG at fs_n40C_1v62 is 1.4 mV under its limit (248.5 mV without the device bypass that the leakage deck carried in this run and no longer does, run of commit 4738fd0).
+(doc/notes/packed-slice-attempts.md). The standby VG at fs_n40C_1v62 is 1.5 mV under its limit (248.5 mV).
 The crossings outside the five corners were run on an earlier design (doc/corners.md).
 
 ## Running

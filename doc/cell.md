@@ -58,7 +58,7 @@ The write_trip testbench is one column with its write driver and precharge. Word
 | others_kept_mv, A - B of the words not written | 1351 mV or more | |
 | lowest VDDC during the write | -30.6 to -28.5 mV | |
 
-These come from the clean-clone CI run of commit 8d6b1d6 on the schematic cell. Every sample writes, with D - C far above its bound, but every one takes longer than the 1.5 ns budget of write_time: N6 passes B only to about 0.65 V in the slowest samples, and the standard-Vt N3 gated by B takes C the rest of the way more slowly than the low-Vt device of the cell before (1.48 to 2.49 ns, doc/notes/inner-pull-downs-low-vt.md). write_time is listed in signoff/pending.
+These come from the clean-clone CI run of commit 0a29ee2 on the schematic cell. Every sample writes, with D - C far above its bound, but every one takes longer than the 1.5 ns budget of write_time: N6 passes B only to about 0.65 V in the slowest samples, and the standard-Vt N3 gated by B takes C the rest of the way more slowly than the low-Vt device of the cell before (1.48 to 2.49 ns, doc/notes/inner-pull-downs-low-vt.md). write_time is listed in signoff/pending.
 
 ## Read margin
 
@@ -72,7 +72,7 @@ The snm testbench reads one word of 16 cells through 16 footer fingers and clamp
 | sf_105C_1v98 | 396.4 | 83.5 to 88.6 |
 | ff_105C_1v98 | 428.6 | 85.1 to 90.4 |
 
-These come from the snm bench of the clean-clone CI run of commit 8d6b1d6 (schematic cell, 30
+These come from the snm bench of the clean-clone CI run of commit 0a29ee2 (schematic cell, 30
 mismatch samples a corner, the worse of the two data values). The weakest corner is fs_n40C_1v62,
 at 324.8 mV against the specification's 100 mV.
 
@@ -92,7 +92,7 @@ The word line carries about 123 fF: 16 columns of 2.78 fF of wire in the cell ti
 | sf_105C_1v98 | 82.6 |
 | ff_105C_1v98 | 84.6 |
 
-vg_read_mv is the highest VG of the word under read in the whole-macro read testbench, against the 100 mV row vg_read (clean-clone CI run of commit 8d6b1d6, extracted slice). The word_read testbench reads one word of 16 column slices from its settled standby VG through the decoder's driver. At fs_n40C_1v62 with 30 samples no cell flipped in the read word or in the other words of its columns, and the VG of the read word peaked at 231 to 235 mV as the word line crossed 50% (same CI run, extracted slice).
+vg_read_mv is the highest VG of the word under read in the whole-macro read testbench, against the 100 mV row vg_read (clean-clone CI run of commit 0a29ee2, extracted slice). The word_read testbench reads one word of 16 column slices from its settled standby VG through the decoder's driver. At fs_n40C_1v62 with 30 samples no cell flipped in the read word or in the other words of its columns, and the VG of the read word peaked at 231 to 235 mV as the word line crossed 50% (same CI run, extracted slice).
 
 ## Standby clamp
 
@@ -102,17 +102,17 @@ The leakage testbench holds the whole array in standby with the data of the rete
 
 | Corner | vg_standby_mv | array_ua, footered | unfootered_ua |
 |---|---|---|---|
-| tt_27C_1v80 | 127.5 | 0.0045 | 0.0059 |
+| tt_27C_1v80 | 127.4 | 0.0045 | 0.0059 |
 | ss_n40C_1v62 | 244.6 | 0.0029 | 0.0034 |
-| fs_n40C_1v62 | 248.6 | 0.0028 | 0.0033 |
-| sf_105C_1v98 | 81.8 | 0.088 | 0.133 |
-| ff_105C_1v98 | 176.6 | 0.555 | 0.705 |
+| fs_n40C_1v62 | 248.5 | 0.0028 | 0.0033 |
+| sf_105C_1v98 | 81.7 | 0.088 | 0.133 |
+| ff_105C_1v98 | 176.5 | 0.555 | 0.705 |
 
-These come from the leakage bench of the clean-clone CI run of commit 8d6b1d6 (schematic array), whose deck then carried device bypass; the deck no longer does, and without it the run of commit 4738fd0 gave currents within 0.2% of these and 248.5 mV at fs_n40C_1v62. The limits are 250 mV on the settled standby VG (row vg_standby) and 2 uA on the footered array at ff_105C_1v98 (row standby_leakage). At ff_105C_1v98 the clamps carry 0.536 uA and the off PMOS 0.490 uA. The shorter pull-ups and the wider standard-Vt inner pull-downs of the present cell leak more than the low-Vt cell before it, whose footered array drew 0.116 uA at ff_105C_1v98 in the clean-clone CI run of commit 9c60ba6.
+These come from the leakage bench of the clean-clone CI run of commit 0a29ee2 (schematic array, each cell held in its state by sources in the operating point alone, which give the figures of `.ic` to four digits, doc/runtime.md). The limits are 250 mV on the settled standby VG (row vg_standby) and 2 uA on the footered array at ff_105C_1v98 (row standby_leakage). At ff_105C_1v98 the clamps carry 0.536 uA and the off PMOS 0.490 uA. The shorter pull-ups and the wider standard-Vt inner pull-downs of the present cell leak more than the low-Vt cell before it, whose footered array drew 0.116 uA at ff_105C_1v98 in the clean-clone CI run of commit 9c60ba6.
 
 ## Open points
 
-- Standby VG at fs_n40C_1v62 is 248.6 mV, 1.4 mV under its 250 mV limit, and 244.6 mV at ss_n40C_1v62.
+- Standby VG at fs_n40C_1v62 is 248.5 mV, 1.5 mV under its 250 mV limit, and 244.6 mV at ss_n40C_1v62.
 - One cell sinks about 128 uA at tt_27C_1v80 with the bitline at VDD, so every read bitline still swings fully before the word line falls (doc/notes/packed-slice-attempts.md). A cell weak enough to fix that slows the write, which already misses its budget at fs_n40C_1v62.
 - The write energy is printed by supply branch, but its column branch is not split into the assist, the bitline drivers and the array (W3 in doc/design_review.rst).
 - The cell tile is 35.1 um2 a bit with its footer finger and clamp, over the plan's 25 um2 (doc/layout.md).

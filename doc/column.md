@@ -33,7 +33,7 @@ BL, BLB, VDDC and VDDD are ports of column_slice so that the testbenches can rea
 
 The bitline drivers are clocked inverters. While WEP is high, D = 1 drives BL to VDD and BLB to VSS, and D = 0 the reverse. While WEP is low both stacks are off. The enable devices sit next to the bitlines, so an idle driver adds one drain junction to each bitline. The two 1.5 um NMOS in series act as about 0.75 um, 1.25 times the access device, which keeps the low bitline near VSS against the cell.
 
-The write assist gives VDDC = not (WEP and not D) and VDDD = not (WEP and D). A write of 0 pulls VDDC to VSS and a write of 1 pulls VDDD, for the whole of WEP. VDDC came down to -30.6 to -28.5 mV in write_trip at fs_n40C_1v62 (30 samples, clean-clone CI run of commit 8d6b1d6). Outside writes the PMOS gated by WEP hold both inner supplies at VDD, so standby and reads see the cell as if P3 and P4 were on VDD. The effect of the assist on the cell is described in doc/cell.md.
+The write assist gives VDDC = not (WEP and not D) and VDDD = not (WEP and D). A write of 0 pulls VDDC to VSS and a write of 1 pulls VDDD, for the whole of WEP. VDDC came down to -30.6 to -28.5 mV in write_trip at fs_n40C_1v62 (30 samples, clean-clone CI run of commit 0a29ee2). Outside writes the PMOS gated by WEP hold both inner supplies at VDD, so standby and reads see the cell as if P3 and P4 were on VDD. The effect of the assist on the cell is described in doc/cell.md.
 
 Note that the schematic and a capacitance-only extraction give VDDC and VDDD no resistance, so both lines must be drawn in metal along the whole column (doc/design_review.rst).
 
@@ -78,20 +78,20 @@ The sa_offset testbench drives BL and BLB of one column slice through 5 kOhm fro
 | offset sigma | 5.21 mV | 5.13 mV | 8 mV (stretch 5 mV) |
 | mean | 3.17 mV | 3.23 mV | within 5 mV |
 
-Both columns come from the clean-clone CI run of commit 8d6b1d6, on the extracted slice. Why the
+Both columns come from the clean-clone CI run of commit 0a29ee2, on the extracted slice. Why the
 two configurations differ by 0.1 mV was not traced. The systematic offset of about 35 mV of an
 earlier drawing and its cause are in doc/notes/drawn-slice-wire-load.md.
 
 ## Column in the macro
 
-In the clean-clone CI run of commit 8d6b1d6, on the extracted slice, the read testbench writes and reads words 14 and 15 of the whole macro with both data values (doc/timing.md). split_mv is the smallest bitline split at the 50% point of SAE over every column and the four timed reads. bl_swing_mv is the largest drop of a bitline below VDD when the word line falls. energy_column_pj is the energy of the 16 columns a read, averaged over the first read of 1 and of 0.
+In the clean-clone CI run of commit 0a29ee2, on the extracted slice, the read testbench writes and reads word 15 of the whole macro with both data values and reads word 14, first from its standby VG (doc/timing.md). split_mv is the smallest bitline split at the 50% point of SAE over every column and the four timed reads. bl_swing_mv is the largest drop of a bitline below VDD when the word line falls. energy_column_pj is the energy of the 16 columns a read, averaged over the first read of 1 and of 0.
 
 | Corner | split_mv | bl_swing_mv | energy_column_pj |
 |---|---|---|---|
-| tt_27C_1v80 | 812 | 1770 | 7.24 |
-| ss_n40C_1v62 | 943 | 1623 | 5.76 |
-| fs_n40C_1v62 | 751 | 1603 | 5.84 |
-| sf_105C_1v98 | 892 | 1931 | 8.92 |
+| tt_27C_1v80 | 819 | 1770 | 7.24 |
+| ss_n40C_1v62 | 908 | 1623 | 5.79 |
+| fs_n40C_1v62 | 741 | 1603 | 5.85 |
+| sf_105C_1v98 | 892 | 1931 | 8.93 |
 | ff_105C_1v98 | 818 | 1914 | 9.25 |
 
 The split is far above the 100 mV of row split_at_sae at every corner, and every read bitline swings nearly fully. The replica, detector and SAE driver need about 0.3 to 0.6 ns after the word line, and the word line closes only after SAE. The self-timed word line therefore saves little bitline energy (doc/notes/read-energy-over-limit.md, doc/notes/packed-slice-attempts.md).

@@ -55,7 +55,8 @@ Setup and hold are taken at the pins against the rising edge of CLK, on a reduce
 input paths (registers, clock buffer, clock gate and their loads) with the kit cells simulated from
 their extracted layouts, so with their junction areas, by `make timing` on the working tree of
 26 December 2026. The shortest clock comes from whole-macro runs on the extracted slice without
-mismatch, by `make timing`'s clock bench at commit 28de63f, with fs_n40C_1v62 added; each figure is
+mismatch, by `make timing`'s clock bench at commit 28de63f (not kept in the history; its changes are in
+0a29ee2, whose bench holds word 15 through 100 Ohm in place of 10 kOhm), with fs_n40C_1v62 added; each figure is
 within one search step (55 ps for the high phase, 51 ps for the period) of the boundary. At all
 three corners a short high phase loses the write, not the read: reads whose own high phase was
 shorter still gave the right Q. doc/timing.md gives the definitions. The whole-macro benches of the sign-off drive a 10 ns cycle
@@ -64,8 +65,8 @@ edge (retention, seu).
 
 ## Figures at each corner
 
-Every figure in this table comes from the clean-clone CI run of commit 8d6b1d6 (`bash .ci/run`,
-2026-12-26, empty HOME), unless its row names another run. The macro benches simulate all 16
+Every figure in this table comes from the clean-clone CI run of commit 0a29ee2 (`bash .ci/run`,
+2026-12-27, empty HOME), unless its row names another run. The macro benches simulate all 16
 columns with the extracted slice (capacitance only), the kit's cells from their own extracted
 layouts, and the rest of the macro as schematic netlists with estimated wire loads. Rows marked
 schematic cell use the hand-written cell without the drawn wire, and rows marked model come from
@@ -74,15 +75,15 @@ the timed model's block runs.
 | Figure | tt_27C_1v80 | ss_n40C_1v62 | fs_n40C_1v62 | sf_105C_1v98 | ff_105C_1v98 | Limit |
 |---|---|---|---|---|---|---|
 | read access, CLK to the last Q at 50%, latest of four reads (ns) | 2.61 | 4.19 | 3.24 | 2.30 | 2.01 | 6 (stretch 4 at ss) |
-| read energy, one 16-bit read (pJ) | 11.59 | 9.19 | 9.33 | 14.36 | 15.26 | 8 at tt |
+| read energy, one 16-bit read (pJ) | 11.60 | 9.22 | 9.33 | 14.37 | 15.27 | 8 at tt |
 | register branch (pJ) | 0.46 | 0.37 | 0.37 | 0.57 | 0.60 | |
 | control branch (pJ) | 1.33 | 1.03 | 1.06 | 1.68 | 1.78 | |
 | replica branch (pJ) | 1.39 | 1.09 | 1.12 | 1.71 | 1.78 | |
-| row branch (pJ) | 0.63 | 0.51 | 0.50 | 0.80 | 1.17 | |
-| column branch (pJ) | 7.24 | 5.76 | 5.84 | 8.92 | 9.25 | |
-| output branch (pJ) | 0.54 | 0.43 | 0.43 | 0.67 | 0.68 | |
-| write energy, a 16-bit write of the complement (pJ) | 14.58 | 12.72 | 12.59 | 18.81 | 23.60 | |
-| bitline split when SAE fires (mV) | 812 | 943 | 751 | 892 | 818 | 100 or more |
+| row branch (pJ) | 0.64 | 0.51 | 0.50 | 0.80 | 1.17 | |
+| column branch (pJ) | 7.24 | 5.79 | 5.85 | 8.93 | 9.25 | |
+| output branch (pJ) | 0.54 | 0.43 | 0.43 | 0.67 | 0.69 | |
+| write energy, a 16-bit write of the complement (pJ) | 14.76 | 12.57 | 12.56 | 19.72 | 23.82 | |
+| bitline split when SAE fires (mV) | 819 | 908 | 741 | 892 | 818 | 100 or more |
 | bitline swing when the word line falls (mV) | 1770 | 1623 | 1603 | 1931 | 1914 | |
 | array standby leakage, footered, schematic array (uA) | 0.0045 | 0.0029 | 0.0028 | 0.088 | 0.555 | 2 at ff |
 | array standby leakage, VG at VSS, schematic array (uA) | 0.0059 | 0.0034 | 0.0033 | 0.133 | 0.705 | printed |
@@ -106,9 +107,8 @@ the timed model's block runs.
   complement of the word held. Most of it is the column branch, where the write assist pulls one
   inner supply of each column to VSS and restores it.
 - Array leakage is that of the 256 cells, their footers and the VG clamps, with the periphery off
-  (leakage bench, schematic array). In this run the leakage deck carried device bypass, which it no
-  longer does; without it (run of commit 4738fd0) the currents were within 0.2% and the highest
-  standby VG 248.5 mV. The whole-macro standby current adds the periphery: the
+  (leakage bench, schematic array, each cell held in its state by sources in the operating point
+  alone, which give the figures of `.ic` to four digits, doc/runtime.md). The whole-macro standby current adds the periphery: the
   macro is parked with CLK, CE and every input low, from its standby operating point, and each
   branch is averaged over the last of 2 us (standby bench, extracted slice). At ff_105C_1v98 the
   row decoder's branch is 18.5 uA of it.
@@ -121,13 +121,13 @@ the timed model's block runs.
 - Write time is from the word line's 50% point until all four storage nodes are written, worst of
   30 samples at fs_n40C_1v62, against the own bound of 1.5 ns.
 
-![Read access against corner, extracted slice, clean-clone CI run of commit 8d6b1d6](datasheet_access.png)
+![Read access against corner, extracted slice, clean-clone CI run of commit 0a29ee2](datasheet_access.png)
 
 Read access at each corner, from CLK to the last Q at 50%, the latest of the bench's four timed
 reads, with the 6 ns limit and the 4 ns stretch (read bench, extracted slice, clean-clone CI run of
-commit 8d6b1d6).
+commit 0a29ee2).
 
-![Read energy by supply branch at tt_27C_1v80, extracted slice, clean-clone CI run of commit 8d6b1d6](datasheet_energy.png)
+![Read energy by supply branch at tt_27C_1v80, extracted slice, clean-clone CI run of commit 0a29ee2](datasheet_energy.png)
 
 Read energy by supply branch at tt_27C_1v80 (read bench, extracted slice, same run).
 

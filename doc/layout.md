@@ -66,7 +66,7 @@ line, to match the coupling to BL that X1 picks up inside the pair.
 
 ## Figures
 
-Figures from the clean-clone CI run of commit 8d6b1d6 (`bash .ci/run`, 26 December 2026): its
+Figures from the clean-clone CI run of commit 0a29ee2 (`bash .ci/run`, 27 December 2026): its
 `signoff run signoff/column_slice.toml` and the extracted netlist it simulates
 (build/signoff/column_slice/netlists/column_slice.spice), each net's capacitors summed:
 

@@ -231,8 +231,8 @@ transistor run's word-line and SAE times, split and energy branches.
 
 ### Results at typical
 
-The figures come from the model bench of the clean-clone CI run of commit 8d6b1d6 (`bash .ci/run`,
-26 December 2026) at tt_27C_1v80. The model is compared with the read deck on the extracted slice,
+The figures come from the model bench of the clean-clone CI run of commit 0a29ee2 (`bash .ci/run`,
+27 December 2026) at tt_27C_1v80. The model is compared with the read deck on the extracted slice,
 with the kit cells from their extracted layouts. The periphery and leakage runs simulate schematic
 blocks, and the bitline, column and offset runs the extracted slice.
 
@@ -241,9 +241,9 @@ blocks, and the bitline, column and offset runs the extracted slice.
 | CLK pin to the word line (ns) | 1.590 | 1.590 |
 | CLK pin to SAE (ns) | 1.973 | 1.974 |
 | access (ns) | 2.594 | 2.611 |
-| read energy (pJ) | 11.46 | 11.60 |
-| column energy (pJ) | 7.40 | 7.22 |
-| split at SAE (mV) | 1075 | 812 |
+| read energy (pJ) | 11.46 | 11.61 |
+| column energy (pJ) | 7.40 | 7.23 |
+| split at SAE (mV) | 1075 | 821 |
 
 access_error_pct is 0.64 against the specification's 15. Both the model's and the transistors'
 figures are those of the slower read, the one in the cycle where the dummy address toggle rises.
@@ -260,17 +260,20 @@ figures are those of the slower read, the one in the cycle where the dummy addre
 | e_sense, e_out | 0.320, 0.537 pJ |
 | i_leak_word_footered, i_leak_word_unfootered | 0.284, 0.367 nA |
 
-The model's split at SAE is 1.08 V against 0.81 V on the transistors, because i_cell is taken with
+The model's split at SAE is 1.08 V against 0.82 V on the transistors, because i_cell is taken with
 the bitline at VDD and the word line fully up, while the real current starts on a rising word line
 and falls with the bitline. The read margin carries that optimism. With the transistors' split the
-margin at typical would be 763 mV in place of 1026 mV. The register branch is 0.19 pJ under the
+margin at typical would be 772 mV in place of 1026 mV. The register branch is 0.19 pJ under the
 transistors' (0.27 against 0.46 pJ), which was not traced.
 
 ### Read margin at every corner
 
 Each column is the model bench's run at that corner in the same CI run. Split and margin are the
-model's, the offset is the offset run's on the extracted slice, and the transistor split and
-access are the read deck's on the extracted slice.
+model's, and the offset is the offset run's on the extracted slice. The transistor split and access
+are the read bench's at that corner in the same run (the deck that the model bench runs at
+tt_27C_1v80, where it gave 821 mV and 2.611 ns), and the access difference is |model - transistors|
+over the transistors' access, worked out here from the two rows above it; at tt_27C_1v80 it is the
+bench's access_error_pct.
 
 | Figure | tt_27C_1v80 | ss_n40C_1v62 | fs_n40C_1v62 | sf_105C_1v98 | ff_105C_1v98 |
 |---|---|---|---|---|---|
@@ -278,7 +281,7 @@ access are the read deck's on the extracted slice.
 | t_split (ns) | 0.383 | 0.595 | 0.473 | 0.349 | 0.303 |
 | c_bitline (fF) | 44.0 | 45.2 | 45.4 | 42.9 | 43.3 |
 | model split at SAE (mV) | 1075 | 1183 | 960 | 1203 | 1099 |
-| transistor split at SAE (mV) | 812 | 943 | 752 | 891 | 818 |
+| transistor split at SAE (mV) | 819 | 908 | 741 | 892 | 818 |
 | sa_offset_mean (mV) | 0.5 | 0.4 | 0.5 | 0.6 | 0.6 |
 | read_margin_mv | 1026.4 | 1134.7 | 911.0 | 1154.8 | 1050.0 |
 | i_cell_least (uA) | 5.58 | 3.68 | 4.66 | 5.97 | 6.94 |
@@ -286,7 +289,7 @@ access are the read deck's on the extracted slice.
 | weak_cell_q_unknown | 1 | 1 | 1 | 1 | 1 |
 | model access (ns) | 2.594 | 4.182 | 3.212 | 2.290 | 1.997 |
 | transistor access (ns) | 2.611 | 4.194 | 3.239 | 2.304 | 2.008 |
-| access_error_pct | 0.64 | 0.28 | 0.82 | 0.61 | 0.56 |
+| access difference (%) | 0.64 | 0.29 | 0.84 | 0.61 | 0.56 |
 
 The margin is smallest at fs_n40C_1v62, where the slow NMOS cell gives the smallest split. A cell
 would need to fall to 4 or 5% of its current before the model read it as unknown.

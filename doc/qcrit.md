@@ -65,7 +65,7 @@ When two cases tie, weakest_ names the first in the printed order. If no case up
 
 ## Results
 
-All figures are from the schematic, from the qcrit runs of the clean-clone CI run of commit 8d6b1d6 (`bash .ci/run`, 26 December 2026), one at each corner, no samples. The cell has 0.42/0.2 access devices, 1.0/0.15 outer pull-downs, standard-Vt 3.0/0.15 inner pull-downs, 0.42/0.18 outer and 0.42/0.2 inner pull-ups with P3 and P4 on VDDC and VDDD, and 2.0/0.2 footer fingers (cells/bitcell.spice, cells/cell_quad.spice). Charges are in fC. Cases not listed held at 500 fC at every corner, and "above 500" marks a bound.
+All figures are from the schematic, from the qcrit runs of the clean-clone CI run of commit 0a29ee2 (`bash .ci/run`, 27 December 2026), one at each corner, no samples. The cell has 0.42/0.2 access devices, 1.0/0.15 outer pull-downs, standard-Vt 3.0/0.15 inner pull-downs, 0.42/0.18 outer and 0.42/0.2 inner pull-ups with P3 and P4 on VDDC and VDDD, and 2.0/0.2 footer fingers (cells/bitcell.spice, cells/cell_quad.spice). Charges are in fC. Cases not listed held at 500 fC at every corner, and "above 500" marks a bound.
 
 | Case | tt_27C_1v80 | ss_n40C_1v62 | fs_n40C_1v62 | sf_105C_1v98 | ff_105C_1v98 |
 |---|---|---|---|---|---|
@@ -95,10 +95,10 @@ Every case on C and D, in both polarities and both modes, and every discharge, i
 
 | Corner | Transient runs | ngspice CPU time |
 |---|---|---|
-| tt_27C_1v80 | 31 | 123 s |
-| ss_n40C_1v62 | 31 | 119 s |
-| fs_n40C_1v62 | 31 | 116 s |
-| sf_105C_1v98 | 31 | 126 s |
-| ff_105C_1v98 | 31 | 138 s |
+| tt_27C_1v80 | 31 | 130 s |
+| ss_n40C_1v62 | 31 | 140 s |
+| fs_n40C_1v62 | 31 | 135 s |
+| sf_105C_1v98 | 31 | 127 s |
+| ff_105C_1v98 | 31 | 130 s |
 
 These are qcrit_runs and qcrit_cpu_s of the same CI run (schematic), with the mirror seeds. That run kept four testbenches going side by side, so the CPU times carry the noise of a busy machine, and the run counts do not. The five corners take about 10 CPU minutes. The search before and after the mirror seeds is compared in doc/runtime.md. A case that holds at 500 fC costs one run, a case that upsets costs nine, and a read case with 0 stored whose mirror bracket holds costs two. About half of every run is the operating point, which ngspice solves again for every transient. Newton from the held .ic nodes never converges directly here, so the decks set `noopiter` and go straight to gmin stepping, which halves that part.

@@ -317,6 +317,11 @@ standby bench about 9. The budget of 150 CPU-minutes is missed by more than befo
 
 ## With the new cell, both phases of the read and the kit cells' layouts
 
+The commits named from here on, 4738fd0, 68a64f5, e21a955, 8d6b1d6, 28de63f, b76b199, b70b2b3 and
+5ef336f, are not in the history: the project's CI runs of the last of them did not end within
+7200 s, so their changes were committed again, as one, in 0a29ee2, with the run-time changes at the
+end of this file. The figures given for their runs were read off those runs' folders on this machine.
+
 The clean-clone run of `bash .ci/run` on commit 4738fd0 (empty HOME, four jobs, 8 cores, 24 GB)
 holds the cell with standard-Vt inner pull-downs, the read bench's ten cycles (reads on both phases
 of the dummy address toggle) and the kit cells simulated from their extracted layouts. Its spec
@@ -510,3 +515,58 @@ The faults stage was set by the footer fault, which runs the read bench at the f
 after another (about 6 minutes each). The clamp fault's five leakage runs, held by sources, took 4
 minutes in all, against 36 minutes before (at 10 kOhm, which let cells at sf_105C_1v98 and
 ff_105C_1v98 out of their state, as above).
+
+## Back within CI's limit
+
+Three changes after the run of b76b199, on top of the cells held at 100 Ohm above:
+- The model bench reads the whole macro at tt_27C_1v80 alone, the corner of its only transistor
+  row, model_agreement. At the other corners the read bench runs the same deck, and doc/model.md
+  takes the transistors' access there from it. The model bench took 7 min 43 s at tt_27C_1v80
+  with the read (`signoff sim signoff/achquad.toml model --corner tt_27C_1v80`, working tree,
+  27 December 2026), of which the block runs about 2.7 minutes.
+- The read bench starts with word 15 at 0x0000 and word 14 at 0xFFFF, held at the operating point,
+  instead of writing them in two cycles: eight cycles instead of ten. On the working tree
+  (`signoff sim signoff/achquad.toml read`, one corner at a time, two runs side by side) it took
+  1906 time points against 2344 at tt_27C_1v80 and 1888 against 2329 at ss_n40C_1v62, with every
+  access, word-line, SAE and word-line-width figure within 0.1 ps of the ten-cycle deck. Word 14 is
+  now first read from its standby VG, so the smallest split at SAE fell from 943.1 to 907.7 mV at
+  ss_n40C_1v62 (811.8 to 819.4 mV at tt_27C_1v80), and the write of 1, which now follows a read,
+  took 14.76 against 14.58 pJ at tt_27C_1v80.
+- The leakage deck holds its cells at 100 Ohm (above), so the clamp fault's five leakage runs take
+  about 3 minutes in all.
+
+A 200 ps step cap on the read deck in place of 50 ps was tried and dropped: at tt_27C_1v80 it
+took 1106 time points and 214 s of user time against 2344 and 255 s, but moved access from 2.611
+to 2.681 ns and the word line from 1.590 to 1.652 ns. With `trtol=1` and a 0.5 ns cap it took
+longer than the 50 ps deck and was stopped.
+
+The clean-clone run of `bash .ci/run` on commit 0a29ee2 (empty HOME, four jobs, 8 cores, 23 GiB)
+exited 0 after 1 h 9 min 52 s of wall time (4193 s) and 252.9 CPU-minutes (`/usr/bin/time -v`,
+14740.9 s user and 432.4 s system), with both configurations SIGNOFF OPEN on their pending rows
+alone. Its spec stage took 2880 s and its faults stage 1305 s; the column slice's configuration
+ran beside them. Its minutes by bench, from the run folders' file times as above:
+
+| Configuration | Bench | Runs | Minutes |
+|---|---|---|---|
+| achquad | retention | 5 | 54.5 |
+| achquad | read | 5 | 23.2 |
+| achquad | seu | 5 | 22.3 |
+| achquad | snm | 150 | 21.2 |
+| achquad | model | 5 | 16.3 |
+| achquad | word_read | 30 | 15.7 |
+| achquad | sa_offset | 30 | 15.1 |
+| achquad | qcrit | 5 | 11.1 |
+| achquad | write_trip | 30 | 4.7 |
+| achquad | leakage | 5 | 3.2 |
+| achquad | bist_flow | 1 | 1.6 |
+| achquad | standby | 2 | 1.1 |
+| column_slice | sa_offset | 30 | 30.6 |
+
+The faults stage runs each fault's rows on one job, the faults side by side. The footer fault's
+five read runs took 21.7 minutes one after another, the pull-down fault's 150 snm runs 21.2, the
+clamp fault's five leakage runs 2.8, and the two controller faults under a minute. Every figure of
+the spec stage came out as in the run of 8d6b1d6 but those of the read bench named above and the
+leakage figures, which that run took with device bypass (within 0.2%). On a day when the machine
+runs as slowly as in the run of 5ef336f (25 to 45% slower by bench), the same work would take
+about 90 to 100 minutes, against CI's 120. The budget of 150 CPU-minutes, and CI's aim of 30
+minutes, stay missed (ci_time in signoff/pending).

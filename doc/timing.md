@@ -2,7 +2,7 @@
 
 The access cycle is self-timed from one clock edge. Control buffers CLK into CLKI for the input registers, waits for a dummy address path, then raises WLEN. The decoder opens one word line. In a read the replica fires SAE and the done latch ends WLEN, and in a write the word line stays up until CLK falls. Precharge is released when the cycle starts and returns only after the word line has fallen.
 
-Unless a section names another run, every simulated figure below comes from the clean-clone CI run of commit 8d6b1d6 (`bash .ci/run`, 26 December 2026), with the extracted slice in every column and the rest of the macro as schematic netlists.
+Unless a section names another run, every simulated figure below comes from the clean-clone CI run of commit 0a29ee2 (`bash .ci/run`, 27 December 2026), with the extracted slice in every column and the rest of the macro as schematic netlists.
 
 ## Access cycle as built
 
@@ -68,20 +68,20 @@ The word-line load is about 123 fF: 16 columns of 2.78 fF of wire (cell tile, ce
 
 The read testbench simulates achquad_core with each supply branch on its own source and every input through a buf_2. Each Q drives a dfxtp_1 and 10 fF. CLK has a 10 ns period with a 5 ns high phase. Word 15 starts at 0 and word 14 at 1, each cell held on its high nodes in the operating point alone. The testbench reads word 15, writes 1, reads it, writes 0 and reads it, reads word 14 in the next cycle, and after an idle cycle reads word 15 again. The dummy address register in control toggles every cycle, and in the cycles where its output rises, SETTLED and everything after it come later, so the reads of 1 and of 0 are timed on both phases of the toggle. Times are from CLK at the pin to the 50% point of the word line, RWL, SAE or the last Q to change, all at 50% of VDD. wl_ns, rwl_ns, sae_ns and wl_width_ns come from the slower of the two reads of 1, and write_wl_width_ns from the write of 1. access_ns is the latest of the four timed reads.
 
-These figures come from the clean-clone CI run of commit 8d6b1d6 (`bash .ci/run`, 26 December 2026), read bench, on the extracted slice with the kit cells from their extracted layouts and the rest of the macro as schematic netlists, without mismatch.
+These figures come from the clean-clone CI run of commit 0a29ee2 (`bash .ci/run`, 27 December 2026), read bench, on the extracted slice with the kit cells from their extracted layouts and the rest of the macro as schematic netlists, without mismatch.
 
 | Figure (ns) | tt_27C_1v80 | ss_n40C_1v62 | fs_n40C_1v62 | sf_105C_1v98 | ff_105C_1v98 |
 |---|---|---|---|---|---|
 | access_ns, latest of the four | 2.611 | 4.194 | 3.239 | 2.304 | 2.008 |
 | read of 1 (access_up_ns) | 2.611 | 4.194 | 3.239 | 2.304 | 2.008 |
 | read of 0 (access_down_ns) | 2.519 | 4.039 | 3.112 | 2.223 | 1.930 |
-| read of 1, other phase (access_up_next_ns) | 2.517 | 3.995 | 3.077 | 2.220 | 1.985 |
-| read of 0, other phase (access_down_next_ns) | 2.424 | 3.841 | 2.945 | 2.141 | 1.910 |
+| read of 1, other phase (access_up_next_ns) | 2.516 | 3.995 | 3.077 | 2.220 | 1.986 |
+| read of 0, other phase (access_down_next_ns) | 2.424 | 3.841 | 2.945 | 2.143 | 1.910 |
 | wl_ns | 1.590 | 2.623 | 1.977 | 1.394 | 1.202 |
 | rwl_ns | 1.627 | 2.693 | 2.024 | 1.429 | 1.233 |
 | sae_ns | 1.974 | 3.217 | 2.451 | 1.744 | 1.506 |
 | SAE after the word line | 0.384 | 0.594 | 0.474 | 0.350 | 0.304 |
-| wl_width_ns, read | 1.065 | 1.610 | 1.281 | 0.960 | 0.860 |
+| wl_width_ns, read | 1.065 | 1.610 | 1.282 | 0.961 | 0.859 |
 | write_wl_width_ns | 4.221 | 3.677 | 3.999 | 4.337 | 4.395 |
 | wl_precharge_overlap_ns | 0 | 0 | 0 | 0 | 0 |
 
@@ -94,10 +94,10 @@ The read energy is the supply charge of each branch over the read cycles of 1 an
 | registers | 0.46 | 0.37 | 0.37 | 0.57 | 0.60 |
 | control | 1.33 | 1.03 | 1.06 | 1.68 | 1.78 |
 | replica | 1.39 | 1.09 | 1.12 | 1.71 | 1.78 |
-| row | 0.63 | 0.51 | 0.50 | 0.80 | 1.17 |
-| column | 7.24 | 5.76 | 5.84 | 8.92 | 9.25 |
-| outputs | 0.54 | 0.43 | 0.43 | 0.67 | 0.68 |
-| energy_pj | 11.59 | 9.19 | 9.33 | 14.36 | 15.26 |
+| row | 0.64 | 0.51 | 0.50 | 0.80 | 1.17 |
+| column | 7.24 | 5.79 | 5.85 | 8.93 | 9.25 |
+| outputs | 0.54 | 0.43 | 0.43 | 0.67 | 0.69 |
+| energy_pj | 11.60 | 9.22 | 9.33 | 14.37 | 15.27 |
 
 The row read_energy bounds tt_27C_1v80 alone, at 8 pJ, and is missed (signoff/pending). How the first cut's 10.5 pJ came down, and why the packed slice stays above the limit, are in doc/notes/read-energy-over-limit.md and doc/notes/packed-slice-attempts.md.
 
@@ -130,7 +130,7 @@ We take a register to capture when its output reaches the new value with a clock
 | CLK to CLKD | 0.721 | 0.371 |
 | CLKI to Q, fastest CE or address register | 0.594 | 0.252 |
 
-These figures come from `make timing` on the working tree of 26 December 2026 (commit 68a64f5 with uncommitted changes that touch neither this deck nor its netlists), bench input_timing of benches/timing.toml. Its deck is reduced: schematic netlists of the hand-written blocks, and the kit cells (registers, clock buffer, clock gate, inverters, pin buffers) from their own layouts, extracted with capacitance, so with their junction areas. It holds four copies of the input paths, each behind buf_2 pin drivers as in the whole-macro testbenches:
+These figures come from `make timing` on the working tree of 26 December 2026 (commit 68a64f5, not kept in the history and folded into 0a29ee2, with uncommitted changes that touch neither this deck nor its netlists), bench input_timing of benches/timing.toml. Its deck is reduced: schematic netlists of the hand-written blocks, and the kit cells (registers, clock buffer, clock gate, inverters, pin buffers) from their own layouts, extracted with capacitance, so with their junction areas. It holds four copies of the input paths, each behind buf_2 pin drivers as in the whole-macro testbenches:
 
 - control, with the clock buffer and every CLKI load inside it
 - the 22 input registers, the address inverters and the dlclkp_2 with its 22 fF of CLKD wire
@@ -150,7 +150,7 @@ The whole macro is run with word 15 preset to 0xFFFF, in a write of 0x0000, a re
 
 The period at 50% duty is bisected in 7 steps between 1.5 and 8 ns (51 ps), and the high phase, with the low phase held at 4 ns, in 6 steps between 0.5 and 4 ns (55 ps). High phases are given at the CLK pin. The runs have no cell mismatch, and the bench simulates the kit cells from their extracted layouts.
 
-The clock bench of commit 28de63f (`signoff sim benches/timing.toml clock_period --corner ss_n40C_1v62,ff_105C_1v98,fs_n40C_1v62 -j 3`, which is `make timing`'s clock bench with fs_n40C_1v62 added; its deck carries device bypass, as the read bench's does, and holds word 15's cells by hold sources at the operating point) gave, on the extracted slice:
+The clock bench of commit 28de63f (not kept in the history and folded into 0a29ee2; `signoff sim benches/timing.toml clock_period --corner ss_n40C_1v62,ff_105C_1v98,fs_n40C_1v62 -j 3`, which is `make timing`'s clock bench with fs_n40C_1v62 added; its deck carries device bypass, as the read bench's does, and holds word 15's cells by hold sources at the operating point, through 10 kOhm then and 100 Ohm now) gave, on the extracted slice:
 
 | Figure (ns, at the CLK pin) | ss_n40C_1v62 | fs_n40C_1v62 | ff_105C_1v98 |
 |---|---|---|---|
