@@ -7,7 +7,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from gen_benches import FINE_STEP, WL_ON, bypass, cell_path, hold_at_op, loads, macro  # noqa: E402
+from gen_benches import FINE_STEP, WL_ON, bypass, high_nodes, hold_at_op, loads, macro  # noqa: E402
 from model import Signoff, body, net_capacitance  # noqa: E402
 from qcrit import Failure, Pipe, connect  # noqa: E402
 
@@ -473,7 +473,7 @@ class Macro:
             lines.append(f"V{name} {name}_SRC 0 PWL(0 0 1 0)")
             lines.append(f"XB{name} {name}_SRC VSS VSS VDD VDD {name}_PIN {HD}buf_2")
         lines.append("* word 15 holds 0xFFFF, so the first write flips every bit")
-        lines += hold_at_op(f"xdut.{cell_path('xcore.', WORD, bit)}.{node}" for bit in range(BITS) for node in "ac")
+        lines += hold_at_op(high_nodes("xcore.", [WORD], lambda word: 0xFFFF))
         return closed(lines, self.probes())
 
     def probes(self):

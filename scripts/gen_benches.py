@@ -351,11 +351,10 @@ def read():
         lines.append(f"let {name} = 1e9 * ({expression})")
         lines.append(f'echo "{name} = $&{name}"')
     # smallest bitline split at the 50% point of SAE, over the four reads
-    sae_times = ["sae_on", "sae_zero", "sae_on_next", "sae_zero_next"]
     lines.append(crossing("sae_zero", "v(xdut.sae)", "rise", zeros.rise))
     lines.append(crossing("sae_zero_next", "v(xdut.sae)", "rise", down_next.rise))
     lines.append("let split = 10")
-    for pair in (sae_times[:2], sae_times[2:]):
+    for pair in (("sae_on", "sae_zero"), ("sae_on_next", "sae_zero_next")):
         for bl, blb in bitline_samples(lines, (f"bl_{pair[0]}", f"blb_{pair[0]}"), pair):
             lines.append(f"let gap = abs({bl} - {blb})")
             lines.append("let split = ((gap lt split) * gap) + ((gap ge split) * split)")
@@ -649,7 +648,7 @@ def leakage(settle=2e-6, window=1e-6):
     lines += ["VDDF VDDF 0 {vdd}", "VBLF VBLF 0 {vdd}", "VDDU VDDU 0 {vdd}", "VBLU VBLU 0 {vdd}", "VSS VSS 0 0", ""]
     lines.append("* The inner supplies VDDC and VDDD sit at VDD outside writes, so each array's cell supply feeds them.")
     word_lines = " ".join(["VSS"] * 4)
-    off_pmos, footers, clamps, states = [], [], [], []
+    off_pmos, footers, clamps, states = [], [], [], {"F": [], "U": []}
     for array, tied in (("F", False), ("U", True)):
         lines.append(f"* {'UNFOOTERED: VG of every word tied to VSS' if tied else 'FOOTERED: VG of every word floats on its footer'}")
         for bit in range(BITS):
@@ -663,7 +662,7 @@ def leakage(settle=2e-6, window=1e-6):
                     word = quad * 4 + k
                     value = pattern(word) >> bit & 1
                     cell = f"{name.lower()}.x{k}"
-                    states.append((cell, value))
+                    states[array].append((cell, value))
                     if not tied:
                         footers.append(f"@m.{name.lower()}.xf{k}.msky130_fd_pr__nfet_01v8[id]")
                         clamps.append(f"@m.{name.lower()}.xc{k}.msky130_fd_pr__nfet_01v8[id]")
@@ -672,8 +671,8 @@ def leakage(settle=2e-6, window=1e-6):
     lines.append("* STORED DATA: the same words as the retention bench, set on the high nodes only. The low nodes follow")
     lines.append("* VG through the on pull-downs, so the operating point solves VG at its settled standby level, and")
     lines.append("* the transient checks that it stays there.")
-    for array in "FU":
-        nodes = (f"{cell}.{n}" for cell, value in states if cell.startswith(f"xq{array.lower()}") for n in HIGH_NODES[value])
+    for array, cells in states.items():
+        nodes = (f"{cell}.{n}" for cell, value in cells for n in HIGH_NODES[value])
         lines += list(hold_at_op(nodes, supply=f"VDD{array}", prefix=f"BHOLD{array}"))
     lines.append("")
     saves = ["i(vddf)", "i(vblf)", "i(vddu)", "i(vblu)"] + [f"v(vgf{k})" for k in range(WORDS)] + footers + clamps + off_pmos
