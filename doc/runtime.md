@@ -448,7 +448,7 @@ its VG at sf_105C_1v98 came out at 116.3 mV against 81.8 mV and was still moving
 last microsecond, the off PMOS of the footered array carried 0.80 uA against 0.009 uA, and at
 ff_105C_1v98 the array current was 0.565 uA against 0.555 uA.
 
-The cause was the conductance. On the leakage deck's run.sp at sf_105C_1v98, with its `.ic` lines
+The cause was the conductance (doc/notes/hold-sources-too-weak.md). On the leakage deck's run.sp at sf_105C_1v98, with its `.ic` lines
 turned into hold sources (ngspice alone, 27 December 2026), VG stood at 845.9 mV in the operating
 point at 10 kOhm, so the sources had not decided the cells' state, and fell to 354.8 mV in the first
 10 ns; at 100 Ohm it stood at 81.743 mV, the `.ic` figure, from the operating point on. Every
