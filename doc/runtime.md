@@ -570,3 +570,11 @@ leakage figures, which that run took with device bypass (within 0.2%). On a day 
 runs as slowly as in the run of 5ef336f (25 to 45% slower by bench), the same work would take
 about 90 to 100 minutes, against CI's 120. The budget of 150 CPU-minutes, and CI's aim of 30
 minutes, stay missed (ci_time in signoff/pending).
+
+A second clean-clone run, of commit 070c0f7 (the same benches, byte for byte, and a tidier
+generator), exited 0 after 1 h 21 min 21 s (4881 s) and 292.5 CPU-minutes (17013.1 s user and
+504.7 s system), with every value of the spec stage's values.csv the same as in the run of 0a29ee2
+in both configurations. Its spec stage took 3294 s and its faults stage 1580 s, with the footer
+fault's read runs at 26.2 minutes and the pull-down fault's snm runs at 25.9; retention took 59.2
+minutes of single-thread runs, model 23.1 and seu 25.5. The same work thus took 16% longer on the
+same machine an hour later.
