@@ -6,7 +6,7 @@ CORNER ?= tt_27C_1v80
 # the kit's binned model cards, so the sign-off takes one job for each 6 GB of memory, at most one a core.
 JOBS ?= $(shell awk -v cores=$$(nproc) '/MemTotal/ { jobs = int($$2 / 6000000); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
-.PHONY: all generate layout sim signoff test pytest vt-corners footer-sweep crossings clean
+.PHONY: all generate layout sim signoff test pytest junctions vt-corners footer-sweep crossings clean
 
 all: signoff
 
@@ -45,7 +45,11 @@ signoff: layout
 pytest:
 	python3 -m pytest -q tests
 
-test: pytest signoff
+# every transistor that the sign-off's benches simulated carries its junction areas
+junctions:
+	python3 tests/check_junctions.py build/signoff
+
+test: pytest signoff junctions
 
 # development decks, run outside the sign-off at every locked corner
 vt-corners:
@@ -90,6 +94,7 @@ TIMING_JOBS ?= 2
 timing: layout
 	signoff sim benches/timing.toml input_timing clock_period --corner $(TIMING_CORNERS) -j $(TIMING_JOBS) --out $(TIMING_OUT)
 	python3 scripts/timing_table.py $(TIMING_OUT)
+	python3 tests/check_junctions.py $(TIMING_OUT)
 
 clean:
 	rm -rf build

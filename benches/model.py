@@ -107,8 +107,8 @@ class Bench(Signoff):
 
     def deck(self, title, lines):
         return "\n".join([title, f".include {self.header}", f".include {self.netlist}",
-                          f".include {ROOT}/cells/cell_quad.spice", f".include {ROOT}/cells/quad_wires.spice",
-                          *lines, ".end"]) + "\n"
+                          f".include {ROOT}/cells/control.spice",
+                          f".include {ROOT}/cells/cell_quad.spice", f".include {ROOT}/cells/quad_wires.spice", *lines, ".end"]) + "\n"
 
     def start(self, name, text):
         path = self.folder / f"{name}.sp"

@@ -262,7 +262,7 @@ class Inputs:
     def deck(self):
         vdd = self.bench.vdd
         lines = ["input registers of achquad, four lanes", f".include {self.bench.header}", f".include {self.bench.netlist}",
-                 "VDD VDD 0 {vdd}", "VSS VSS 0 0", "", *self.subckt, ""]
+                 f".include {ROOT}/cells/control.spice", "VDD VDD 0 {vdd}", "VSS VSS 0 0", "", *self.subckt, ""]
         clock = [(0.0, 0)] + [(edge(number) + offset, level) for number in range(5)
                               for offset, level in ((0.0, 1), (CYCLE / 2, 0))]
         lines.append(f"VCLK CLK_SRC 0 PWL({' '.join(f'{value:.6e}' for point in pwl(clock, vdd) for value in point)})")
@@ -466,7 +466,7 @@ class Macro:
 
     def deck(self):
         lines = ["achquad: clock period and high phase, whole macro", f".include {self.bench.header}", f".include {self.bench.netlist}"]
-        lines += [f".include {ROOT}/cells/{name}.spice" for name in ("achquad", "column", "cell_quad", "quad_wires")]
+        lines += [f".include {ROOT}/cells/{name}.spice" for name in ("achquad", "control", "column", "cell_quad", "quad_wires")]
         lines += ["", *bypass(), "", "VDD VDD 0 {vdd}", "VSS VSS 0 0", "", *macro(), "", *loads(), ""]
         steps, _, _ = macro_changes(sequence(RELAXED_PERIOD, RELAXED_HIGH))
         for name in steps:
@@ -474,6 +474,9 @@ class Macro:
             lines.append(f"XB{name} {name}_SRC VSS VSS VDD VDD {name}_PIN {HD}buf_2")
         lines.append("* word 15 holds 0xFFFF, so the first write flips every bit")
         lines += hold_at_op(high_nodes("xcore.", [WORD], lambda word: 0xFFFF))
+        lines.append("* Q starts high, so the first read, of 0x0000, shows a change. The output latch is bistable")
+        lines.append("* and the operating point may settle it either way, so its Q node is held there.")
+        lines += hold_at_op([f"xdut.xcore.qi{bit}" for bit in range(BITS)], prefix="BQHOLD")
         return closed(lines, self.probes())
 
     def probes(self):
@@ -536,8 +539,12 @@ class Macro:
         if lowest < PRECHARGED * vdd:
             failures.append(f"a bitline at {lowest * 1000:.0f} mV when a word line rises")
 
+        # from the first CLK edge, as the read bench's window starts with its first cycle: before it
+        # the operating point at ss_n40C_1v62 can leave the periphery mid-rail for a few tens of ps
         overlap = 0.0
         for index in range(1, len(time)):
+            if time[index] <= clock[0]:
+                continue
             top = max(wave[f"v({core}wl{word})"][index] for word in range(16))
             if top > WL_ON and wave[f"v({core}pre_n)"][index] < half:
                 overlap += time[index] - time[index - 1]

@@ -383,3 +383,9 @@ macro. Its findings D1 to D10 and where each is covered now:
      - Reads were timed on one phase of the dummy address toggle, and kit cells lacked junctions.
      - ``read`` and ``make timing`` read on both phases, the model keeps the slower read, and kit
        cells are simulated from their extracted layouts. Built.
+   * - D13
+     - The 14 kit cells inside control were simulated from the kit's plain netlists, without
+       junction areas.
+     - control is included by the benches, so its kit cells come from their layouts
+       (doc/notes/control-kit-cells-plain.md); tests/check_junctions.py checks every run folder.
+       Built.

@@ -148,6 +148,7 @@ def header(title, split=False, bypassed=False):
     if bypassed:
         yield from bypass()
     yield ".include ../cells/achquad.spice"
+    yield ".include ../cells/control.spice"
     yield ".include ../cells/column.spice"
     yield ".include ../cells/column_slice.spice"
     yield ".include ../cells/cell_quad.spice"

@@ -159,8 +159,10 @@ make signoff        # the main job: the sign-off of every configuration in signo
 bash .ci/run        # the tests: installs what they need, then runs `make test`
 ```
 
-`make test` runs the Python tests (`python3 -m pytest -q tests`) and `signoff run` on each
-configuration in signoff/. While designing, `make sim BENCH=read CORNER=tt_27C_1v80` runs one bench
+`make test` runs the Python tests (`python3 -m pytest -q tests`), `signoff run` on each
+configuration in signoff/, and then tests/check_junctions.py over the sign-off's run folders in
+build/signoff: it fails where a bench simulated a transistor without its junction areas and
+perimeters, as the kit's plain cell netlists give them. While designing, `make sim BENCH=read CORNER=tt_27C_1v80` runs one bench
 at one corner. `make layout` draws the column slice into build/layout/column_slice.gds (the
 sign-off targets draw it first), and `$PYTHON_EXE scripts/plot_layout.py` renders
 doc/column_slice_layout.png from it. `bash scripts/bist_flow.sh` runs the stock flow on the March C- controller into build/bist_flow, and
@@ -173,8 +175,8 @@ shortest bench of each block at the crossing corners of benches/crossings.toml (
 `make timing` runs the input setup and hold and the shortest clock period and CLK high phase at
 ss_n40C_1v62 and ff_105C_1v98 (benches/timing.toml, outside CI: on 26 December 2026 the input bench took
 26 CPU-minutes for both corners, and the clock bench about 4 minutes for each of its about 15 whole-macro runs
-a corner) and prints
-their table (doc/timing.md). `make model-fault` runs the model bench at one corner on the tree
+a corner), prints
+their table (doc/timing.md) and runs tests/check_junctions.py over its run folders. `make model-fault` runs the model bench at one corner on the tree
 and on a copy with the planted footer slip, and prints both sets of figures (doc/model.md).
 
 ## Documents
