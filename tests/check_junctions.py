@@ -3,9 +3,12 @@
 Reads the run folders that signoff leaves (a folder holding cells.spice, the netlist that signoff
 assembles for the bench) under each path given, and in each follows the decks of the folder
 through their .include lines, as ngspice reads them: the first definition of a subcircuit is the
-one simulated. From the top-level instances it walks down every subcircuit that is instantiated,
-and fails where a MOS device in one of them has no ad, as, pd or ps, as the kit's plain cell
-netlists have none. It fails as well where it finds no run folder or no transistor.
+one simulated. The decks are the folder's SPICE files other than cells.spice and header.spice,
+which signoff writes for every bench. From the decks' top-level instances it walks down every
+subcircuit that is instantiated, and fails where a MOS device in one of them has no ad, as, pd or
+ps, as the kit's plain cell netlists have none. It fails as well where it finds no run folder, where
+a deck holds no transistor, or where no folder holds a deck. A folder with no deck, such as that of
+a bench that runs Icarus or reads capacitors from the netlist, is listed as simulating none.
 
     python3 tests/check_junctions.py build/signoff [more folders]
 """
@@ -19,6 +22,8 @@ MODELS = re.compile(r"libs\.tech/")
 MOS = re.compile(r"(?i)^sky130_fd_pr__[np]fet_\w+$")
 AREAS = ("ad", "as", "pd", "ps")
 DECKS = ("*.sp", "*.spice", "*.cir")
+# what signoff writes in every run folder, which a deck includes
+GIVEN = ("cells.spice", "header.spice")
 
 
 def logical_lines(path):
@@ -68,11 +73,14 @@ def instance_model(words):
     return plain[-1].lower() if plain else ""
 
 
+def decks_of(folder):
+    return sorted({path for pattern in DECKS for path in folder.glob(pattern) if path.name not in GIVEN})
+
+
 def check_folder(folder):
     """(cells simulated with areas, {cell: devices without areas}, transistors seen) for one run."""
     definitions, top, seen = {}, [], set()
-    decks = sorted({path for pattern in DECKS for path in folder.glob(pattern)})
-    for deck in decks:
+    for deck in decks_of(folder):
         read_deck(deck.resolve(), definitions, top, seen)
     bare, with_areas, count = {}, set(), 0
     todo, walked = [("(deck)", top)], set()
@@ -98,7 +106,13 @@ def main(paths):
     if not folders:
         print(f"FAIL no run folder with a cells.spice under {' '.join(paths)}")
         return 1
-    failed = 0
+    failed, idle = 0, [folder for folder in folders if not decks_of(folder)]
+    for folder in idle:
+        print(f"no deck, so no transistor simulated: {folder}")
+    if len(idle) == len(folders):
+        print(f"FAIL none of the {len(folders)} run folders holds a deck")
+        return 1
+    folders = [folder for folder in folders if folder not in idle]
     for folder in folders:
         good, bare, count = check_folder(folder)
         if not count:
@@ -110,8 +124,8 @@ def main(paths):
                   + ", ".join(f"{name} ({devices})" for name, devices in sorted(bare.items())))
             failed += 1
     kit = sorted({name for folder in folders for name in check_folder(folder)[0] if name.startswith("sky130_fd_sc")})
-    print(f"{len(folders) - failed} of {len(folders)} run folders simulate every transistor with its junction areas;"
-          f" kit cells seen with areas: {len(kit)}")
+    print(f"{len(folders) - failed} of the {len(folders)} run folders with decks simulate every transistor with its"
+          f" junction areas ({len(idle)} folders without a deck); kit cells seen with areas: {len(kit)}")
     return 1 if failed else 0
 
 

@@ -22,7 +22,7 @@ def test_cell_without_areas_under_a_block_fails():
 def test_first_definition_with_areas_passes_and_unused_cells_are_not_judged():
     result = run(CASES / "areas")
     assert result.returncode == 0, result.stdout
-    assert "1 of 1 run folders" in result.stdout
+    assert "1 of the 1 run folders with decks" in result.stdout
 
 
 def test_no_run_folder_fails(tmp_path):
@@ -35,3 +35,15 @@ def test_folder_without_transistors_fails(tmp_path):
     (tmp_path / "run.sp").write_text("made-up bench\n.include cells.spice\nXE N empty\n.end\n")
     result = run(tmp_path)
     assert result.returncode == 1 and "no transistor" in result.stdout
+
+
+def test_folder_without_a_deck_is_listed_and_a_run_of_only_such_folders_fails(tmp_path):
+    idle = tmp_path / "idle"
+    idle.mkdir()
+    (idle / "cells.spice").write_text("* The cells of a made-up bench that runs no deck\n")
+    (idle / "header.spice").write_text("* made-up header\n")
+    alone = run(idle)
+    assert alone.returncode == 1 and "none of the 1 run folders holds a deck" in alone.stdout
+    beside = run(idle, CASES / "areas")
+    assert beside.returncode == 0, beside.stdout
+    assert "no deck, so no transistor simulated" in beside.stdout and "(1 folders without a deck)" in beside.stdout
