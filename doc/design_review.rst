@@ -151,8 +151,8 @@ not written are the complement of the 0 written into word 0. It strikes A of one
      - No limit is set by the specification. Print the write energy by branch (assist, bitline
        drivers, array) at every corner and give it in the datasheet.
      - Partly done. ``read`` integrates each supply branch over its two writes of the
-       complement and prints write_energy_pj and write_energy_BRANCH_pj at every corner (14.76 pJ
-       at tt_27C_1v80 in the clean-clone CI run of 0a29ee2, 9.17 pJ of it the column branch).
+       complement and prints write_energy_pj and write_energy_BRANCH_pj at every corner (15.97 pJ
+       at tt_27C_1v80 in the clean-clone CI run of 3d61cb9, 9.98 pJ of it the column branch).
        The column branch holds the assist, the bitline drivers and the array together, and is
        not split further.
    * - W4
@@ -179,9 +179,9 @@ not written are the complement of the 0 written into word 0. It strikes A of one
        that of A, CE and WE at every corner. D_Q settles 1.5 ns before WEP at ss (gate deck), so
        the setup can afford it. Move the register clock wire from CLKI to CLKD, and give every
        pin a setup and hold in the datasheet.
-     - Measured, not fixed. ``make timing`` (bench input_timing, kit cells from their extracted
-       layouts) gives D a hold of 0.854 ns (ss_n40C_1v62) and 0.392 ns (ff_105C_1v98), against
-       0.150 ns and 0.080 ns for CE, and longer than the 0.594 ns and 0.252 ns clock-to-Q of a
+     - Measured, not fixed. ``make timing`` (bench input_timing, every kit cell from its extracted
+       layout) gives D a hold of 0.899 ns (ss_n40C_1v62) and 0.405 ns (ff_105C_1v98), against
+       0.196 ns and 0.090 ns for CE, and longer than the 0.622 ns and 0.256 ns clock-to-Q of a
        register on CLKI (doc/timing.md). The delay cells are not built, and ``signoff/pending``
        lists the item.
    * - W6
@@ -370,7 +370,8 @@ macro. Its findings D1 to D10 and where each is covered now:
    * - D10
      - A write held its column's inner supply at VSS for the whole WEP.
      - The assist runs on its own strobe WAS, which control ends seven delay gates after WEP
-       rises, so VDDC and VDDD are back before WEP falls. ``seu`` strikes A and C of words not
+       rises. At tt_27C_1v80, ss_n40C_1v62 and fs_n40C_1v62 VDDC is back only 0.36 to 1.00 ns
+       after WEP falls (assist_recovery missed, signoff/pending). ``seu`` strikes A and C of words not
        written with 12 fC in the middle of a write, reads the complement in the next cycle, and
        prints unwritten_c_mv, unwritten_vg_mv, vddc_recovery_ns and vddc_back_before_wep_ns at
        every corner, with the own rows read_after_write and assist_recovery. Built.

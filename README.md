@@ -64,9 +64,9 @@ columns of the macro.
 ## Results
 
 The column slice is drawn as abutted tiles of the column's 6.00 um pitch (doc/layout.md), and
-every bench that holds it simulates the extracted slice in all 16 columns, with the kit's cells
-from their own extracted layouts. Unless a row says otherwise, the figure comes from the
-clean-clone run of `bash .ci/run` on commit 0a29ee2 (2026-12-27, empty HOME), and the worst
+every bench that holds it simulates the extracted slice in all 16 columns, with every kit cell,
+those inside control too, from its own extracted layout. Unless a row says otherwise, the figure comes from the
+clean-clone run of `bash .ci/run` on commit 3d61cb9 (2026-12-27, empty HOME), and the worst
 corner is given. The cell, the array leakage and the read SNM are simulated from the schematic, as
 the rows say; every macro bench holds the extracted slice. The verdict is SIGNOFF OPEN while the
 items in `signoff/pending` are unmet or not built.
@@ -75,9 +75,9 @@ items in `signoff/pending` are unmet or not built.
 |---|---|---|---|---|
 | function_typical: writes, 10 us standby, reads | 0 bit errors at tt | 0 | tt_27C_1v80 | met |
 | retention | 0 bit errors | 0 | every corner | met |
-| read_access, clock edge to last Q at 50%, latest of four reads on both phases of the dummy address toggle | 6 ns | 4.19 ns | ss_n40C_1v62 | met |
-| read_access_stretch | 4 ns at ss | 4.19 ns | ss_n40C_1v62 | missed: reads in the cycles where the dummy address toggle rises take longer than 4 ns |
-| read_energy | 8 pJ at tt | 11.60 pJ | tt_27C_1v80 | missed, pending |
+| read_access, clock edge to last Q at 50%, latest of four reads on both phases of the dummy address toggle | 6 ns | 4.44 ns | ss_n40C_1v62 | met |
+| read_access_stretch | 4 ns at ss | 4.44 ns | ss_n40C_1v62 | missed: every read takes longer than 4 ns, 4.08 to 4.44 ns |
+| read_energy | 8 pJ at tt | 11.88 pJ | tt_27C_1v80 | missed, pending |
 | seu, 12 fC on each node holding 1, hold, read and during a write | 0 flips | 0 | every corner | met |
 | strike_charge, least charge a seu strike delivered, through a series source | 12 fC or more | 12.05 fC | every corner | met |
 | qcrit, weakest node, both polarities, hold and read (schematic cell) | reported | 25.3 fC | ss_n40C_1v62, fs_n40C_1v62 | reported |
@@ -86,7 +86,7 @@ items in `signoff/pending` are unmet or not built.
 | standby_leakage, footered (schematic array) | 2 uA | 0.555 uA | ff_105C_1v98 | met |
 | standby_leakage_unfootered | printed | 0.705 uA | ff_105C_1v98 | printed |
 | slice_area | reported | 358.4 um2 (6.00 x 59.73 um) | drawn slice | reported |
-| model_agreement, model access against the transistors with the extracted slice | 15% at tt | 0.64% | tt_27C_1v80 | met |
+| model_agreement, model access against the transistors with the extracted slice | 15% at tt | 0.84% | tt_27C_1v80 | met |
 | bist_bench, March C- controller against the model: failed checks | 0 | 0 of 72 checks | one run | met |
 | bist_reset, unknown outputs after reset in Icarus | 0 | 0 | one run | met |
 | bist_route, route violations in the stock flow | 0 | 0 | routed | met |
@@ -121,7 +121,7 @@ The project's own rows of the macro, which hold the tests of the design review
 |---|---|---|---|---|
 | write_trip, D - C after a write of 0 over 1, 30 samples | 1000 mV or more | 1673 mV | fs_n40C_1v62 | met |
 | write_time, all four nodes written after the word line's 50% point, 30 samples | 1.5 ns | 2.68 ns | fs_n40C_1v62 | missed, pending |
-| unselected_word_line | 200 mV | 5.9 mV | ff_105C_1v98 | met |
+| unselected_word_line | 200 mV | 6.1 mV | ff_105C_1v98 | met |
 | split_at_sae | 100 mV or more | 741 mV | fs_n40C_1v62 | met |
 | q_held_in_writes | 0 bits | 0 | every corner | met |
 | precharge_overlap_read, precharge_overlap_retention | 0 ns | 0 ns | every corner | met |
@@ -130,16 +130,17 @@ The project's own rows of the macro, which hold the tests of the design review
 | vg_read, VG of the word under read | 100 mV | 84.6 mV | ff_105C_1v98 | met |
 | word_read_flips, one word read from settled standby VG, 30 samples | 0 bits | 0 | fs_n40C_1v62 | met |
 | read_after_write, the complement read in the next cycle, struck at its word line's rise and at SAE | 0 bits | 0 | every corner | met |
-| assist_recovery, VDDC back at 90% before WEP falls | 0 ns or more | 0.26 ns | fs_n40C_1v62 | met |
+| assist_recovery, VDDC back at 90% before WEP falls | 0 ns or more | -1.00 ns | fs_n40C_1v62 | missed at tt, ss and fs, pending |
 | sa_mean_offset in the macro's configuration | within 5 mV | 3.23 mV | tt_27C_1v80 | met |
 | macro_standby, the whole macro parked, periphery included | reported | 0.043 uA and 24.3 uA | tt_27C_1v80 and ff_105C_1v98 | reported |
-| model_read_margin, split at SAE less six offset sigmas and the mean offset (model) | 0 mV or more | 911 mV | fs_n40C_1v62 | met |
+| model_read_margin, split at SAE less six offset sigmas and the mean offset (model) | 0 mV or more | 928 mV | fs_n40C_1v62 | met |
 | model_weak_cell_unknown, a read with too weak a cell leaves Q unknown (model) | 1 | 1 | every corner | met |
 
-In the seu runs the words not written during a write kept C at 963 mV or more (tt_27C_1v80) and
-VG at 616 mV or less (ff_105C_1v98), the assist strobe WAS was 1.94 to 3.16 ns wide, and VDDC was
-back at 90% 0.59 to 0.86 ns after WAS fell. In the read the bitline of the cell holding 0 swings
-1603 to 1931 mV before the word line falls, because the cell sinks about 124 uA into 43.1 fF
+In the seu runs the words not written during a write kept C at 964 mV or more (tt_27C_1v80) and
+VG at 618 mV or less (ff_105C_1v98), the assist strobe WAS was 2.95 to 4.32 ns wide, and VDDC was
+back at 90% 0.59 to 0.83 ns after WAS fell, which at tt_27C_1v80, ss_n40C_1v62 and fs_n40C_1v62 is
+0.36 to 1.00 ns after WEP has fallen (assist_recovery, signoff/pending). In the read the bitline of the cell holding 0 swings
+1611 to 1942 mV before the word line falls, because the cell sinks about 124 uA into 43.1 fF
 (doc/notes/packed-slice-attempts.md). The standby VG at fs_n40C_1v62 is 1.5 mV under its limit (248.5 mV).
 The crossings outside the five corners were run on an earlier design (doc/corners.md).
 
@@ -173,9 +174,9 @@ name in their titles (it needs matplotlib, for example in a virtual environment)
 run the development decks of benches/dev outside the sign-off, and `make crossings` runs the
 shortest bench of each block at the crossing corners of benches/crossings.toml (doc/corners.md).
 `make timing` runs the input setup and hold and the shortest clock period and CLK high phase at
-ss_n40C_1v62 and ff_105C_1v98 (benches/timing.toml, outside CI: on 26 December 2026 the input bench took
-26 CPU-minutes for both corners, and the clock bench about 4 minutes for each of its about 15 whole-macro runs
-a corner), prints
+ss_n40C_1v62 and ff_105C_1v98 (benches/timing.toml, outside CI: on 27 December 2026, with fs_n40C_1v62
+added, the input bench took 32 CPU-minutes for the three corners, and the clock bench 128 CPU-minutes and
+50 minutes on three jobs for its 15 whole-macro runs a corner), prints
 their table (doc/timing.md) and runs tests/check_junctions.py over its run folders. `make model-fault` runs the model bench at one corner on the tree
 and on a copy with the planted footer slip, and prints both sets of figures (doc/model.md).
 

@@ -92,7 +92,7 @@ The word line carries about 123 fF: 16 columns of 2.78 fF of wire in the cell ti
 | sf_105C_1v98 | 82.6 |
 | ff_105C_1v98 | 84.6 |
 
-vg_read_mv is the highest VG of the word under read in the whole-macro read testbench, against the 100 mV row vg_read (clean-clone CI run of commit 0a29ee2, extracted slice). The word_read testbench reads one word of 16 column slices from its settled standby VG through the decoder's driver. At fs_n40C_1v62 with 30 samples no cell flipped in the read word or in the other words of its columns, and the VG of the read word peaked at 231 to 235 mV as the word line crossed 50% (same CI run, extracted slice).
+vg_read_mv is the highest VG of the word under read in the whole-macro read testbench, against the 100 mV row vg_read (clean-clone CI run of commit 3d61cb9, extracted slice). The word_read testbench reads one word of 16 column slices from its settled standby VG through the decoder's driver. At fs_n40C_1v62 with 30 samples no cell flipped in the read word or in the other words of its columns, and the VG of the read word peaked at 231 to 235 mV as the word line crossed 50% (same CI run, extracted slice).
 
 ## Standby clamp
 

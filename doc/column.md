@@ -84,15 +84,15 @@ earlier drawing and its cause are in doc/notes/drawn-slice-wire-load.md.
 
 ## Column in the macro
 
-In the clean-clone CI run of commit 0a29ee2, on the extracted slice, the read testbench writes and reads word 15 of the whole macro with both data values and reads word 14, first from its standby VG (doc/timing.md). split_mv is the smallest bitline split at the 50% point of SAE over every column and the four timed reads. bl_swing_mv is the largest drop of a bitline below VDD when the word line falls. energy_column_pj is the energy of the 16 columns a read, averaged over the first read of 1 and of 0.
+In the clean-clone CI run of commit 3d61cb9, on the extracted slice, the read testbench writes and reads word 15 of the whole macro with both data values and reads word 14, first from its standby VG (doc/timing.md). split_mv is the smallest bitline split at the 50% point of SAE over every column and the four timed reads. bl_swing_mv is the largest drop of a bitline below VDD when the word line falls. energy_column_pj is the energy of the 16 columns a read, averaged over the first read of 1 and of 0.
 
 | Corner | split_mv | bl_swing_mv | energy_column_pj |
 |---|---|---|---|
-| tt_27C_1v80 | 819 | 1770 | 7.24 |
-| ss_n40C_1v62 | 908 | 1623 | 5.79 |
-| fs_n40C_1v62 | 741 | 1603 | 5.85 |
-| sf_105C_1v98 | 892 | 1931 | 8.93 |
-| ff_105C_1v98 | 818 | 1914 | 9.25 |
+| tt_27C_1v80 | 828 | 1781 | 7.27 |
+| ss_n40C_1v62 | 930 | 1625 | 5.96 |
+| fs_n40C_1v62 | 741 | 1611 | 5.86 |
+| sf_105C_1v98 | 910 | 1942 | 8.94 |
+| ff_105C_1v98 | 823 | 1924 | 9.24 |
 
 The split is far above the 100 mV of row split_at_sae at every corner, and every read bitline swings nearly fully. The replica, detector and SAE driver need about 0.3 to 0.6 ns after the word line, and the word line closes only after SAE. The self-timed word line therefore saves little bitline energy (doc/notes/read-energy-over-limit.md, doc/notes/packed-slice-attempts.md).
 

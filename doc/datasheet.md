@@ -41,23 +41,23 @@ must be held longer than the other inputs after the edge.
 
 | Pin | Setup, ss_n40C_1v62 (ns) | Hold, ss_n40C_1v62 (ns) | Setup, ff_105C_1v98 (ns) | Hold, ff_105C_1v98 (ns) |
 |---|---|---|---|---|
-| CE | 0.045 | 0.150 | -0.033 | 0.080 |
-| WE | 0.086 | 0.140 | -0.007 | 0.076 |
-| A0..A3 | 0.136 | 0.215 | -0.011 | 0.100 |
-| D0..D15 | -0.576 | 0.854 | -0.318 | 0.392 |
+| CE | -0.008 | 0.196 | -0.049 | 0.090 |
+| WE | 0.070 | 0.205 | -0.023 | 0.098 |
+| A0..A3 | 0.092 | 0.265 | -0.028 | 0.111 |
+| D0..D15 | -0.634 | 0.899 | -0.328 | 0.405 |
 
 | Clock (ns) | ss_n40C_1v62 | fs_n40C_1v62 | ff_105C_1v98 |
 |---|---|---|---|
-| shortest CLK high phase at the pin, 4 ns low phase | 3.32 | 2.44 | 1.12 |
-| shortest period, 50% duty | 6.38 | 4.85 | 2.21 |
+| shortest CLK high phase at the pin, 4 ns low phase | 3.76 | 2.66 | 1.28 |
+| shortest period, 50% duty | 7.29 | 5.26 | 2.46 |
 
 Setup and hold are taken at the pins against the rising edge of CLK, on a reduced deck of the
-input paths (registers, clock buffer, clock gate and their loads) with the kit cells simulated from
-their extracted layouts, so with their junction areas, by `make timing` on the working tree of
-26 December 2026. The shortest clock comes from whole-macro runs on the extracted slice without
-mismatch, by `make timing`'s clock bench at commit 28de63f (not kept in the history; its changes are in
-0a29ee2, whose bench holds word 15 through 100 Ohm in place of 10 kOhm), with fs_n40C_1v62 added; each figure is
-within one search step (55 ps for the high phase, 51 ps for the period) of the boundary. At all
+input paths (registers, clock buffer, clock gate, control and their loads) with every kit cell,
+those inside control too, simulated from its extracted layout, so with its junction areas, by
+`make timing` on the working tree of 27 December 2026, whose benches are those of commit eaf46b0.
+The shortest clock comes from whole-macro runs on the extracted slice without mismatch, by
+`make timing`'s clock bench at commit eaf46b0 with fs_n40C_1v62 added; each figure is within one
+search step (55 ps for the high phase, 51 ps for the period) of the boundary. At all
 three corners a short high phase loses the write, not the read: reads whose own high phase was
 shorter still gave the right Q. doc/timing.md gives the definitions. The whole-macro benches of the sign-off drive a 10 ns cycle
 with a 5 ns high phase, and move the inputs 4 ns before the rising edge (read) or at the falling
@@ -65,26 +65,26 @@ edge (retention, seu).
 
 ## Figures at each corner
 
-Every figure in this table comes from the clean-clone CI run of commit 0a29ee2 (`bash .ci/run`,
+Every figure in this table comes from the clean-clone CI run of commit 3d61cb9 (`bash .ci/run`,
 2026-12-27, empty HOME), unless its row names another run. The macro benches simulate all 16
-columns with the extracted slice (capacitance only), the kit's cells from their own extracted
-layouts, and the rest of the macro as schematic netlists with estimated wire loads. Rows marked
+columns with the extracted slice (capacitance only), every kit cell, those inside control
+too, from its own extracted layout, and the rest of the macro as schematic netlists with estimated wire loads. Rows marked
 schematic cell use the hand-written cell without the drawn wire, and rows marked model come from
 the timed model's block runs.
 
 | Figure | tt_27C_1v80 | ss_n40C_1v62 | fs_n40C_1v62 | sf_105C_1v98 | ff_105C_1v98 | Limit |
 |---|---|---|---|---|---|---|
-| read access, CLK to the last Q at 50%, latest of four reads (ns) | 2.61 | 4.19 | 3.24 | 2.30 | 2.01 | 6 (stretch 4 at ss) |
-| read energy, one 16-bit read (pJ) | 11.60 | 9.22 | 9.33 | 14.37 | 15.27 | 8 at tt |
-| register branch (pJ) | 0.46 | 0.37 | 0.37 | 0.57 | 0.60 | |
-| control branch (pJ) | 1.33 | 1.03 | 1.06 | 1.68 | 1.78 | |
-| replica branch (pJ) | 1.39 | 1.09 | 1.12 | 1.71 | 1.78 | |
-| row branch (pJ) | 0.64 | 0.51 | 0.50 | 0.80 | 1.17 | |
-| column branch (pJ) | 7.24 | 5.79 | 5.85 | 8.93 | 9.25 | |
+| read access, CLK to the last Q at 50%, latest of four reads (ns) | 2.76 | 4.44 | 3.42 | 2.42 | 2.11 | 6 (stretch 4 at ss) |
+| read energy, one 16-bit read (pJ) | 11.88 | 9.58 | 9.53 | 14.66 | 15.49 | 8 at tt |
+| register branch (pJ) | 0.47 | 0.37 | 0.37 | 0.57 | 0.61 | |
+| control branch (pJ) | 1.56 | 1.23 | 1.25 | 1.93 | 1.99 | |
+| replica branch (pJ) | 1.40 | 1.09 | 1.11 | 1.72 | 1.78 | |
+| row branch (pJ) | 0.65 | 0.50 | 0.51 | 0.83 | 1.19 | |
+| column branch (pJ) | 7.27 | 5.96 | 5.86 | 8.94 | 9.24 | |
 | output branch (pJ) | 0.54 | 0.43 | 0.43 | 0.67 | 0.69 | |
-| write energy, a 16-bit write of the complement (pJ) | 14.76 | 12.57 | 12.56 | 19.72 | 23.82 | |
-| bitline split when SAE fires (mV) | 819 | 908 | 741 | 892 | 818 | 100 or more |
-| bitline swing when the word line falls (mV) | 1770 | 1623 | 1603 | 1931 | 1914 | |
+| write energy, a 16-bit write of the complement (pJ) | 15.97 | 13.74 | 13.74 | 21.04 | 29.05 | |
+| bitline split when SAE fires (mV) | 828 | 930 | 741 | 910 | 823 | 100 or more |
+| bitline swing when the word line falls (mV) | 1781 | 1625 | 1611 | 1942 | 1924 | |
 | array standby leakage, footered, schematic array (uA) | 0.0045 | 0.0029 | 0.0028 | 0.088 | 0.555 | 2 at ff |
 | array standby leakage, VG at VSS, schematic array (uA) | 0.0059 | 0.0034 | 0.0033 | 0.133 | 0.705 | printed |
 | whole-macro standby current, periphery included (uA) | 0.043 | | | | 24.3 | reported |
@@ -96,7 +96,7 @@ the timed model's block runs.
 | sense-amplifier offset sigma, 30 samples (mV) | 5.13 | | | | | 8 (stretch 5) |
 | sense-amplifier mean offset, 30 samples (mV) | 3.23 | | | | | within 5 |
 | write time, worst of 30 samples (ns) | | | 2.68 | | | 1.5 |
-| model read margin, model (mV) | 1026 | 1135 | 911 | 1155 | 1050 | 0 or more |
+| model read margin, model (mV) | 1057 | 1142 | 928 | 1150 | 1037 | 0 or more |
 
 - Read energy is the supply charge of the macro's six branches over the read cycle, times VDD.
   The column branch is most of it, because every read bitline swings nearly fully before the word
@@ -121,13 +121,13 @@ the timed model's block runs.
 - Write time is from the word line's 50% point until all four storage nodes are written, worst of
   30 samples at fs_n40C_1v62, against the own bound of 1.5 ns.
 
-![Read access against corner, extracted slice, clean-clone CI run of commit 0a29ee2](datasheet_access.png)
+![Read access against corner, extracted slice, clean-clone CI run of commit 3d61cb9](datasheet_access.png)
 
 Read access at each corner, from CLK to the last Q at 50%, the latest of the bench's four timed
 reads, with the 6 ns limit and the 4 ns stretch (read bench, extracted slice, clean-clone CI run of
-commit 0a29ee2).
+commit 3d61cb9).
 
-![Read energy by supply branch at tt_27C_1v80, extracted slice, clean-clone CI run of commit 0a29ee2](datasheet_energy.png)
+![Read energy by supply branch at tt_27C_1v80, extracted slice, clean-clone CI run of commit 3d61cb9](datasheet_energy.png)
 
 Read energy by supply branch at tt_27C_1v80 (read bench, extracted slice, same run).
 
@@ -168,10 +168,10 @@ scripts/plot_layout.py).
 ## Model and self-test
 
 The timed model (model/achquad.sv, doc/model.md) composes access time, read energy, leakage and
-read margin from block runs at a corner. In the CI run above at tt_27C_1v80 it gives 2.594 ns
-against 2.611 ns on the transistors with the extracted slice (0.64%), 11.46 pJ of read
-energy and a read margin of 1026 mV, the split at SAE less six offset sigmas (taken at the
-8 mV bound) and the nominal mean offset. Its least margin over the five corners is 911 mV, at
+read margin from block runs at a corner. In the CI run above at tt_27C_1v80 it gives 2.738 ns
+against 2.761 ns on the transistors with the extracted slice (0.84%), 11.61 pJ of read
+energy and a read margin of 1057 mV, the split at SAE less six offset sigmas (taken at the
+8 mV bound) and the nominal mean offset. Its least margin over the five corners is 928 mV, at
 fs_n40C_1v62. A read whose margin is negative gives x on Q. The March C- controller
 (rtl/achquad_bist.sv, doc/bist.md) runs over a solid and a checkerboard background against the
 model and reports pass, fail and the first failing address. Its testbench makes 72 checks in the
@@ -189,7 +189,7 @@ CI run, all passed.
   noise.
 - A strike is modelled as one double-exponential current on one node. Multi-node and multi-cell
   upsets are not simulated, apart from the four cells of one word struck at once in the seu bench.
-- The D hold (0.85 ns at ss_n40C_1v62) is longer than the clock-to-Q of a register on the same
+- The D hold (0.90 ns at ss_n40C_1v62) is longer than the clock-to-Q of a register on the same
   CLK edge, so logic that drives D from such a register needs a delay on D. The delay cells are not
   built (signoff/pending, review_w5_data_hold).
 - Setup and hold are measured at ss_n40C_1v62 and ff_105C_1v98 only, and the shortest clock at
@@ -197,3 +197,7 @@ CI run, all passed.
   than CLK to SAE give the right Q at the three corners run.
 - Read energy, write time, the bitline capacitance and the cell area miss their limits or budgets
   on the drawn slice, as listed in signoff/pending.
+- The write assist strobe WAS is 2.95 to 4.32 ns wide in the seu bench, and at tt_27C_1v80,
+  ss_n40C_1v62 and fs_n40C_1v62 VDDC is back at 90% of VDD only 0.36 to 1.00 ns after WEP has
+  fallen, so the project's own row assist_recovery is missed (signoff/pending). No word lost data in
+  that bench's writes with strikes at any corner.

@@ -231,65 +231,65 @@ transistor run's word-line and SAE times, split and energy branches.
 
 ### Results at typical
 
-The figures come from the model bench of the clean-clone CI run of commit 0a29ee2 (`bash .ci/run`,
+The figures come from the model bench of the clean-clone CI run of commit 3d61cb9 (`bash .ci/run`,
 27 December 2026) at tt_27C_1v80. The model is compared with the read deck on the extracted slice,
-with the kit cells from their extracted layouts. The periphery and leakage runs simulate schematic
+with every kit cell, those inside control too, from its extracted layout. The periphery and leakage runs simulate schematic
 blocks, and the bitline, column and offset runs the extracted slice.
 
 | Figure | Model | Transistors |
 |---|---|---|
-| CLK pin to the word line (ns) | 1.590 | 1.590 |
-| CLK pin to SAE (ns) | 1.973 | 1.974 |
-| access (ns) | 2.594 | 2.611 |
-| read energy (pJ) | 11.46 | 11.61 |
-| column energy (pJ) | 7.40 | 7.23 |
-| split at SAE (mV) | 1075 | 821 |
+| CLK pin to the word line (ns) | 1.725 | 1.725 |
+| CLK pin to SAE (ns) | 2.119 | 2.118 |
+| access (ns) | 2.738 | 2.761 |
+| read energy (pJ) | 11.61 | 11.88 |
+| column energy (pJ) | 7.37 | 7.27 |
+| split at SAE (mV) | 1105 | 828 |
 
-access_error_pct is 0.64 against the specification's 15. Both the model's and the transistors'
+access_error_pct is 0.84 against the specification's 15. Both the model's and the transistors'
 figures are those of the slower read, the one in the cycle where the dummy address toggle rises.
 
 | Parameter | Value |
 |---|---|
-| t_clock, t_decode, t_wordline | 0.447, 1.057, 0.086 ns |
-| t_split, t_sense, t_output | 0.383, 0.466, 0.156 ns |
-| t_wordline_on | 1.063 ns |
+| t_clock, t_decode, t_wordline | 0.472, 1.170, 0.083 ns |
+| t_split, t_sense, t_output | 0.394, 0.466, 0.154 ns |
+| t_wordline_on | 1.126 ns |
 | i_cell | 123.5 uA |
 | c_bitline | 44.0 fF, of which 31.8 fF is wire (the slice's extracted capacitors and three quad_wires) |
 | sa_offset_mean, sa_offset_sigma | 0.5 mV (measured), 8 mV (the limit) |
-| e_reg, e_ctrl, e_replica, e_row | 0.268, 1.286, 1.343, 0.621 pJ |
-| e_sense, e_out | 0.320, 0.537 pJ |
+| e_reg, e_ctrl, e_replica, e_row | 0.280, 1.442, 1.349, 0.630 pJ |
+| e_sense, e_out | 0.318, 0.540 pJ |
 | i_leak_word_footered, i_leak_word_unfootered | 0.284, 0.367 nA |
 
-The model's split at SAE is 1.08 V against 0.82 V on the transistors, because i_cell is taken with
+The model's split at SAE is 1.11 V against 0.83 V on the transistors, because i_cell is taken with
 the bitline at VDD and the word line fully up, while the real current starts on a rising word line
 and falls with the bitline. The read margin carries that optimism. With the transistors' split the
-margin at typical would be 772 mV in place of 1026 mV. The register branch is 0.19 pJ under the
-transistors' (0.27 against 0.46 pJ), which was not traced.
+margin at typical would be 779 mV in place of 1057 mV. The register branch is 0.19 pJ under the
+transistors' (0.28 against 0.47 pJ), which was not traced.
 
 ### Read margin at every corner
 
 Each column is the model bench's run at that corner in the same CI run. Split and margin are the
 model's, and the offset is the offset run's on the extracted slice. The transistor split and access
 are the read bench's at that corner in the same run (the deck that the model bench runs at
-tt_27C_1v80, where it gave 821 mV and 2.611 ns), and the access difference is |model - transistors|
+tt_27C_1v80, where it gave 828 mV and 2.761 ns), and the access difference is |model - transistors|
 over the transistors' access, worked out here from the two rows above it; at tt_27C_1v80 it is the
 bench's access_error_pct.
 
 | Figure | tt_27C_1v80 | ss_n40C_1v62 | fs_n40C_1v62 | sf_105C_1v98 | ff_105C_1v98 |
 |---|---|---|---|---|---|
 | i_cell (uA) | 123.5 | 89.9 | 92.2 | 147.9 | 156.9 |
-| t_split (ns) | 0.383 | 0.595 | 0.473 | 0.349 | 0.303 |
+| t_split (ns) | 0.394 | 0.598 | 0.481 | 0.348 | 0.300 |
 | c_bitline (fF) | 44.0 | 45.2 | 45.4 | 42.9 | 43.3 |
-| model split at SAE (mV) | 1075 | 1183 | 960 | 1203 | 1099 |
-| transistor split at SAE (mV) | 819 | 908 | 741 | 892 | 818 |
-| sa_offset_mean (mV) | 0.5 | 0.4 | 0.5 | 0.6 | 0.6 |
-| read_margin_mv | 1026.4 | 1134.7 | 911.0 | 1154.8 | 1050.0 |
-| i_cell_least (uA) | 5.58 | 3.68 | 4.66 | 5.97 | 6.94 |
+| model split at SAE (mV) | 1105 | 1191 | 976 | 1199 | 1086 |
+| transistor split at SAE (mV) | 828 | 930 | 741 | 910 | 823 |
+| sa_offset_mean (mV) | 0.5 | 0.3 | 0.4 | 0.5 | 0.6 |
+| read_margin_mv | 1056.6 | 1142.3 | 927.9 | 1150.3 | 1037.0 |
+| i_cell_least (uA) | 5.42 | 3.65 | 4.57 | 5.99 | 7.02 |
 | weak cell margin (mV) | -4.9 | -4.8 | -4.8 | -4.9 | -4.9 |
 | weak_cell_q_unknown | 1 | 1 | 1 | 1 | 1 |
-| model access (ns) | 2.594 | 4.182 | 3.212 | 2.290 | 1.997 |
-| transistor access (ns) | 2.611 | 4.194 | 3.239 | 2.304 | 2.008 |
-| access difference (%) | 0.64 | 0.29 | 0.84 | 0.61 | 0.56 |
+| model access (ns) | 2.738 | 4.427 | 3.390 | 2.400 | 2.100 |
+| transistor access (ns) | 2.761 | 4.445 | 3.417 | 2.416 | 2.113 |
+| access difference (%) | 0.84 | 0.41 | 0.80 | 0.65 | 0.58 |
 
 The margin is smallest at fs_n40C_1v62, where the slow NMOS cell gives the smallest split. A cell
 would need to fall to 4 or 5% of its current before the model read it as unknown.

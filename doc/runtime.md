@@ -578,3 +578,19 @@ in both configurations. Its spec stage took 3294 s and its faults stage 1580 s, 
 fault's read runs at 26.2 minutes and the pull-down fault's snm runs at 25.9; retention took 59.2
 minutes of single-thread runs, model 23.1 and seu 25.5. The same work thus took 16% longer on the
 same machine an hour later.
+
+## With every kit cell from its layout
+
+The benches of eaf46b0 simulate the kit cells inside control from their extracted layouts too
+(doc/notes/control-kit-cells-plain.md). The clean-clone run of `bash .ci/run` on eaf46b0 (empty
+HOME, four jobs, 8 cores, 23 GiB) took 1 h 0 min 24 s (3624 s) and 204.3 CPU-minutes (11799.6 s
+user and 458.6 s system), with both configurations SIGNOFF OPEN on their pending rows; its spec
+stage took 2369 s and its faults stage 1246 s. It exited 2, because tests/check_junctions.py, run
+after the sign-off, failed on the six run folders of benches that run no SPICE deck. With that
+mended, the clean-clone run of 3d61cb9 exited 0 after 1 h 0 min 9 s (3609 s) and 206.1 CPU-minutes
+(11920.9 s user and 442.5 s system): spec stage 2400 s, faults stage 1201 s, the column slice's
+configuration 608 s beside them. Every value of both configurations' tables was the same in the
+two runs. Both ran about 14% faster than the run of 0a29ee2 on the same benches with the kit cells
+inside control from the kit's plain netlists, and 26% faster than that of 070c0f7; the extra
+junction capacitance costs no visible time beside the machine's own spread. The budget of 150
+CPU-minutes and CI's aim of 30 minutes stay missed (ci_time in signoff/pending).

@@ -24,3 +24,18 @@ tests/check_junctions.py over every run folder of the sign-off, and `make timing
 it fails where a transistor that a bench simulates has no junction areas. The same read bench on the
 mended tree simulates 18 kit cells, all from their layouts, and gave an access of 2.761 ns and a
 read energy of 11.88 pJ at tt_27C_1v80 (`signoff sim`, working tree of 27 December 2026).
+
+What moved (clean-clone CI run of eaf46b0 against that of 0a29ee2, extracted slice): read access
+4.19 to 4.44 ns at ss_n40C_1v62 and 2.61 to 2.76 ns at tt_27C_1v80, CLK to the word line 2.62 to
+2.87 ns at ss_n40C_1v62, read energy 11.60 to 11.88 pJ at tt_27C_1v80 (control's branch 1.33 to
+1.56 pJ), and the assist strobe WAS, now 2.95 to 4.32 ns wide, so that VDDC is back at 90% only
+after WEP has fallen at tt_27C_1v80, ss_n40C_1v62 and fs_n40C_1v62 (own row assist_recovery,
+missed and listed). make timing's clock bench (commit eaf46b0) gives a shortest period at 50% duty of
+7.29 ns at ss_n40C_1v62, 5.26 ns at fs_n40C_1v62 and 2.46 ns at ff_105C_1v98, against 6.38, 4.85
+and 2.21 ns before: at those earlier periods a write is lost at all three corners.
+
+A second fault of the first cut of the check: the CI run of eaf46b0 ended with both sign-offs OPEN
+on their pending rows, and then tests/check_junctions.py failed on the six run folders of benches
+that run no SPICE deck (the self-test's Icarus and flow benches, mirror_caps), which hold only the
+cells.spice and header.spice that signoff writes. Fix (3d61cb9): such a folder is listed as
+simulating none, and the check fails only where no folder holds a deck.
