@@ -142,7 +142,7 @@ The data clock gate puts CLKD 0.55 ns (ss) and 0.28 ns (ff) behind CLKI, which m
 
 ## Shortest clock
 
-The whole macro is run with word 15 preset to 0xFFFF and the output latches' Q to 1, each held in the operating point alone, in a write of 0x0000, a read, a write of 0xFFFF, a read and a cycle with CE low, twice, all at the clock under test. The dummy address toggle flips every cycle, so with five cycles to a pair the second pair's reads fall on the other phase of the toggle, the one that settles later in half of them. Inputs move at CLK's fall, never sooner than 1 ns after its rise. A run passes when:
+The whole macro is run with word 15 preset to 0xFFFF and the output latches' Q to 1, each held in the operating point alone (doc/notes/clock-bench-power-up.md), in a write of 0x0000, a read, a write of 0xFFFF, a read and a cycle with CE low, twice, all at the clock under test. The dummy address toggle flips every cycle, so with five cycles to a pair the second pair's reads fall on the other phase of the toggle, the one that settles later in half of them. Inputs move at CLK's fall, never sooner than 1 ns after its rise. A run passes when:
 
 - Q holds the word read at the next rising edge, every bit within 10% of its rail
 - both bitlines of every column are above 90% of VDD when the next word line passes 0.4 V
